@@ -1,0 +1,57 @@
+# ==========================================================================
+# Makefile   build, tests and sign-off of the ortank macro
+# ==========================================================================
+SHELL      := /bin/bash
+VENV       := build/venv
+PYTHON     := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup tables test signoff check main clean
+
+all: check
+
+# ---- python environment --------------------------------------------------------
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+setup: $(VENV)/ready
+
+# ---- sizing tables, rebuilt and compared with the committed copy ----------------
+tables: setup
+	$(PYTHON) tools/gmid_tables.py build/tables
+	diff -r tables build/tables
+
+# ---- product code tests ------------------------------------------------------------
+test: setup
+	$(PYTHON) -m unittest discover -s tests -t .
+
+# ---- sign-off, every configuration -------------------------------------------------
+signoff: setup
+	@mkdir -p build/logs
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config 2>&1 | tee build/logs/signoff-$$name.log; \
+	  verdict=$$(tail -n 1 build/logs/signoff-$$name.log); \
+	  case "$$verdict" in \
+	    "SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
+	    *) echo "$$config: $$verdict"; status=1 ;; \
+	  esac; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+check: tables test signoff
+
+# ---- main job: whole macro at typical -----------------------------------------------
+main: setup
+	signoff sim signoff/ortank.toml top --corner tt
+	$(PYTHON) tools/main_plot.py build/signoff/ortank.sim.top/spec/top/tt build/main
+
+clean:
+	rm -rf build

@@ -1,0 +1,64 @@
+* ==========================================================================
+* ports.inc   macro instance with its bench sources and loads
+* ==========================================================================
+* Parameters are used only inside element values, where ngspice reads their
+* last definition, so a deck or the sign-off run can override them.
+
+.param code=8 vtune=0.6 ten=1n tend=1 iref_ua=50 iref_gated=1
+.param kick_q=50e-18 guard=0 sequence=0
+
+* ---- supplies, 1 ohm and 0.5 nH each -------------------------------------------
+vsupply   vsup     0        {vdd}
+rsupply   vsup     vdd_l    1
+lsupply   vdd_l    vddm     0.5n
+rground   vssm     vss_l    1
+lground   vss_l    0        0.5n
+
+* ---- enable, 1 kohm and 100 ps edges ---------------------------------------------
+* EN rises at ten and falls at tend (tend = 1 keeps it high for the run).
+ven       en_s     0        pwl(0 0 {ten} 0 {ten+100p} {vdd} {tend} {vdd} {tend+100p} 0)
+ren       en_s     enm      1k
+
+* ---- code, 1 kohm, and tuning voltage -------------------------------------------------------
+* A deck that steps them sets sequence=1 and drives c0_s to c3_s and vt_s itself.
+.if (sequence == 0)
+vcode0    c0_s     0        {vdd*(code-2*floor(code/2))}
+vcode1    c1_s     0        {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2    c2_s     0        {vdd*(floor(code/4)-2*floor(code/8))}
+vcode3    c3_s     0        {vdd*(floor(code/8)-2*floor(code/16))}
+vtuning   vt_s     0        {vtune}
+.endif
+rcode0    c0_s     code0m   1k
+rcode1    c1_s     code1m   1k
+rcode2    c2_s     code2m   1k
+rcode3    c3_s     code3m   1k
+
+* 5 kohm on VTUNE stands for the loop filter
+rtune     vt_s     vtunem   5k
+
+* ---- reference current, 1 Mohm and 1 pF across the source --------------------------
+* With iref_gated the chip's reference sleeps with the macro and starts at the
+* EN edge, so wake-up includes the bias restart.
+iref      0        iref_n   pwl(0 {(1-iref_gated)*(guard == 2 ? 0 : iref_ua*1u)} {ten} {(1-iref_gated)*(guard == 2 ? 0 : iref_ua*1u)}
++                           {ten+100p} {(guard == 2 ? 0 : iref_ua*1u)} {tend} {(guard == 2 ? 0 : iref_ua*1u)}
++                           {tend+100p} {(1-iref_gated)*(guard == 2 ? 0 : iref_ua*1u)})
+riref     iref_n   0        1meg
+ciref     iref_n   0        1p
+vipin     iref_n   irefm    0
+
+* ---- macro and its loads ------------------------------------------------------------
+xdut      vddm vssm enm code0m code1m code2m code3m vtunem irefm outp outn ready ortank
+coutp     outp     0        50f
+coutn     outn     0        50f
+cready    ready    0        10f
+
+* ---- start-up imbalance ------------------------------------------------------------
+* kick_q of differential charge (0.1 mV on the tank's 500 fF) is put on TP and
+* TN by a current pulse that follows RAIL_OK's rising edge, so the core is
+* seeded when it first has gain.
+bkick     xdut.tn  xdut.tp  i={kick_q/vdd*max(ddt(v(xdut.rail_ok)),0)}
+
+* ---- READY guard runs ----------------------------------------------------------------
+* guard 1 holds the core off with 20 ohm across the tank; guard 2 leaves IREF
+* at 0 A. READY must stay low in both.
+rdead     xdut.tp  xdut.tn  {guard == 1 ? 20 : 1e12}

@@ -1,0 +1,43 @@
+* ==========================================================================
+* ortank.sp   9 GHz triple-coil LC VCO macro, top level
+* ==========================================================================
+.subckt ortank VDD VSS EN CODE0 CODE1 CODE2 CODE3 VTUNE IREF OUTP OUTN READY
+
+* ---- bias and power switch ----------------------------------------------------
+xbias     IREF NBIAS IRAMP ENI VDD VSS                         ortank_bias
+xdriver   EN ENI ENB HG RAIL_OK IRAMP VDDC VDD VSS             ortank_driver
+xheader   VDD VDDC HG ENB VSS                                  ortank_header
+xdecap    VDDC VSS cap_cmim w=81.6u l=81.6u                    ; 10 pF, holds VDDC through 2F0 current pulses
+
+* ---- core and tank ------------------------------------------------------------
+xcore     TP TN SP1 SP2 SN1 SN2 VTUNE CODE0 CODE1 CODE2 CODE3
++         D0 D1 D2 D3 DB0 DB1 DB2 DB3 VDD VSS                  ortank_core
+xcoils    TP TN SP1 SP2 VDDC SN1 SN2 VSS                       ortank_coils
+xsrcp     SP1 SP2 D0 D1 D2 D3 DB0 DB1 DB2 DB3 VSS              ortank_srcbank
+xsrcn     SN1 SN2 D0 D1 D2 D3 DB0 DB1 DB2 DB3 VSS              ortank_srcbank
+
+* ---- readout ------------------------------------------------------------------
+xbuffer   TP TN OUTP OUTN ENI ENB NBIAS VDD VSS                ortank_buffer
+xdetector TP TN DET REF ARM RAIL_OK ENI ENB NBIAS VDD VSS      ortank_detector
+xcomp     DET REF ARM ENI ENB NBIAS READY VDD VSS              ortank_comparator
+
+* ---- estimated wire loads -------------------------------------------------------
+* Tank and source nodes are short, symmetric runs inside the core's footprint.
+* The coil leads themselves belong to the lumped coil model.
+CWTP      TP    VSS   8f             ; wire, tank to bank, buffer and detector taps
+CWTN      TN    VSS   8f             ; wire, matched to CWTP
+CWSP1     SP1   VSS   3f             ; wire, PMOS source to L2 lead
+CWSP2     SP2   VSS   3f             ; wire, matched to CWSP1
+CWSN1     SN1   VSS   3f             ; wire, NMOS source to L3 lead
+CWSN2     SN2   VSS   3f             ; wire, matched to CWSN1
+CWVDDC    VDDC  VSS   20f            ; wire, header to coil centre tap
+CWHG      HG    VSS   15f            ; wire, driver to header gates
+CWNB      NBIAS VSS   10f            ; wire, bias to buffer and detector
+CWEN      ENI   VSS   10f            ; wire, enable distribution
+CWENB     ENB   VSS   10f            ; wire, enable distribution
+CWRO      RAIL_OK VSS 5f             ; wire, driver to detector
+CWARM     ARM   VSS   3f             ; wire, detector to comparator
+CWOP      OUTP  VSS   5f             ; wire, buffer to pin
+CWON      OUTN  VSS   5f             ; wire, buffer to pin
+
+.ends ortank

@@ -1,0 +1,46 @@
+* ==========================================================================
+* ortank_driver.sp   slew-limited header gate driver
+* ==========================================================================
+
+.subckt ortank_driver EN ENI ENB HG RAIL_OK IRAMP VDDC VDD VSS
+
+* ---- enable buffers ----
+XNin   EN_INV   EN       VSS      VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u  pd=1.88u  ; input stage
+XPin   EN_INV   EN       VDD      VDD sg13_lv_pmos w=2u   l=0.2u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  ; L 0.2 for leakage
+XNeni  ENI      EN_INV   VSS      VSS sg13_lv_nmos w=1.5u l=0.13u ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u  ; 60 fF load
+XPeni  ENI      EN_INV   VDD      VDD sg13_lv_pmos w=4u   l=0.2u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  ; 1.8 nA/um off at L 0.2 (off_pmos_fast)
+XNenb  ENB      ENI      VSS      VSS sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; 60 fF load
+XPenb  ENB      ENI      VDD      VDD sg13_lv_pmos w=3u   l=0.2u  ng=1  as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u  ; 60 fF load
+XNpug  PU_GATE  EN_INV   VSS      VSS sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  ; drives pull-up gate
+XPpug  PU_GATE  EN_INV   VDD      VDD sg13_lv_pmos w=2u   l=0.2u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  ; drives pull-up gate
+
+* ---- gate pull-up and keeper ----
+XPU    HG       PU_GATE  VDD      VDD sg13_lv_pmos w=32u  l=0.13u ng=16 as=6.68p  ad=6.08p  ps=42.68u pd=38.08u ; HG to VDD-0.1 V in 0.7 ns at ss
+XKEEP  HG       FULL     VDD      VDD sg13_lv_pmos w=0.5u l=2u    ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  ; 7 uA, 1 % of ramp current
+
+* ---- ramp path ----
+XRAMP  IRAMP    PU_GATE  HG       VSS sg13_lv_nmos w=12u  l=0.13u ng=6  as=2.88p  ad=2.28p  ps=18.88u pd=14.28u ; passes IRAMP, stacks off-leakage
+
+* ---- full-on detect ----
+* A header replica compares HG against a weak sink, so the trip point tracks the
+* header threshold and stays below the Miller plateau at every corner.
+XSENSE HG_LOW   HG       VDD      VDD sg13_lv_pmos w=1u   l=0.2u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; header replica
+XSINK  HG_LOW   FULL_B   VSS      VSS sg13_lv_nmos w=0.3u l=1u    ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u  ; weak sink, off once full
+XNfa   FULL_B   HG_LOW   FULL_MID VSS sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; nand
+XNfb   FULL_MID PU_GATE  VSS      VSS sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; nand
+XPfa   FULL_B   HG_LOW   VDD      VDD sg13_lv_pmos w=1u   l=0.2u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; nand
+XPfb   FULL_B   PU_GATE  VDD      VDD sg13_lv_pmos w=1u   l=0.2u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; nand
+XNfull FULL     FULL_B   VSS      VSS sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; drives pull-down gates
+XPfull FULL     FULL_B   VDD      VDD sg13_lv_pmos w=2u   l=0.2u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  ; drives pull-down gates
+
+* ---- final pull-down ----
+XPD1   HG       FULL     PD_MID   VSS sg13_lv_nmos w=10u  l=0.13u ng=5  as=2.2p   ad=2.2p   ps=14.2u  pd=14.2u  ; stacked for 9 nA off
+XPD2   PD_MID   FULL     VSS      VSS sg13_lv_nmos w=10u  l=0.13u ng=5  as=2.2p   ad=2.2p   ps=14.2u  pd=14.2u  ; stacked for 9 nA off
+
+* ---- rail good output ----
+XNrd   RAIL_PRE FULL     VSS      VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  ; delay stage
+XPrd   RAIL_PRE FULL     VDD      VDD sg13_lv_pmos w=1u   l=0.2u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; delay stage
+XNrok  RAIL_OK  RAIL_PRE VSS      VSS sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; 20 fF load
+XProk  RAIL_OK  RAIL_PRE VDD      VDD sg13_lv_pmos w=2u   l=0.2u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  ; 20 fF load
+
+.ends ortank_driver

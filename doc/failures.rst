@@ -1,0 +1,97 @@
+.. ==========================================================================
+.. failures.rst   design failures met, their causes and fixes
+.. ==========================================================================
+
+Design failures
+===============
+
+Each entry is a failure seen in simulation while the first cut was built,
+with its cause and the fix that went into the netlists or benches.
+
+1. Code bits latched in the wrong state
+---------------------------------------
+
+At code 0 the tuning bench oscillated at the code 8 frequency. The operating
+point had found bit 3 on with CODE3 low. The source banks bias each switch
+drain from DB through rppd, and their switches go to VSS, so an on switch loads
+DB. With the gate line D taken from DB, DB low turned the switches on, which
+held DB low: a second stable state. D now comes from its own inverter pair
+driven by CODE, and the DB inverter is wider, so the loop no longer exists.
+
+2. Bench parameters read before the sign-off override
+-----------------------------------------------------
+
+Derived parameters (each code bit as a ``.param`` of ``code``) were evaluated
+where they stood, before the sign-off run appended ``.param code=N``, so every
+run simulated the default code. The bit expressions now sit inside the source
+values, which ngspice evaluates after every ``.param`` line.
+
+3. Code steps settled too slowly for the stepped benches
+--------------------------------------------------------
+
+Stepping codes inside one transient, code 8 read higher than code 7. The gate
+line inverters (0.5 um) took over 10 ns to swing 224 um of switch gates, and
+the 21 kohm drain feeds of the two large bits gave 5 ns time constants, so the
+bank had not switched when the frequency was taken. The gate line stage is now
+2 um and 4 um, and bits 2 and 3 have 5 kohm feeds, which cost under 3% of tank
+loss, so every bit settles within 1.3 ns.
+
+4. A failed operating point gave a quiet macro to the harmonics sweep
+---------------------------------------------------------------------
+
+The .ac sweeps of the first state read a macro with VDDC at 0 V. Gmin and
+source stepping had failed, and ngspice fell back to a transient operating
+point at t = 0 without an error. A warm-up ``op`` now precedes the sweeps, and
+the post-processor reads back VDDC and the code from the bank lines at every
+state and fails the run if either is wrong.
+
+5. Power-down current drifted for microseconds
+----------------------------------------------
+
+After a burst the supply current fell from 1.59 to 1.36 uA between two 200 ns
+windows at the fast corner. VDDC floated down through the core's subthreshold
+current with 10 pF on it, and the header's leakage moved with its drain
+voltage. An NMOS in the header cell now pulls VDDC to VSS while EN is low, so
+the sleep state is defined and the header sees its worst-case drain voltage.
+
+6. Header leakage and drop cannot both meet their budgets
+---------------------------------------------------------
+
+A 30 mV drop at 6 mA at the slow corner needs about 5 ohm, and the sweep of
+length, finger width and stacking at the fast corner and 105 C gave no device
+under about 0.78 uA of leakage at that resistance. A two-high stack gives the
+same leakage for the same resistance from L 0.3 um up and four times the gate
+charge. The header is one PMOS of 720 um at L 0.2 um (28 mV at slow, 1.10 uA at
+fast) instead of the planned stack, and the power-down row is held by the
+total (about 1.4 uA at fast with the discharge device).
+
+7. Bias restart problems in the driver and bias cells
+-----------------------------------------------------
+
+While the IREF restart was built, these were met and fixed: 1 um source
+switches in the restart comparator moved its trip by about 30 mV (widened to
+4 um); an L 0.13 PMOS mirror in it gave 12 to 44 mV of corner-dependent offset
+(L 1 now); the ramp copy's drain jump of about 0.8 V kicked NBIAS up by 6 to 8%
+at fast (a 24 fF capacitor to DONE_B cancels it); a slow timer tail drew
+0.5 uA (a snap-back PMOS ends it); NMOS logic at L 0.5 leaked 26 nA/um at fast
+(L 0.13 now); the precharge follower's drain switch leaked 55 nA with IREF off
+(two stacked devices now).
+
+8. EN to RAIL_OK is 11.1 ns at the slow corner
+----------------------------------------------
+
+The 10 ns budget includes restarting the bias from a reference that sleeps
+with the macro. At 1.14 V and -40 C the precharge source is squeezed, so NBIAS
+stops about 55 mV short and the pin current must lift it past the detect
+threshold at 10 to 20 mV/ns. Not fixed in this cut. The start-up and wake-up
+rows still hold with it, since their budgets absorb the extra nanosecond.
+
+9. Differential source peak too broad for a 3 dB band
+-----------------------------------------------------
+
+At the enabled operating point the pairs' transconductance loads the source
+resonators to a loaded Q near 2, so the differential impedance stays within
+3 dB of its maximum beyond 2.4 to 3.6 F0 and its band centre is undefined. The
+peak itself sits within 6% of 3F0 at tt. With the core off the same network
+shows the two designed humps with a closed band. Not fixed in this cut; the
+row is pending with the peak figure.

@@ -1,0 +1,3 @@
+.subckt ortank_other a b
+cw1 a b 1f ; wire
+.ends

@@ -1,0 +1,3 @@
+.subckt ortank_no_area d g s
+xm1 d g s s sg13_lv_nmos w=10u l=0.13u ng=5 as=2.2p ad=2.2p ps=14.2u
+.ends
