@@ -9,10 +9,16 @@
 .csparam tend={tend}
 .csparam vdd={vdd}
 .tran 20p 1041n 0 20p
+* every branch's current, through the supply straps of the top level
+.save i(vsupply) i(vipin) v(irefm) v(xdut.vddc)
+.save @r.xdut.rwh[i] @r.xdut.rwb[i] @r.xdut.rwl[i] @r.xdut.rwd[i]
+.save @r.xdut.rwq[i] @r.xdut.rws[i] @r.xdut.rwr[i]
 .control
 set num_threads=1
 run
 echo "tend=$&tend vdd=$&vdd windows=641e-9,841e-9,1041e-9" > bench.txt
 wrdata powerdown.txt i(vsupply) i(vipin) v(irefm) v(xdut.vddc)
+wrdata branches.txt @r.xdut.rwh[i] @r.xdut.rwb[i] @r.xdut.rwl[i] @r.xdut.rwd[i]
++ @r.xdut.rwq[i] @r.xdut.rws[i] @r.xdut.rwr[i]
 .endc
 .end

@@ -4,24 +4,34 @@
 .subckt ortank VDD VSS EN CODE0 CODE1 CODE2 CODE3 VTUNE IREF OUTP OUTN READY
 
 * ---- bias and power switch ----------------------------------------------------
-xbias     IREF NBIAS IRAMP ENI VDD VSS                         ortank_bias
-xdriver   EN ENI ENB HG RAIL_OK IRAMP VDDC VDD VSS             ortank_driver
-xheader   VDD VDDC HG ENB VSS                                  ortank_header
+xbias     IREF NBIAS IRAMP ENI VDDS VSS                        ortank_bias
+xdriver   EN ENI ENB HG RAIL_OK IRAMP VDDC VDDR VSS            ortank_driver
+xheader   VDDH VDDC HG ENB VSS                                 ortank_header
 xdecap    VDDC VSS cap_cmim w=81.6u l=81.6u                    ; 10 pF, holds VDDC through 2F0 current pulses
 
 * ---- core and tank ------------------------------------------------------------
 xcore     TP TN SP1 SP2 SN1 SN2 VTUNE CODE0 CODE1 CODE2 CODE3
-+         D0 D1 D2 D3 DB0 DB1 DB2 DB3 VDD VSS                  ortank_core
++         D0 D1 D2 D3 DB0 DB1 DB2 DB3 VDDL VSS                 ortank_core
 xcoils    TP TN SP1 SP2 VDDC SN1 SN2 VSS                       ortank_coils
 xsrcp     SP1 SP2 D0 D1 D2 D3 DB0 DB1 DB2 DB3 VSS              ortank_srcbank
 xsrcn     SN1 SN2 D0 D1 D2 D3 DB0 DB1 DB2 DB3 VSS              ortank_srcbank
 
 * ---- readout ------------------------------------------------------------------
-xbuffer   TP TN OUTP OUTN ENI ENB NBIAS VDD VSS                ortank_buffer
-xdetector TP TN DET REF ARM RAIL_OK ENI ENB NBIAS VDD VSS      ortank_detector
-xcomp     DET REF ARM ENI ENB NBIAS READY VDD VSS              ortank_comparator
+xbuffer   TP TN OUTP OUTN ENI ENB NBIAS VDDB VSS               ortank_buffer
+xdetector TP TN DET REF ARM RAIL_OK ENI ENB NBIAS VDDD VSS     ortank_detector
+xcomp     DET REF ARM ENI ENB NBIAS READY VDDQ VSS             ortank_comparator
 
 * ---- estimated wire loads -------------------------------------------------------
+* VDD reaches each block through its own strap from the pin, so the benches
+* can read every branch's current. The header strap is wide top metal; the
+* others are 100 to 200 um of narrower metal.
+RWH       VDD   VDDH  0.05           ; wire, pin to header source, 0.3 mV at 6 mA
+RWB       VDD   VDDB  0.3            ; wire, pin to buffer, 0.7 mV at 2.4 mA
+RWL       VDD   VDDL  1              ; wire, pin to the code inverters
+RWD       VDD   VDDD  1              ; wire, pin to detector
+RWQ       VDD   VDDQ  1              ; wire, pin to comparator
+RWS       VDD   VDDS  1              ; wire, pin to bias
+RWR       VDD   VDDR  1              ; wire, pin to driver
 * Tank and source nodes are short, symmetric runs inside the core's footprint.
 * The coil leads themselves belong to the lumped coil model.
 CWTP      TP    VSS   8f             ; wire, tank to bank, buffer and detector taps

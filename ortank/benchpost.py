@@ -179,6 +179,10 @@ def buffer(folder):
         emit(f"f_{k}_ghz", measure.average_frequency(t[keep], vd[keep], end=end, cycles=CYCLES), 1e-9)
 
 
+# the supply straps of the top level, in the order that the deck writes them
+BRANCHES = ("header", "buffer", "logic", "detector", "comparator", "bias", "driver")
+
+
 def powerdown(folder):
     params = read_params(folder)
     t, (isupply, ipin, vpin, vddc) = waves(folder, "powerdown.txt", 4)
@@ -190,11 +194,18 @@ def powerdown(folder):
     if abs(early - late) > 0.05 * late:
         raise ValueError(f"supply current not settled: {early:g} A then {late:g} A")
     pin = abs(mean_over(t, ipin, middle, last))
+    # each block's share, through its supply strap from the VDD pin
+    tb, strap = waves(folder, "branches.txt", len(BRANCHES))
+    shares = [mean_over(tb, i, middle, last) for i in strap]
+    if abs(sum(shares) - late) > 0.02 * late:
+        raise ValueError(f"branch currents add to {sum(shares):g} A, the pin draws {late:g} A")
     emit("idd_ua", late + pin, 1e6)
     emit("ivdd_ua", late, 1e6)
     emit("iref_pin_na", pin, 1e9)
     emit("iref_pin_mv", mean_over(t, vpin, middle, last), 1e3)
     emit("vddc_mv", mean_over(t, vddc, middle, last), 1e3)
+    for name, share in zip(BRANCHES, shares):
+        emit(f"{name}_na", share, 1e9)
 
 
 def source_impedances(folder, side, state):
@@ -282,8 +293,9 @@ def main(argv=None):
         return 2
     try:
         BENCHES[argv[0]](folder)
-    except ValueError as err:
-        print(f"{argv[0]}: {err}", file=sys.stderr)
+    except (ValueError, KeyError, TypeError) as err:
+        # a missing key or a scalar where a list belongs is a garbled bench.txt
+        print(f"{argv[0]}: {type(err).__name__}: {err}", file=sys.stderr)
         return 1
     return 0
 

@@ -185,8 +185,9 @@ def evaluate(value, params):
 #              and pd explicitly, within 1% of the kit's formula for its w
 #              and ng
 #   mult       no instance of an ortank_* subcircuit carries m=
-#   resistor   resistors are X instances of rsil, rppd or rhigh, and plain R
-#              elements appear only in ortank_coils (the lumped coil model)
+#   resistor   resistors are X instances of rsil, rppd or rhigh; a plain R
+#              element appears in ortank_coils (the lumped coil model) or
+#              carries an inline comment holding the word wire
 #   capacitor  designed capacitors are X instances of cap_cmim, and a plain C
 #              element needs an inline comment holding the word wire
 #   inductor   L and K elements appear only in ortank_coils
@@ -272,7 +273,7 @@ def check_text(text, cell):
             else:
                 probs.append(Problem("device", no, f"{toks[0]}: {words[-1]} is not a device of the project"))
         elif kind == "r":
-            if not in_coils:
+            if not in_coils and not re.search(r"\bwires?\b", comment, re.IGNORECASE):
                 probs.append(Problem("resistor", no, f"{toks[0]}: plain resistor; use rsil, rppd or rhigh"))
         elif kind == "c":
             if not re.search(r"\bwires?\b", comment, re.IGNORECASE):

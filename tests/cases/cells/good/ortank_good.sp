@@ -15,6 +15,7 @@ xr2 a b vss rppd w=0.5u l=2u
 xr3 a b vss rhigh w=0.5u l=2u
 xc1 tp a cap_cmim w=10u l=10u
 cw1 tp vss 3f ; wire load to the buffer
+rw1 vdd a 0.5 ; wire, supply strap
 cw2 tn vss
 + 3f $ estimated wire
 xb1 tp tn vdd vss ortank_buffer

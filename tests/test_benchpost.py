@@ -1,0 +1,540 @@
+# ==========================================================================
+# test_benchpost.py   known-answer tests of the bench post-processors
+# ==========================================================================
+
+import contextlib
+import io
+import math
+import os
+import tempfile
+import unittest
+
+import numpy as np
+
+from ortank import benchpost
+
+VDD = 1.2     # V
+TEN = 1e-9    # s
+DT  = 1e-12   # s
+GHZ = 1e9
+NS  = 1e-9
+
+
+# --------------------------------------------------------------------------
+# synthetic waveforms
+
+
+def grid(*pieces):
+    """Time points from 0 of consecutive (stop, step) pieces, each ending on its stop."""
+    parts, start = [], 0.0
+    for stop, step in pieces:
+        count = round((stop - start) / step)
+        parts.append(start + (stop - start) * np.arange(count) / count)
+        start = stop
+    parts.append([start])
+    return np.concatenate(parts)
+
+
+def tone(t, ends, freqs, amps=1.0, phase=0.3):
+    """Sine of frequency freqs[k] and amplitude amps[k] up to ends[k].
+
+    The phase is carried across every step, so each state holds an exact
+    period of 1/freqs[k].
+    """
+    ends = np.asarray(ends, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    amps = np.broadcast_to(np.asarray(amps, dtype=float), freqs.shape)
+    starts = np.concatenate(([0.0], ends[:-1]))
+    cycles_before = np.concatenate(([0.0], np.cumsum(freqs[:-1] * np.diff(starts))))
+    state = np.minimum(np.searchsorted(ends, t, side="left"), ends.size - 1)
+    cycles = cycles_before[state] + freqs[state] * (t - starts[state])
+    return amps[state] * np.sin(2 * np.pi * cycles + phase)
+
+
+def ramp(t, *points):
+    """Piecewise-linear waveform through (time, value) points, flat outside."""
+    times, values = zip(*points)
+    return np.interp(t, times, values)
+
+
+def lorentz(f, centre, width, peak):
+    """Single-pole resonance: |z| = peak at centre and peak/sqrt(2) at centre +- width."""
+    return peak / (1.0 + 1j * (f - centre) / width)
+
+
+# --------------------------------------------------------------------------
+# run folder files
+
+
+def write_params(folder, name="bench.txt", **words):
+    def text(value):
+        if isinstance(value, (list, tuple)):
+            return ",".join(repr(float(v)) for v in value)
+        return repr(float(value))
+
+    with open(os.path.join(folder, name), "w", encoding="utf-8") as fh:
+        fh.write(" ".join(f"{key}={text(value)}" for key, value in words.items()) + "\n")
+
+
+def write_waves(folder, name, t, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [t, np.broadcast_to(vector, t.shape)]
+    np.savetxt(os.path.join(folder, name), np.column_stack(columns), fmt="%.15e")
+
+
+def write_ac(folder, side, state, f, z1, z2):
+    data = np.column_stack([f, z1.real, z1.imag, f, z2.real, z2.imag])
+    np.savetxt(os.path.join(folder, f"ac_{side}_{state}.txt"), data, fmt="%.15e")
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        if not line or line.startswith("#"):
+            continue
+        name, sep, number = line.partition(" = ")
+        if not sep or name in figures:
+            raise AssertionError(f"bad figure line {line!r}")
+        figures[name] = float(number)
+    return figures
+
+
+class BenchCase(unittest.TestCase):
+    def setUp(self):
+        scratch = tempfile.TemporaryDirectory()
+        self.addCleanup(scratch.cleanup)
+        self.folder = scratch.name
+
+    def run_bench(self, bench):
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            getattr(benchpost, bench)(self.folder)
+        self.printed = out.getvalue()
+        return parse_figures(self.printed)
+
+    def run_main(self, bench):
+        with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
+            return benchpost.main([bench, self.folder])
+
+    def assertFigure(self, figures, name, want, delta):
+        self.assertIn(name, figures)
+        self.assertAlmostEqual(figures[name], want, delta=delta, msg=name)
+
+
+# --------------------------------------------------------------------------
+# run folder access
+
+
+class ReadParams(BenchCase):
+    def write(self, text):
+        with open(os.path.join(self.folder, "bench.txt"), "w", encoding="utf-8") as fh:
+            fh.write(text)
+
+    def test_good_file(self):
+        self.write("ten=1e-09 vdd=1.2\nwindow=50e-9,60e-9 states=32\n")
+        params = benchpost.read_params(self.folder)
+        self.assertEqual(params, {"ten": 1e-9, "vdd": 1.2, "window": [50e-9, 60e-9], "states": 32.0})
+
+    def test_other_name(self):
+        with open(os.path.join(self.folder, "op_3.txt"), "w", encoding="utf-8") as fh:
+            fh.write("vddc=1.15 code=3.002\n")
+        self.assertEqual(benchpost.read_params(self.folder, "op_3.txt"), {"vddc": 1.15, "code": 3.002})
+
+    def test_missing_file(self):
+        with self.assertRaises(ValueError):
+            benchpost.read_params(self.folder)
+
+    def test_empty_file(self):
+        self.write(" \n\n")
+        with self.assertRaises(ValueError):
+            benchpost.read_params(self.folder)
+
+    def test_garbled_words(self):
+        for word in ("vdd1.2", "vdd=", "=1.2", "vdd=1.2V", "ends=30e-9,,42e-9", "vdd=nan", "vdd=1.2=3"):
+            with self.subTest(word=word), self.assertRaises(ValueError):
+                self.write(f"ten=1e-09 {word}\n")
+                benchpost.read_params(self.folder)
+
+
+class MeanOver(unittest.TestCase):
+    def test_linear_on_unequal_steps(self):
+        # 2 + 3e9 t averages to 2 + 3e9 (start + end) / 2 over any window
+        t = np.array([0.0, 0.1, 0.15, 0.6, 0.65, 1.7, 2.0, 3.3, 4.0]) * NS
+        y = 2.0 + 3e9 * t
+        for start, end in ((0.12, 3.1), (0.0, 4.0), (0.62, 0.64), (1.7, 3.3)):
+            with self.subTest(start=start, end=end):
+                want = 2.0 + 3e9 * 0.5 * (start + end) * NS
+                self.assertAlmostEqual(benchpost.mean_over(t, y, start * NS, end * NS), want, delta=1e-12)
+
+    def test_step_weighted_by_time(self):
+        # 1 for 0.9 ns and 5 for 0.1 ns, where a plain sample mean would give 3
+        t = np.array([0.0, 0.9, 0.9001, 1.0]) * NS
+        y = np.array([1.0, 1.0, 5.0, 5.0])
+        self.assertAlmostEqual(benchpost.mean_over(t, y, 0.0, 1.0 * NS), 1.3998, delta=1e-9)
+
+    def test_window_outside_record(self):
+        t = np.linspace(1.0, 4.0, 7) * NS
+        y = np.ones_like(t)
+        for start, end in ((0.5, 2.0), (2.0, 4.5), (3.0, 2.0), (2.0, 2.0)):
+            with self.subTest(start=start, end=end), self.assertRaises(ValueError):
+                benchpost.mean_over(t, y, start * NS, end * NS)
+
+
+class CrossingTime(unittest.TestCase):
+    # triangle 0 -> 1 -> 0 -> 1 -> 0 over 4 ns
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * NS
+    v = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+
+    def test_rising_and_falling(self):
+        cases = ((0.0, False, 0.25), (0.0, True, 1.75), (0.5, False, 2.25),
+                 (0.5, True, 1.75), (2.0, True, 3.75), (2.5, False, None))
+        for after, falling, want in cases:
+            with self.subTest(after=after, falling=falling):
+                got = benchpost.crossing_time(self.t, self.v, 0.25, after * NS, falling=falling)
+                if want is None:
+                    self.assertIsNone(got)
+                else:
+                    self.assertAlmostEqual(got, want * NS, delta=1e-21)
+
+    def test_level(self):
+        self.assertAlmostEqual(benchpost.crossing_time(self.t, self.v, 0.8, 0.0), 0.8 * NS, delta=1e-21)
+        self.assertAlmostEqual(benchpost.crossing_time(self.t, self.v, 0.8, 0.0, falling=True), 1.2 * NS,
+                               delta=1e-21)
+
+
+# --------------------------------------------------------------------------
+# benches
+
+
+class Tuning(BenchCase):
+    ENDS = [30e-9, 42e-9, 54e-9, 66e-9]
+
+    def write_run(self, freqs):
+        write_params(self.folder, code=4, ends=self.ENDS, vtune=[0.2, 1.0, 1.0, 0.2])
+        t = grid((66e-9, DT))
+        write_waves(self.folder, "tuning.txt", t, tone(t, self.ENDS, freqs, 0.6))
+
+    def test_both_vtune_orders(self):
+        # code k spans 9.00 to 9.30 GHz and code k+1 8.75 to 9.15 GHz, so the
+        # centres are 200 MHz apart and the bands overlap by 150 MHz
+        for freqs in ([9.30, 9.00, 8.75, 9.15], [9.00, 9.30, 9.15, 8.75],
+                      [9.30, 9.00, 9.15, 8.75], [9.00, 9.30, 8.75, 9.15]):
+            with self.subTest(freqs=freqs):
+                self.write_run(np.array(freqs) * GHZ)
+                figures = self.run_bench("tuning")
+                self.assertFigure(figures, "f_high_ghz", 9.30, 1e-4)
+                self.assertFigure(figures, "f_low_ghz", 8.75, 1e-4)
+                self.assertFigure(figures, "overlap_pct", 75.0, 0.01)
+                self.assertFigure(figures, "fine_range_mhz", 300.0, 0.1)
+                self.assertFigure(figures, "fine_range_steps", 1.5, 1e-4)
+                self.assertFigure(figures, "step_mhz", 200.0, 0.1)
+                for label, f in zip(("f_k_lo_vt", "f_k_hi_vt", "f_k1_hi_vt", "f_k1_lo_vt"), freqs):
+                    self.assertFigure(figures, label + "_ghz", f, 1e-4)
+
+    def test_gap_is_negative(self):
+        # 9.20 to 9.40 and 8.90 to 9.10 GHz: 100 MHz gap over a 300 MHz step
+        self.write_run(np.array([9.40, 9.20, 8.90, 9.10]) * GHZ)
+        figures = self.run_bench("tuning")
+        self.assertFigure(figures, "overlap_pct", -100.0 / 3.0, 0.01)
+        self.assertFigure(figures, "fine_range_steps", 2.0 / 3.0, 1e-4)
+
+    def test_codes_out_of_order(self):
+        self.write_run(np.array([8.75, 9.15, 9.30, 9.00]) * GHZ)
+        self.assertEqual(self.run_main("tuning"), 1)
+
+    def test_missing_waveform(self):
+        write_params(self.folder, code=4, ends=self.ENDS, vtune=[0.2, 1.0, 1.0, 0.2])
+        self.assertEqual(self.run_main("tuning"), 1)
+
+    def test_three_ends(self):
+        self.write_run(np.array([9.30, 9.00, 8.75, 9.15]) * GHZ)
+        write_params(self.folder, code=4, ends=self.ENDS[:3], vtune=[0.2, 1.0, 1.0])
+        self.assertEqual(self.run_main("tuning"), 1)
+
+
+class Top(BenchCase):
+    def write_run(self, ready_rises=True):
+        write_params(self.folder, ten=TEN, vdd=VDD, window=[50e-9, 60e-9])
+        t = grid((49e-9, 10e-12), (60e-9, DT))
+        vd = 0.8 * np.sin(2 * np.pi * 9 * GHZ * t + 0.3)
+        vout = 0.25 * np.sin(2 * np.pi * 9 * GHZ * t + 1.1)
+
+        # READY has a power-up glitch before EN and rises through VDD/2 at 5.1 ns
+        glitch = [(0.2e-9, 0.0), (0.25e-9, VDD), (0.45e-9, VDD), (0.5e-9, 0.0)]
+        edge = [(5.0e-9, 0.0), (5.2e-9, VDD)] if ready_rises else []
+        ready = ramp(t, *glitch, *edge)
+
+        # ngspice counts the current that vsupply delivers as negative
+        isupply = ramp(t, (47e-9, -8e-3), (48e-9, -5e-3))
+        ipin = np.full_like(t, 50e-6)
+        vddc = np.full_like(t, 1.15)
+        write_waves(self.folder, "top.txt", t, vd, vout, ready, isupply, ipin, vddc)
+
+    def test_figures(self):
+        self.write_run()
+        figures = self.run_bench("top")
+        self.assertFigure(figures, "f_ghz", 9.0, 1e-4)
+        self.assertFigure(figures, "p_mw", 1.2 * (5.0 + 0.05), 1e-4)
+        self.assertFigure(figures, "idd_ma", 5.0, 1e-4)
+        self.assertFigure(figures, "swing_mvppd", 500.0, 0.5)
+        self.assertFigure(figures, "vddc_v", 1.15, 1e-5)
+        self.assertFigure(figures, "ready_ns", 4.1, 1e-4)
+
+    def test_ready_never_rises(self):
+        self.write_run(ready_rises=False)
+        figures = self.run_bench("top")
+        self.assertNotIn("ready_ns", figures)
+        self.assertFigure(figures, "p_mw", 6.06, 1e-4)
+
+
+class Startup(BenchCase):
+    SEED   = 1e-4     # V
+    FINAL  = 0.6      # V
+    TAU    = 0.8e-9   # s
+    T_RAIL = 2.5e-9   # s
+    F      = 9 * GHZ
+
+    def envelope(self, t):
+        """Self-limiting growth, SEED at T_RAIL and FINAL at the end."""
+        growth = (self.FINAL / self.SEED) ** 2 - 1.0
+        x = np.maximum(t - self.T_RAIL, 0.0)
+        return self.FINAL / np.sqrt(1.0 + growth * np.exp(-2.0 * x / self.TAU))
+
+    def t90(self):
+        # FINAL / sqrt(1 + G exp(-2 x / TAU)) = 0.9 FINAL at x = TAU/2 ln(G 0.81/0.19)
+        growth = (self.FINAL / self.SEED) ** 2 - 1.0
+        return self.T_RAIL + 0.5 * self.TAU * math.log(growth * 0.81 / 0.19)
+
+    def write_run(self):
+        write_params(self.folder, ten=TEN, vdd=VDD)
+        t = grid((2.4e-9, 10e-12), (50e-9, DT))
+        vd = np.where(t >= self.T_RAIL, self.envelope(t) * np.sin(2 * np.pi * self.F * (t - self.T_RAIL)), 0.0)
+        hg = ramp(t, (1.1e-9, 0.0), (1.3e-9, VDD), (11.9e-9, VDD), (12.1e-9, 0.0))
+        vddc = ramp(t, (1.2e-9, 0.0), (3.2e-9, VDD))
+        rail_ok = ramp(t, (2.4e-9, 0.0), (2.6e-9, VDD))
+        write_waves(self.folder, "startup.txt", t, vd, hg, vddc, rail_ok)
+
+    def test_figures(self):
+        self.write_run()
+        figures = self.run_bench("startup")
+        self.assertFigure(figures, "t90_ns", (self.t90() - TEN) / NS, 0.01)
+        self.assertFigure(figures, "rail_ok_ns", 1.5, 1e-4)
+        self.assertFigure(figures, "hg_half_ns", 11.0, 1e-4)
+        self.assertFigure(figures, "vddc_90_ns", 2.0, 1e-4)
+
+        # the largest sample in the 250 ps after RAIL_OK lies in its last cycle
+        self.assertIn("seed_mv", figures)
+        low = float(self.envelope(self.T_RAIL + 250e-12 - 1.0 / self.F)) / 1e-3
+        high = float(self.envelope(self.T_RAIL + 250e-12)) / 1e-3
+        self.assertGreaterEqual(figures["seed_mv"], low)
+        self.assertLessEqual(figures["seed_mv"], high * 1.0001)
+
+    def test_rail_ok_never_rises(self):
+        write_params(self.folder, ten=TEN, vdd=VDD)
+        t = grid((20e-9, DT))
+        vd = 0.6 * np.sin(2 * np.pi * self.F * t)
+        write_waves(self.folder, "startup.txt", t, vd, np.zeros_like(t), np.full_like(t, VDD), np.zeros_like(t))
+        self.assertEqual(self.run_main("startup"), 1)
+
+
+class Wakeup(BenchCase):
+    F_FINAL = 9 * GHZ
+    STOP    = 101e-9
+
+    def write_run(self, ready_rises=True):
+        write_params(self.folder, ten=TEN, vdd=VDD, guard=0)
+        t = grid((29.5e-9, 10e-12), (34e-9, DT), (97e-9, 10e-12), (self.STOP, DT))
+
+        # 800 ppm high before READY, 250 ppm high for 10 ns after it, then settled
+        ends = [30e-9, 40e-9, self.STOP]
+        freqs = self.F_FINAL * np.array([1 + 800e-6, 1 + 250e-6, 1.0])
+        vd = tone(t, ends, freqs, 0.6)
+
+        ready = ramp(t, (29.9e-9, 0.0), (30.1e-9, VDD)) if ready_rises else np.zeros_like(t)
+        hg = ramp(t, (1.1e-9, 0.0), (1.3e-9, VDD), (20e-9, VDD), (21e-9, 0.0))
+        rail_ok = ramp(t, (2.9e-9, 0.0), (3.1e-9, VDD))
+        detref = ramp(t, (0.0, 30e-3), (5e-9, -70e-3))
+        write_waves(self.folder, "wakeup.txt", t, vd, ready, hg, rail_ok, detref)
+
+    def check_common(self, figures):
+        self.assertFigure(figures, "rail_ok_ns", 2.0, 1e-4)
+        self.assertFigure(figures, "det_ref_mv", -30.0, 1e-3)
+        self.assertFigure(figures, "hg_start_ns", 19.05, 1e-4)
+
+    def test_ready_rises(self):
+        self.write_run()
+        figures = self.run_bench("wakeup")
+        self.assertFigure(figures, "low_ns", 29.0, 1e-4)
+        self.assertFigure(figures, "ready_ns", 29.0, 1e-4)
+        self.assertFigure(figures, "settle_ppm", 250.0, 1.0)
+        self.assertFigure(figures, "f_final_ghz", 9.0, 1e-4)
+        self.check_common(figures)
+
+    def test_ready_never_rises(self):
+        self.write_run(ready_rises=False)
+        figures = self.run_bench("wakeup")
+        self.assertFigure(figures, "low_ns", 100.0, 1e-4)
+        for name in ("ready_ns", "settle_ppm", "f_final_ghz"):
+            self.assertNotIn(name, figures)
+        self.check_common(figures)
+
+
+class Buffer(BenchCase):
+    ENDS = [30e-9, 42e-9]
+
+    def write_run(self, amps):
+        write_params(self.folder, ends=self.ENDS)
+        t = grid((24.5e-9, 10e-12), (30e-9, DT), (36.5e-9, 10e-12), (42e-9, DT))
+        freqs = np.array([9.3, 8.9]) * GHZ
+        vout = tone(t, self.ENDS, freqs, amps, phase=1.0)
+        vd = tone(t, self.ENDS, freqs, 0.7)
+        write_waves(self.folder, "buffer.txt", t, vout, vd)
+
+    def test_smaller_swing_in_both_orders(self):
+        for amps in ((0.30, 0.22), (0.22, 0.30)):
+            with self.subTest(amps=amps):
+                self.write_run(amps)
+                figures = self.run_bench("buffer")
+                self.assertFigure(figures, "swing_mvppd", 440.0, 0.5)
+                self.assertFigure(figures, "swing_0_mvppd", 2000 * amps[0], 0.5)
+                self.assertFigure(figures, "swing_1_mvppd", 2000 * amps[1], 0.5)
+                self.assertFigure(figures, "f_0_ghz", 9.3, 1e-4)
+                self.assertFigure(figures, "f_1_ghz", 8.9, 1e-4)
+
+
+class Powerdown(BenchCase):
+    WINDOWS = [641e-9, 841e-9, 1041e-9]
+
+    # unequal shares of the supply current, header first, as the deck writes them
+    SHARES = (0.40, 0.25, 0.05, 0.10, 0.08, 0.07, 0.05)
+
+    def write_run(self, isupply, ipin, shares=SHARES):
+        write_params(self.folder, tend=41e-9, vdd=VDD, windows=self.WINDOWS)
+        t = grid((1041e-9, 1e-9))
+        vpin = np.full_like(t, 0.35)
+        vddc = np.full_like(t, 0.02)
+        write_waves(self.folder, "powerdown.txt", t, isupply(t), np.full_like(t, ipin), vpin, vddc)
+        write_waves(self.folder, "branches.txt", t, *[-share * isupply(t) for share in shares])
+
+    def test_branch_shares(self):
+        for shares in (self.SHARES, self.SHARES[::-1]):
+            with self.subTest(shares=shares):
+                self.write_run(lambda t: self.after_burst(t, -2e-6), 0.4e-6, shares)
+                figures = self.run_bench("powerdown")
+                for name, share in zip(benchpost.BRANCHES, shares):
+                    self.assertFigure(figures, f"{name}_na", 2000 * share, 1e-4)
+
+    def test_branches_missing_one(self):
+        # the straps add to 95% of the pin current: a branch is not counted
+        self.write_run(lambda t: self.after_burst(t, -2e-6), 0.4e-6,
+                       (0.35, 0.25, 0.05, 0.10, 0.08, 0.07, 0.05))
+        self.assertEqual(self.run_main("powerdown"), 1)
+
+    def test_branches_file_missing(self):
+        self.write_run(lambda t: self.after_burst(t, -2e-6), 0.4e-6)
+        os.remove(os.path.join(self.folder, "branches.txt"))
+        self.assertEqual(self.run_main("powerdown"), 1)
+
+    @staticmethod
+    def after_burst(t, sleep):
+        return ramp(t, (41e-9, -5e-3), (200e-9, sleep))
+
+    def test_constant_currents(self):
+        for ipin in (-0.4e-6, 0.4e-6):
+            with self.subTest(ipin=ipin):
+                self.write_run(lambda t: self.after_burst(t, -2e-6), ipin)
+                figures = self.run_bench("powerdown")
+                self.assertFigure(figures, "idd_ua", 2.4, 1e-5)
+                self.assertFigure(figures, "ivdd_ua", 2.0, 1e-5)
+                self.assertFigure(figures, "iref_pin_na", 400.0, 1e-3)
+                self.assertFigure(figures, "iref_pin_mv", 350.0, 1e-3)
+                self.assertFigure(figures, "vddc_mv", 20.0, 1e-4)
+
+    def test_slow_drift_inside_limit(self):
+        # 2.06 uA at 641 ns to 2.00 uA at 1041 ns: 2.045 uA then 2.015 uA
+        self.write_run(lambda t: ramp(t, (641e-9, -2.06e-6), (1041e-9, -2.00e-6)), -0.4e-6)
+        figures = self.run_bench("powerdown")
+        self.assertFigure(figures, "ivdd_ua", 2.015, 1e-5)
+        self.assertFigure(figures, "idd_ua", 2.415, 1e-5)
+
+    def test_drift_beyond_limit(self):
+        # 3 uA at 641 ns to 2 uA at 1041 ns: 2.75 uA then 2.25 uA
+        self.write_run(lambda t: ramp(t, (641e-9, -3e-6), (1041e-9, -2e-6)), -0.4e-6)
+        with self.assertRaises(ValueError):
+            self.run_bench("powerdown")
+        self.assertEqual(self.run_main("powerdown"), 1)
+
+    def test_supply_sinking_current(self):
+        self.write_run(lambda t: self.after_burst(t, 2e-6), -0.4e-6)
+        self.assertEqual(self.run_main("powerdown"), 1)
+
+
+class Harmonics(BenchCase):
+    F0   = np.array([9.30, 9.20, 9.10, 9.00]) * GHZ
+    ENDS = [30e-9, 36e-9, 42e-9, 48e-9]
+    FREQ = np.linspace(12e9, 50e9, 381)
+
+    # offsets in percent of 3F0 (p and n side), 2F0 and 4F0 for each state
+    DM  = [(1.0, -0.5), (-2.5, 0.8), (0.3, -1.2), (0.6, 1.5)]
+    CM2 = [0.5, -1.5, 3.2, 1.0]
+    CM4 = [-4.1, 2.0, 0.7, -1.3]
+
+    def write_run(self, order=(0, 1, 2, 3), open_band=None, op=None):
+        write_params(self.folder, vdd=VDD, states=4, ends=self.ENDS)
+        t = grid((48e-9, DT))
+        write_waves(self.folder, "harmonics.txt", t, tone(t, self.ENDS, self.F0, 0.6))
+        self.peaks = []
+        for state, f0 in enumerate(self.F0):
+            vddc, code = (op or {}).get(state, (1.15, state + 0.004))
+            write_params(self.folder, f"op_{state}.txt", vddc=vddc, code=code)
+            row = order[state]
+            cm_targets = {"p": 2 * f0 * (1 + self.CM2[row] / 100), "n": 4 * f0 * (1 + self.CM4[row] / 100)}
+            for index, side in enumerate("pn"):
+                centre = 3 * f0 * (1 + self.DM[row][index] / 100)
+                # a 12 GHz half-width leaves both window edges within 3 dB of the peak
+                width = 12e9 if open_band == (state, side) else 1.5e9
+                zdm = lorentz(self.FREQ, centre, width, 400.0)
+                zcm = lorentz(self.FREQ, cm_targets[side], 1.0e9, 150.0)
+                write_ac(self.folder, side, state, self.FREQ, zcm + zdm / 4, zcm - zdm / 4)
+
+                # sampled maximum of |Zdm| inside 2.4 to 3.6 F0
+                window = self.FREQ[(self.FREQ >= 2.4 * f0) & (self.FREQ <= 3.6 * f0)]
+                nearest = window[np.argmin(np.abs(window - centre))]
+                self.peaks.append(100 * abs(nearest - 3 * f0) / (3 * f0))
+
+    def test_worst_state_in_both_orders(self):
+        for order in ((0, 1, 2, 3), (3, 2, 1, 0)):
+            with self.subTest(order=order):
+                self.write_run(order)
+                figures = self.run_bench("harmonics")
+                self.assertFigure(figures, "dm3_err_pct", 2.5, 0.005)
+                self.assertFigure(figures, "cm2_err_pct", 3.2, 0.005)
+                self.assertFigure(figures, "cm4_err_pct", 4.1, 0.005)
+                self.assertFigure(figures, "dm3_peak_err_pct", max(self.peaks), 0.002)
+
+    def test_band_not_closed(self):
+        self.write_run(open_band=(1, "n"))
+        figures = self.run_bench("harmonics")
+        self.assertNotIn("dm3_err_pct", figures)
+        self.assertIn("# dm3 undefined, state 1 side n", self.printed)
+        self.assertFigure(figures, "cm2_err_pct", 3.2, 0.005)
+        self.assertFigure(figures, "cm4_err_pct", 4.1, 0.005)
+        self.assertFigure(figures, "dm3_peak_err_pct", max(self.peaks), 0.002)
+
+    def test_bad_operating_point(self):
+        for state, (vddc, code) in ((2, (0.5, 2.0)), (1, (1.15, 3.0)), (3, (1.15, 2.0))):
+            with self.subTest(state=state, vddc=vddc, code=code):
+                self.write_run(op={state: (vddc, code)})
+                with self.assertRaises(ValueError):
+                    self.run_bench("harmonics")
+                self.assertEqual(self.run_main("harmonics"), 1)
+
+    def test_missing_ac_file(self):
+        self.write_run()
+        os.remove(os.path.join(self.folder, "ac_n_2.txt"))
+        self.assertEqual(self.run_main("harmonics"), 1)
+
+
+if __name__ == "__main__":
+    unittest.main()
