@@ -42,13 +42,12 @@ iproben   0        xdut.sn1 dc 0 ac 0
 .tran 2p 222n 0 2p
 .control
 set num_threads=1
-run
-wrdata harmonics.txt v(xdut.tp)-v(xdut.tn)
-echo "vdd=$&vdd states=32 ends=30e-9,36e-9,42e-9,48e-9,54e-9,60e-9,66e-9,72e-9,78e-9,84e-9,90e-9,96e-9,102e-9,108e-9,114e-9,120e-9,132e-9,138e-9,144e-9,150e-9,156e-9,162e-9,168e-9,174e-9,180e-9,186e-9,192e-9,198e-9,204e-9,210e-9,216e-9,222e-9" > bench.txt
 
-* Enabled operating point for every state. The post checks VDDC and the code
-* read back from the bank lines, because a failed operating point falls back
-* to a quiet one without an error.
+* Enabled operating point for every state, each found from the last one. The
+* sweeps come before the transient because Newton started from an oscillating
+* state does not converge at the slow corner. The post checks VDDC and the
+* code read back from the bank lines, because a failed operating point falls
+* back to a quiet one without an error.
 alter ven dc = $&vdd
 alter iref dc = 50e-6
 op
@@ -80,5 +79,17 @@ foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   set fname = "ac_n_{$state}.txt"
   wrdata $fname v(xdut.sn1) v(xdut.sn2)
 end
+
+* F0 of every state, from EN low again
+alter ven dc = 0
+alter iref dc = 0
+alter vcode0 dc = 0
+alter vcode1 dc = 0
+alter vcode2 dc = 0
+alter vcode3 dc = 0
+alter vtuning dc = 0.2
+run
+wrdata harmonics.txt v(xdut.tp)-v(xdut.tn)
+echo "vdd=$&vdd states=32 ends=30e-9,36e-9,42e-9,48e-9,54e-9,60e-9,66e-9,72e-9,78e-9,84e-9,90e-9,96e-9,102e-9,108e-9,114e-9,120e-9,132e-9,138e-9,144e-9,150e-9,156e-9,162e-9,168e-9,174e-9,180e-9,186e-9,192e-9,198e-9,204e-9,210e-9,216e-9,222e-9" > bench.txt
 .endc
 .end

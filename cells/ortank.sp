@@ -13,8 +13,13 @@ xdecap    VDDC VSS cap_cmim w=81.6u l=81.6u                    ; 10 pF, holds VD
 xcore     TP TN SP1 SP2 SN1 SN2 VTUNE CODE0 CODE1 CODE2 CODE3
 +         D0 D1 D2 D3 DB0 DB1 DB2 DB3 VDDL VSS                 ortank_core
 xcoils    TP TN SP1 SP2 VDDC SN1 SN2 VSS                       ortank_coils
+* With single-ended bits alone, a code step moved the PMOS side's common-mode
+* resonance about twice as far as F0, and the NMOS side's about 1.3 times as
+* far, so each side has its own split, set with the harmonics bench at tt.
 xsrcp     SP1 SP2 D0 D1 D2 D3 DB0 DB1 DB2 DB3 VSS              ortank_srcbank
++         wfix=7.1u wdiff=3.2u se=0.55 dif=0.45                ; 76 fF fixed, 15 fF differential
 xsrcn     SN1 SN2 D0 D1 D2 D3 DB0 DB1 DB2 DB3 VSS              ortank_srcbank
++         wfix=7.75u wdiff=1.9u se=0.7 dif=0.3                 ; 90 fF fixed, 5.4 fF differential
 
 * ---- readout ------------------------------------------------------------------
 xbuffer   TP TN OUTP OUTN ENI ENB NBIAS VDDB VSS               ortank_buffer
