@@ -55,10 +55,10 @@ cready    ready    0        10f
 * ---- start-up imbalance ------------------------------------------------------------
 * kick_q of differential charge (0.1 mV on the tank's 500 fF) is put on TP and
 * TN by a current pulse that follows RAIL_OK's rising edge, so the core is
-* seeded when it first has gain.
-bkick     xdut.tn  xdut.tp  i={kick_q/vdd*max(ddt(v(xdut.rail_ok)),0)}
+* seeded when it first has gain. The dead-core guard runs without it.
+bkick     xdut.tn  xdut.tp  i={(guard == 1 ? 0 : kick_q)/vdd*max(ddt(v(xdut.rail_ok)),0)}
 
 * ---- READY guard runs ----------------------------------------------------------------
-* guard 1 holds the core off with 20 ohm across the tank; guard 2 leaves IREF
-* at 0 A. READY must stay low in both.
+* guard 1 holds the core off with 20 ohm across the tank and no imbalance;
+* guard 2 leaves IREF at 0 A. READY must stay low in both.
 rdead     xdut.tp  xdut.tn  {guard == 1 ? 20 : 1e12}

@@ -63,7 +63,8 @@ under about 0.78 uA of leakage at that resistance. A two-high stack gives the
 same leakage for the same resistance from L 0.3 um up and four times the gate
 charge. The header is one PMOS of 720 um at L 0.2 um (28 mV at slow, 1.10 uA at
 fast) instead of the planned stack, and the power-down row is held by the
-total (about 1.4 uA at fast with the discharge device).
+macro's total (1.56 uA at fast in the sign-off run, 1.10 uA of it in the
+header).
 
 7. Bias restart problems in the driver and bias cells
 -----------------------------------------------------
@@ -95,3 +96,84 @@ resonators to a loaded Q near 2, so the differential impedance stays within
 peak itself sits within 6% of 3F0 at tt. With the core off the same network
 shows the two designed humps with a closed band. Not fixed in this cut; the
 row is pending with the peak figure.
+
+10. READY rose inside the detector reset
+----------------------------------------
+
+At large amplitude the rectifier's output crossed the threshold while the
+detector was still shorting DET to REF, because the short let through a few
+millivolts of the coupled swing, and READY rose before the reset was over.
+The comparator's READY gate now takes the detector's ARM, the end of its
+reset, as a fourth input, so READY can't rise while the reset holds.
+
+11. READY came before the frequency had settled
+-----------------------------------------------
+
+The wake-up bench read a settling error of 6285 ppm at READY at the typical
+corner. The varactor feeds' time constant was 4.4 ns and the detector reset
+ended 9 ns after RAIL_OK, so the varactor bias was still moving when READY
+rose. The feeds are now rppd of 12 um (about 2.1 ns with the coupling
+capacitors), and an 80 fF capacitor delays ARM; the error fell to 45 to
+77 ppm at typical.
+
+12. Comparator glitch while the bias started
+--------------------------------------------
+
+With the second stage's mirror on the DET side, the mirror lagged its output
+while NBIAS rose, the stage read above threshold for a moment and READY
+pulsed. Both mirrors now sit on the REF side, so a lagging mirror reads below
+threshold and READY stays low.
+
+13. Buffer drew current for hundreds of ns after a burst
+--------------------------------------------------------
+
+With the pair's gates left at VDD in sleep, the tail node charged slowly
+through the subthreshold pair and the supply current decayed over hundreds of
+ns. The gate bias now goes to VSS with EN low.
+
+14. Detector and comparator leakage at the fast corner
+------------------------------------------------------
+
+The L 0.3 followers leak about 21 nA/um at the fast corner and 105 C, which
+alone took a large share of the power-down budget. Their drains are now
+switched off by ENB, and every stage in both cells is held at a rail in sleep
+through a small switch.
+
+15. Detector offset at the end of reset
+---------------------------------------
+
+Releasing the short between DET and REF split its channel and overlap charge
+between two nodes of unequal capacitance, so DET sat several millivolts above
+REF after the release. Half-size dummy devices on both nodes, turned on one
+gate delay after the short turns off, now take back that charge.
+
+16. Buffer tail current short at the slow corner
+------------------------------------------------
+
+The tail's mirror ratio fell at the slow corner because the diode's drain sat
+far below the tail's drain. A 2.6 kohm drop in the diode's drain puts the two
+near one voltage, so the 18:1 ratio holds there without a cascode.
+
+17. Common-mode resonances drifted off 2F0 and 4F0 across the codes
+-------------------------------------------------------------------
+
+With single-ended source bits alone, the harmonics bench at tt put the PMOS
+side's common-mode peak between 1.85 and 2.06 F0 and the NMOS side's between
+3.98 and 4.24 F0 (7.4% and 6.0% worst errors), while the differential peaks
+followed F0 within 3%. A code step moved the common-mode resonances about 2
+and 1.3 times as far as F0. Each source bit is now split into a single-ended
+pair and a series differential pair, which moves the differential resonance
+alone, and the two source banks take their own split and fixed capacitors.
+The worst errors at tt fell to 2.6% and 2.8%, with the differential peaks
+within 3.5%.
+
+18. Harmonics operating points failed at the slow corner
+--------------------------------------------------------
+
+At the slow corner every operating point of the harmonics sweeps failed
+(gmin and source stepping, then the transient fallback), and at the fast
+corner one state converged to a wrong solution with VDDC above VDD. The
+operating points were found after the long transient, so Newton started from
+an oscillating state. The sweeps now come before the transient, each state
+starting from the last one's solution, and every state converges at every
+corner.

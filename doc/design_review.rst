@@ -1,0 +1,145 @@
+.. ==========================================================================
+.. design_review.rst   review findings and the runs that cover them
+.. ==========================================================================
+
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had
+no part in it and worked from the requirements and the plan alone. Each
+finding below is a failing case that they showed by hand calculation; the
+plan was changed as stated, and no requirement was eased. A second reading of
+the plan added the cases S1 and S2. The last column names the test or run of
+this project that covers each case, and what that run showed.
+
+1. Findings
+-----------
+
+The table lists each finding with its severity, its fix and its coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A 0.1 mV imbalance set while EN is low rings down in about 0.35 ns, so
+       the core would start from solver round-off and start-up at slow,
+       code 15, would reach 25 to 28 ns.
+     - high
+     - The bench deposits the imbalance when RAIL_OK rises, as a current
+       pulse that follows RAIL_OK's edge.
+     - Startup bench at slow, both codes, in CI with the seed at 50 aC and
+       outside CI at 5 aC (``signoff sim signoff/ortank.toml startup
+       --corner slow --at kick_q=5e-18``): t90 at code 15 moved from 21.0 to
+       23.2 ns, about ln(10) growth constants of 0.9 ns, so the seed and not
+       round-off starts the core.
+   * - R2
+     - A 15 ns ramp plus 15 ns of start-up exceeds the 25 ns start-up row.
+     - high
+     - Ramp at most 10 ns and start-up at most 12 ns at every corner.
+     - The startup bench prints the times at which the header gate falls
+       through VDD/2 (``hg_half_ns``), VDDC reaches 90% (``vddc_90_ns``) and
+       RAIL_OK rises, at every corner.
+   * - R3
+     - At ss, -40 C and 1.14 V the pairs sit near weak inversion, and a longer
+       channel for more headroom adds capacitance roughly as L squared.
+     - high
+     - Length chosen from the gm/ID tables at the slow corner; AC-coupled
+       cross connections as the fallback.
+     - The tables (``tables/nmos_slow.csv``, ``tables/pmos_slow.csv``) gave
+       the NMOS its best gm per fF at L 0.2 um (83 uS/fF) and the PMOS at
+       L 0.13 um, and with those lengths the pairs fit the tank at the top
+       of the band, so the fallback was not needed. The tuning bench at
+       code 0 and the startup bench at slow, code 15, cover the choice.
+   * - R4
+     - A varactor on the tank's common mode inverts only for VTUNE above about
+       0.5 V, so the fine range at slow falls below one bank step.
+     - high
+     - Varactor gates AC-coupled and held at VSS through rppd; fine range at
+       least 1.25 steps at slow.
+     - The tuning bench prints each code's fine range in MHz and in steps
+       (``fine_range_steps``) at every corner. The VTUNE sweep in 0.1 V steps
+       at codes 7 and 8 was not run.
+   * - R5
+     - Coupled source resonators split into two humps, so a single peak is no
+       measure of the 3F0 alignment.
+     - high
+     - The peak's frequency is the centre of the band within 3 dB of the
+       maximum between 2.4 and 3.6 F0; both humps are printed.
+     - ``tests/test_measure.py`` holds the known-answer tests of the band
+       centre (two humps of known centre, unequal humps in both orders, a
+       single peak, a missing input). The harmonics bench prints the centre
+       and humps of every state.
+   * - R6
+     - A large fixed differential source capacitor lets one code track either
+       the 3F0 or the 2F0 and 4F0 resonances, not both.
+     - medium
+     - Fixed share at most 0.3; alignment budgeted at both VTUNE ends.
+     - The fixed differential capacitors are 15 fF on the PMOS side and
+       5.4 fF on the NMOS side, against 76 and 90 fF of fixed single-ended
+       capacitance, so the fixed share stays under 0.3 before the pairs' own
+       capacitance is counted. The harmonics bench covers every code at both
+       VTUNE ends at every corner.
+   * - R7
+     - The tank's common-mode step at wake-up reads as amplitude, so READY
+       could rise with a core that never starts.
+     - high
+     - Replica coupled through matched capacitors; detector held in reset
+       after RAIL_OK; READY needs amplitude and RAIL_OK.
+     - Project rows ``ready_guard_dead_core`` (no imbalance and 20 ohm
+       across the tank, every corner) and ``ready_guard_dead_core_mismatch``
+       (the same with 10 mismatch samples at tt): READY must stay low for the
+       whole 100 ns. The wake-up bench prints DET minus REF at RAIL_OK.
+   * - R8
+     - Switching the bias off in power-down delays wake-up, or returns 50 uA
+       through VDD when the IREF path opens.
+     - high
+     - IREF diode always connected; only the copies are switched; the ramp
+       current comes from the live diode.
+     - Project row ``ready_guard_no_iref`` (IREF at 0 A, every corner). The
+       wake-up bench prints when the header gate starts to fall
+       (``hg_start_ns``); the power-down bench prints the IREF pin voltage
+       and current.
+   * - R9
+     - A single header of the width that the slow corner needs leaks past the
+       2 uA power-down row at the fast corner and 105 C.
+     - high
+     - Stacked header and tail switch from an off-current sweep.
+     - ``tables/off_pmos_fast.csv`` showed that a stack gives no less leakage
+       than a single device of equal on-resistance from L 0.3 um up, so the
+       header is one PMOS at L 0.2 um (see the failure log). The power-down
+       bench prints the VDD current, the IREF pin current, VDDC and each
+       branch's current (header, buffer, code inverters, detector,
+       comparator, bias and driver), read through the supply straps of the
+       top level.
+   * - R10
+     - The CPU budget was too small and single runs too long.
+     - medium
+     - Tuning split into one run a code pair; model and phase noise into one
+       run a code.
+     - The README records each bench's CPU time at typical and the CI wall
+       time.
+   * - S1
+     - The 2 uA power-down row left out the 50 uA that the macro sinks from
+       IREF, and a reference that sleeps with the macro was not in the
+       wake-up budget.
+     - high
+     - The wake-up and power-down benches start and stop IREF with EN; the
+       power-down figure counts the pin current; the bias cell precharges
+       NBIAS at EN and the wake-up time includes the restart.
+     - ``powerdown.idd_ua`` is VDD current plus IREF pin current; every
+       wake-up run starts with IREF off.
+   * - S2
+     - With no defined threshold between rectifier and replica, READY could
+       rise with a dead core on a few millivolts of offset.
+     - high
+     - The comparator threshold is an IREF-derived current through a kit
+       resistor, about 6 sigma above the combined offset; READY is also
+       gated by the detector's reset.
+     - Project rows ``ready_guard_dead_core``,
+       ``ready_guard_dead_core_mismatch`` and ``ready_guard_no_iref``.
