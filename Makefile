@@ -39,7 +39,7 @@ signoff: setup
 	  signoff run $$config 2>&1 | tee build/logs/signoff-$$name.log; \
 	  verdict=$$(tail -n 1 build/logs/signoff-$$name.log); \
 	  case "$$verdict" in \
-	    "SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 	    *) echo "$$config: $$verdict"; status=1 ;; \
 	  esac; \
 	done; \

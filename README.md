@@ -36,7 +36,7 @@ The cells are listed in the following table.
 | Cell | Contents |
 |---|---|
 | ortank_core | NMOS and PMOS pairs, 4-bit differential bank with its switch bias inverters, PMOS varactors AC-coupled to the tank |
-| ortank_srcbank | fixed differential capacitor and 4-bit single-ended bank at one pair of source nodes (two instances) |
+| ortank_srcbank | fixed capacitors and a 4-bit bank of single-ended and differential pairs at one pair of source nodes (two instances, each with its own split) |
 | ortank_coils | L1, the halves of L2 and L3, their couplings and series resistances (lumped) |
 | ortank_header | PMOS power switch and the VDDC discharge device |
 | ortank_driver | slew-limited header gate driver and RAIL_OK |
@@ -77,13 +77,13 @@ that the row names (tt, slow and fast).
 |---|---|---|---|---|
 | band_top, highest frequency of codes 0 and 1 | at least 9.6 GHz | 10.03 GHz | fast | 10.10 GHz |
 | band_bottom, lowest frequency of codes 14 and 15 | at most 8.8 GHz | 8.55 GHz | fast | 8.44 GHz |
-| code_overlap, adjacent codes | at least 10% of a step | 95% | fast, code 7 | |
+| code_overlap, adjacent codes | at least 10% of a step | 95% | fast, code 7 | 111% |
 | dm_peak_3f0, differential source peak against 3F0 | at most 6% | not measured (band undefined) | | peak 3.5% |
 | cm_peak_2f0, common-mode peak against 2F0 | at most 6% | 12.3% (missed) | fast | 2.6% |
 | cm_peak_4f0, common-mode peak against 4F0 | at most 6% | 4.9% | slow | 2.7% |
 | output_swing, into 50 fF per side | at least 400 mVppd | 687 mVppd | slow, code 0 | 812 mVppd |
 | wake_time, EN to READY | at most 80 ns | 26.6 ns | slow, code 15 | 22.4 ns |
-| wake_settling, frequency error at READY | at most 2000 ppm | 230 ppm | slow, code 15 | 49 ppm |
+| wake_settling, frequency error at READY | at most 2000 ppm | 230 ppm | slow, code 15 | 65 ppm |
 | wake_time_mismatch, 10 samples at tt | at most 80 ns | 23.3 ns | | |
 | wake_settling_mismatch, 10 samples at tt | at most 2000 ppm | 63 ppm | | |
 | powerdown_current, VDD and IREF pin, EN low | at most 2 uA | 1.56 uA | fast | |
