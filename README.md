@@ -108,8 +108,9 @@ planted faults).
 
 The following table gives each testbench's CPU time at tt. Each run is one
 ngspice thread, and the figure is its wall time during the 8-way parallel CI
-run, which is close to its CPU time. The whole CI run took 28 minutes of wall
-time on 8 cores, with 218 minutes of CPU time.
+run, which is close to its CPU time. `.ci/run` on a clean clone with an empty
+HOME took 1687 s (28 minutes) of wall time on 8 cores, 1662 s of it in the
+sign-off run. A sign-off run uses about 218 minutes of CPU time.
 
 | Testbench | Runs at tt | CPU time a run | Analyses |
 |---|---|---|---|
