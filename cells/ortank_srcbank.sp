@@ -6,7 +6,8 @@
 
 * ---- fixed part -------------------------------------------------------------
 * The differential capacitor carries no common-mode current, so it trims the
-* 3F0 resonance against the 2F0 and 4F0 ones. Its share stays under 0.15.
+* 3F0 resonance against the 2F0 and 4F0 ones. Its share of the fixed
+* differential capacitance stays under 0.3.
 xcdiff    S1    S2    cap_cmim w={wdiff} l={wdiff}                 ; 1.5 fF/um2, 15 fF at 3.2 um
 xcfix1    S1    VSS   cap_cmim w={wfix} l={wfix}                   ; 76 fF at 7.1 um, with the pair's source capacitance
 xcfix2    S2    VSS   cap_cmim w={wfix} l={wfix}                   ; matched to xcfix1

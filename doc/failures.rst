@@ -78,11 +78,12 @@ at fast (a 24 fF capacitor to DONE_B cancels it); a slow timer tail drew
 (L 0.13 now); the precharge follower's drain switch leaked 55 nA with IREF off
 (two stacked devices now).
 
-8. EN to RAIL_OK is 11.1 ns at the slow corner
+8. EN to RAIL_OK is 11.0 ns at the slow corner
 ----------------------------------------------
 
-The 10 ns budget includes restarting the bias from a reference that sleeps
-with the macro. At 1.14 V and -40 C the precharge source is squeezed, so NBIAS
+The wake-up bench of the sign-off run gives 10.98 ns at slow. The 10 ns
+budget includes restarting the bias from a reference that sleeps with the
+macro. At 1.14 V and -40 C the precharge source is squeezed, so NBIAS
 stops about 55 mV short and the pin current must lift it past the detect
 threshold at 10 to 20 mV/ns. Not fixed in this cut. The start-up and wake-up
 rows still hold with it, since their budgets absorb the extra nanosecond.

@@ -340,6 +340,7 @@ BAD = {
     "ortank_default_area": "area",
     "ortank_mult": "mult",
     "ortank_plain_res": "resistor",
+    "ortank_plain_res_comment": "resistor",
     "ortank_kit_res": "resistor",
     "ortank_rfcap": "capacitor",
     "ortank_plain_cap": "capacitor",

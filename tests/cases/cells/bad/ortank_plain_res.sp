@@ -1,3 +1,3 @@
 .subckt ortank_plain_res a b
-r1 a b 1k ; bias resistor
+r1 a b 1k
 .ends
