@@ -4,19 +4,23 @@
 * ==========================================================================
 .include $ROOT/cells/ortank.sp
 .include $ROOT/benches/ports.inc
-.param code=0 sequence=1
+.param code=0 sequence=1 warm=1
 
 vcode0    c0_s     0        {vdd*(code-2*floor(code/2))}
 vcode1    c1_s     0        {vdd*(floor(code/2)-2*floor(code/4))}
 vcode2    c2_s     0        {vdd*(floor(code/4)-2*floor(code/8))}
 vcode3    c3_s     0        {vdd*(floor(code/8)-2*floor(code/16))}
-vtuning   vt_s     0        pwl(0 0.2 30n 0.2 30.1n 1.0)
+vtuning   vt_s     0        pwl(0 0.2 10n 0.2 10.1n 1.0)
 
-.tran 2p 42n 0 2p
+* ---- warm start ----------------------------------------------------------------
+.ic v(xdut.tp)=1.2 v(xdut.tn)=0
+.save v(outp) v(outn) v(xdut.tp) v(xdut.tn)
+
+.tran 2p 18n 0 2p
 .control
 set num_threads=1
 run
-echo "ends=30e-9,42e-9" > bench.txt
+echo "ends=10e-9,18e-9" > bench.txt
 wrdata buffer.txt v(outp)-v(outn) v(xdut.tp)-v(xdut.tn)
 .endc
 .end

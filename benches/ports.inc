@@ -5,7 +5,21 @@
 * last definition, so a deck or the sign-off run can override them.
 
 .param code=8 vtune=0.6 ten=1n tend=1 iref_ua=50 iref_gated=1
-.param kick_q=50e-18 guard=0 sequence=0
+.param kick_q=50e-18 guard=0 sequence=0 warm=0
+
+* ---- leaf cells ---------------------------------------------------------------
+* The sign-off run supplies the cells that its configuration lists and drops
+* these copies; a configuration that lists one cell takes the rest from here.
+.include $ROOT/cells/ortank_core.sp
+.include $ROOT/cells/ortank_codes.sp
+.include $ROOT/cells/ortank_srcbank.sp
+.include $ROOT/cells/ortank_coils.sp
+.include $ROOT/cells/ortank_bias.sp
+.include $ROOT/cells/ortank_driver.sp
+.include $ROOT/cells/ortank_header.sp
+.include $ROOT/cells/ortank_buffer.sp
+.include $ROOT/cells/ortank_detector.sp
+.include $ROOT/cells/ortank_comparator.sp
 
 * ---- supplies, 1 ohm and 0.5 nH each -------------------------------------------
 vsupply   vsup     0        {vdd}
@@ -16,7 +30,13 @@ lground   vss_l    0        0.5n
 
 * ---- enable, 1 kohm and 100 ps edges ---------------------------------------------
 * EN rises at ten and falls at tend (tend = 1 keeps it high for the run).
+* A warm deck (warm=1) holds EN and IREF on from the start and sets the tank
+* near its final swing with .ic, for benches that do not judge start-up.
+.if (warm == 0)
 ven       en_s     0        pwl(0 0 {ten} 0 {ten+100p} {vdd} {tend} {vdd} {tend+100p} 0)
+.else
+ven       en_s     0        {vdd}
+.endif
 ren       en_s     enm      1k
 
 * ---- code, 1 kohm, and tuning voltage -------------------------------------------------------
@@ -39,9 +59,13 @@ rtune     vt_s     vtunem   5k
 * ---- reference current, 1 Mohm and 1 pF across the source --------------------------
 * With iref_gated the chip's reference sleeps with the macro and starts at the
 * EN edge, so wake-up includes the bias restart.
+.if (warm == 0)
 iref      0        iref_n   pwl(0 {(1-iref_gated)*(guard == 2 ? 0 : iref_ua*1u)} {ten} {(1-iref_gated)*(guard == 2 ? 0 : iref_ua*1u)}
 +                           {ten+100p} {(guard == 2 ? 0 : iref_ua*1u)} {tend} {(guard == 2 ? 0 : iref_ua*1u)}
 +                           {tend+100p} {(1-iref_gated)*(guard == 2 ? 0 : iref_ua*1u)})
+.else
+iref      0        iref_n   {iref_ua*1u}
+.endif
 riref     iref_n   0        1meg
 ciref     iref_n   0        1p
 vipin     iref_n   irefm    0

@@ -8,11 +8,12 @@
 
 .csparam ten={ten}
 .csparam vdd={vdd}
-.tran 2p 60n 0 2p
+.save v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(ready) i(vsupply) i(vipin) v(xdut.vddc)
+.tran 2p 45n 0 2p
 .control
 set num_threads=1
 run
-echo "ten=$&ten vdd=$&vdd window=50e-9,60e-9" > bench.txt
+echo "ten=$&ten vdd=$&vdd window=35e-9,45e-9" > bench.txt
 wrdata top.txt v(xdut.tp)-v(xdut.tn) v(outp)-v(outn) v(ready) i(vsupply) i(vipin) v(xdut.vddc)
 .endc
 .end

@@ -1,30 +1,44 @@
 * ortank tuning: codes k and k+1 at both ends of VTUNE
 * ==========================================================================
-* tuning.sp   band edges, fine range and overlap of a code pair
+* tuning.sp   band edges, fine range, overlap and device stress
 * ==========================================================================
 .include $ROOT/cells/ortank.sp
 .include $ROOT/benches/ports.inc
-.param code=0 sequence=1 kick_q=5e-15
+.param code=0 sequence=1 warm=1 t1=8n t2=14n t3=22n t4=28n
 
 * ---- four states in one run --------------------------------------------------
-* code k at VTUNE 0.2 until 30 ns, then 1.0; code k+1 from 42 ns, VTUNE back
-* to 0.2 at 54 ns. Each state settles 10 ns before its 20 cycles are taken.
-vcode0    c0_s     0        pwl(0 {vdd*(code-2*floor(code/2))} 42n {vdd*(code-2*floor(code/2))}
-+                           42.1n {vdd*(code+1-2*floor((code+1)/2))})
-vcode1    c1_s     0        pwl(0 {vdd*(floor(code/2)-2*floor(code/4))} 42n {vdd*(floor(code/2)-2*floor(code/4))}
-+                           42.1n {vdd*(floor((code+1)/2)-2*floor((code+1)/4))})
-vcode2    c2_s     0        pwl(0 {vdd*(floor(code/4)-2*floor(code/8))} 42n {vdd*(floor(code/4)-2*floor(code/8))}
-+                           42.1n {vdd*(floor((code+1)/4)-2*floor((code+1)/8))})
-vcode3    c3_s     0        pwl(0 {vdd*(floor(code/8)-2*floor(code/16))} 42n {vdd*(floor(code/8)-2*floor(code/16))}
-+                           42.1n {vdd*(floor((code+1)/8)-2*floor((code+1)/16))})
-vtuning   vt_s     0        pwl(0 0.2 30n 0.2 30.1n 1.0 54n 1.0 54.1n 0.2)
+* Code k at VTUNE 0.2 V, code k+1 from t1, VTUNE 1.0 V from t2, code k again
+* from t3 to t4. VTUNE only ever steps up, because the varactors leave
+* inversion slowly and a falling step settles to 0.1% only after some 15 ns.
+* Each state ends with its 20 cycles.
+vcode0    c0_s     0        pwl(0 {vdd*(floor((code)/1)-2*floor((code)/2))} {t1} {vdd*(floor((code)/1)-2*floor((code)/2))} {t1+100p} {vdd*(floor((code+1)/1)-2*floor((code+1)/2))}
++                           {t3} {vdd*(floor((code+1)/1)-2*floor((code+1)/2))} {t3+100p} {vdd*(floor((code)/1)-2*floor((code)/2))})
+vcode1    c1_s     0        pwl(0 {vdd*(floor((code)/2)-2*floor((code)/4))} {t1} {vdd*(floor((code)/2)-2*floor((code)/4))} {t1+100p} {vdd*(floor((code+1)/2)-2*floor((code+1)/4))}
++                           {t3} {vdd*(floor((code+1)/2)-2*floor((code+1)/4))} {t3+100p} {vdd*(floor((code)/2)-2*floor((code)/4))})
+vcode2    c2_s     0        pwl(0 {vdd*(floor((code)/4)-2*floor((code)/8))} {t1} {vdd*(floor((code)/4)-2*floor((code)/8))} {t1+100p} {vdd*(floor((code+1)/4)-2*floor((code+1)/8))}
++                           {t3} {vdd*(floor((code+1)/4)-2*floor((code+1)/8))} {t3+100p} {vdd*(floor((code)/4)-2*floor((code)/8))})
+vcode3    c3_s     0        pwl(0 {vdd*(floor((code)/8)-2*floor((code)/16))} {t1} {vdd*(floor((code)/8)-2*floor((code)/16))} {t1+100p} {vdd*(floor((code+1)/8)-2*floor((code+1)/16))}
++                           {t3} {vdd*(floor((code+1)/8)-2*floor((code+1)/16))} {t3+100p} {vdd*(floor((code)/8)-2*floor((code)/16))})
+vtuning   vt_s     0        pwl(0 0.2 {t2} 0.2 {t2+100p} 1.0)
 
+* ---- warm start ----------------------------------------------------------------
+.ic v(xdut.tp)=1.2 v(xdut.tn)=0
+
+.include $ROOT/benches/stress.inc
 .csparam code={code}
-.tran 2p 66n 0 2p
+.csparam t1={t1}
+.csparam t2={t2}
+.csparam t3={t3}
+.csparam t4={t4}
+.tran 2p {t4} 0 2p
 .control
 set num_threads=1
 run
-echo "code=$&code ends=30e-9,42e-9,54e-9,66e-9 vtune=0.2,1.0,1.0,0.2" > bench.txt
+* states in the order code k low, k high, k+1 high, k+1 low
+echo "code=$&code ends=$&t1,$&t4,$&t3,$&t2 vtune=0.2,1.0,1.0,0.2" > bench.txt
 wrdata tuning.txt v(xdut.tp)-v(xdut.tn)
+set wr_singlescale
+set wr_vecnames
+wrdata stress.txt all
 .endc
 .end

@@ -7,10 +7,17 @@
 
 .param code=15 vtune=0.6 guard=0
 
+* ---- time step -------------------------------------------------------------
+* settle_ppm compares two frequencies of one run, so 4 ps serves where the
+* absolute frequency benches keep 2 ps. The guard runs hold a dead tank and
+* read READY alone, at 10 ps.
+.param tstep={guard > 0 ? 10e-12 : 4e-12}
+
 .csparam ten={ten}
 .csparam vdd={vdd}
 .csparam guard={guard}
-.tran 2p 101n 0 2p
+.save v(xdut.tp) v(xdut.tn) v(ready) v(xdut.hg) v(xdut.rail_ok) v(xdut.det) v(xdut.ref)
+.tran {tstep} 101n 0 {tstep}
 .control
 set num_threads=1
 run

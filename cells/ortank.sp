@@ -10,8 +10,10 @@ xheader   VDDH VDDC HG ENB VSS                                 ortank_header
 xdecap    VDDC VSS cap_cmim w=81.6u l=81.6u                    ; 10 pF, holds VDDC through 2F0 current pulses
 
 * ---- core and tank ------------------------------------------------------------
-xcore     TP TN SP1 SP2 SN1 SN2 VTUNE CODE0 CODE1 CODE2 CODE3
-+         D0 D1 D2 D3 DB0 DB1 DB2 DB3 VDDL VSS                 ortank_core
+xcore     TP TN SP1 SP2 SN1 SN2 VTUNE
++         D0 D1 D2 D3 DB0 DB1 DB2 DB3 VSS VDDL VSS             ortank_core
+xcodes    CODE0 CODE1 CODE2 CODE3 D0 D1 D2 D3 DB0 DB1 DB2 DB3
++         ENI VDDL VSS                                         ortank_codes
 xcoils    TP TN SP1 SP2 VDDC SN1 SN2 VSS                       ortank_coils
 * With single-ended bits alone, a code step moved the PMOS side's common-mode
 * resonance about twice as far as F0, and the NMOS side's about 1.3 times as

@@ -1,8 +1,8 @@
 * ==========================================================================
 * ortank_core.sp   complementary pairs, tuning bank and varactors
 * ==========================================================================
-.subckt ortank_core TP TN SP1 SP2 SN1 SN2 VTUNE CODE0 CODE1 CODE2 CODE3
-+ D0 D1 D2 D3 DB0 DB1 DB2 DB3 VDD VSS
+.subckt ortank_core TP TN SP1 SP2 SN1 SN2 VTUNE
++ D0 D1 D2 D3 DB0 DB1 DB2 DB3 VGB VDD VSS
 
 * ---- cross-coupled pairs ----------------------------------------------------
 * The pairs have no tail, so VDDC sets the current. NMOS at L 0.2 gives the
@@ -10,14 +10,14 @@
 * from length (40 uS/fF at L 0.13, 25 at L 0.2, pmos_slow), so it stays short.
 * At slow, code 15, the operating point gives gm 4.7 + 5.6 mS against about
 * 2.9 mS of tank loss, a loop gain near 1.7.
-xpp1      TP    TN    SP1   VDD  sg13_lv_pmos w=100u l=0.13u ng=50
-+ as=19.6p ad=19p ps=123.6u pd=119u                            ; 2.2 uA/um, 44 uS/um at 0.57 V (pmos_slow)
-xpp2      TN    TP    SP2   VDD  sg13_lv_pmos w=100u l=0.13u ng=50
-+ as=19.6p ad=19p ps=123.6u pd=119u                            ; matched to xpp1
-xpn1      TP    TN    SN1   VSS  sg13_lv_nmos w=40u l=0.2u ng=20
-+ as=8.2p ad=7.6p ps=52.2u pd=47.6u                            ; 10.5 uA/um, 143 uS/um at 0.57 V (nmos_slow)
-xpn2      TN    TP    SN2   VSS  sg13_lv_nmos w=40u l=0.2u ng=20
-+ as=8.2p ad=7.6p ps=52.2u pd=47.6u                            ; matched to xpn1
+xpp1      TP    TN    SP1   VDD  sg13_lv_pmos w=100u l=0.13u ng=20
++ as=34p ad=19p ps=213.6u pd=107.6u                            ; 2.2 uA/um, 44 uS/um at 0.57 V (pmos_slow)
+xpp2      TN    TP    SP2   VDD  sg13_lv_pmos w=100u l=0.13u ng=20
++ as=34p ad=19p ps=213.6u pd=107.6u                            ; matched to xpp1
+xpn1      TP    TN    SN1   VSS  sg13_lv_nmos w=40u l=0.2u ng=10
++ as=13.6p ad=7.6p ps=86.8u pd=43.8u                           ; 10.5 uA/um, 143 uS/um at 0.57 V (nmos_slow)
+xpn2      TN    TP    SN2   VSS  sg13_lv_nmos w=40u l=0.2u ng=10
++ as=13.6p ad=7.6p ps=86.8u pd=43.8u                           ; matched to xpn1
 
 * ---- fixed tank capacitor ---------------------------------------------------
 * MIM share in the tank, so that F0 follows the cap corner as the source
@@ -32,98 +32,42 @@ xcfix     TP    TN    cap_cmim w=6.3u l=6.3u                    ; 60 fF differen
 * code step settles as fast as the small bits do.
 xcb0p     TP    BA0   cap_cmim w=4.000u l=4.000u                ; 24 fF, 12 fF differential step
 xcb0n     TN    BB0   cap_cmim w=4.000u l=4.000u                ; matched to xcb0p
-xsw0      BA0   D0    BB0   VSS  sg13_lv_nmos w=12u l=0.13u ng=6
-+ as=2.88p ad=2.28p ps=18.88u pd=14.28u                        ; 55 ohm on at tt, bit Q 27 at 9 GHz
+xsw0      BA0   D0    BB0   VSS  sg13_lv_nmos w=12u l=0.13u ng=4
++ as=2.28p ad=3.18p ps=13.52u pd=20.12u                        ; 55 ohm on at tt, bit Q 27 at 9 GHz
 xrba0     BA0   DB0   VSS   rppd w=0.5u l=40u                   ; 21 kohm bias feed
 xrbb0     BB0   DB0   VSS   rppd w=0.5u l=40u                   ; matched to xrba0
 xcb1p     TP    BA1   cap_cmim w=5.657u l=5.657u                ; 48 fF, 24 fF differential step
 xcb1n     TN    BB1   cap_cmim w=5.657u l=5.657u                ; matched to xcb1p
-xsw1      BA1   D1    BB1   VSS  sg13_lv_nmos w=24u l=0.13u ng=12
-+ as=5.16p ad=4.56p ps=33.16u pd=28.56u                        ; 27.5 ohm on at tt, bit Q 27 at 9 GHz
+xsw1      BA1   D1    BB1   VSS  sg13_lv_nmos w=24u l=0.13u ng=6
++ as=4.56p ad=5.76p ps=26.28u pd=34.88u                        ; 27.5 ohm on at tt, bit Q 27 at 9 GHz
 xrba1     BA1   DB1   VSS   rppd w=0.5u l=40u                   ; 21 kohm bias feed
 xrbb1     BB1   DB1   VSS   rppd w=0.5u l=40u                   ; matched to xrba1
 xcb2p     TP    BA2   cap_cmim w=8.000u l=8.000u                ; 96 fF, 48 fF differential step
 xcb2n     TN    BB2   cap_cmim w=8.000u l=8.000u                ; matched to xcb2p
-xsw2      BA2   D2    BB2   VSS  sg13_lv_nmos w=48u l=0.13u ng=24
-+ as=9.72p ad=9.12p ps=61.72u pd=57.12u                        ; 13.8 ohm on at tt, bit Q 27 at 9 GHz
+xsw2      BA2   D2    BB2   VSS  sg13_lv_nmos w=48u l=0.13u ng=8
++ as=9.12p ad=10.92p ps=51.04u pd=63.64u                       ; 13.8 ohm on at tt, bit Q 27 at 9 GHz
 xrba2     BA2   DB2   VSS   rppd w=0.5u l=10u                   ; 5 kohm bias feed, settles the bit in 1.3 ns
 xrbb2     BB2   DB2   VSS   rppd w=0.5u l=10u                   ; matched to xrba2
 xcb3p     TP    BA3   cap_cmim w=11.314u l=11.314u              ; 192 fF, 96 fF differential step
 xcb3n     TN    BB3   cap_cmim w=11.314u l=11.314u              ; matched to xcb3p
-xsw3      BA3   D3    BB3   VSS  sg13_lv_nmos w=96u l=0.13u ng=48
-+ as=18.84p ad=18.24p ps=118.8u pd=114.2u                      ; 6.88 ohm on at tt, bit Q 27 at 9 GHz
+xsw3      BA3   D3    BB3   VSS  sg13_lv_nmos w=96u l=0.13u ng=12
++ as=18.24p ad=20.64p ps=100.56u pd=117.16u                    ; 6.88 ohm on at tt, bit Q 27 at 9 GHz
 xrba3     BA3   DB3   VSS   rppd w=0.5u l=10u                   ; 5 kohm bias feed, settles the bit in 1.3 ns
 xrbb3     BB3   DB3   VSS   rppd w=0.5u l=10u                   ; matched to xrba3
 
-* ---- code inverters ---------------------------------------------------------
-* Leakage sets the size: 2 nA at fast for NMOS w 0.5 L 0.13 (off_nmos_fast),
-* 0.9 nA for PMOS w 0.5 L 0.2 (off_pmos_fast). The D stage drives 224 um of
-* switch gates, so it is wider to settle a code step within a nanosecond. D
-* comes from its own inverter pair, not from DB: the source banks load DB
-* through on switches, and a D taken from DB closes a loop that can latch the
-* bit in the wrong state.
-xinb0     DB0   CODE0 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; bias line, leakage bound
-xipb0     DB0   CODE0 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; bias line, holds DB against 10 kohm
-xinx0     DX0   CODE0 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
-xipx0     DX0   CODE0 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; leakage bound
-xind0     D0    DX0   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; gate line, 8 nA off at fast
-xipd0     D0    DX0   VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
-+ as=1.36p ad=0.76p ps=9.36u pd=4.76u                          ; gate line, 0.7 ns into 300 fF
-xinb1     DB1   CODE1 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; bias line, leakage bound
-xipb1     DB1   CODE1 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; bias line, holds DB against 10 kohm
-xinx1     DX1   CODE1 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
-xipx1     DX1   CODE1 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; leakage bound
-xind1     D1    DX1   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; gate line, 8 nA off at fast
-xipd1     D1    DX1   VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
-+ as=1.36p ad=0.76p ps=9.36u pd=4.76u                          ; gate line, 0.7 ns into 300 fF
-xinb2     DB2   CODE2 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; bias line, leakage bound
-xipb2     DB2   CODE2 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; bias line, holds DB against 10 kohm
-xinx2     DX2   CODE2 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
-xipx2     DX2   CODE2 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; leakage bound
-xind2     D2    DX2   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; gate line, 8 nA off at fast
-xipd2     D2    DX2   VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
-+ as=1.36p ad=0.76p ps=9.36u pd=4.76u                          ; gate line, 0.7 ns into 300 fF
-xinb3     DB3   CODE3 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; bias line, leakage bound
-xipb3     DB3   CODE3 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; bias line, holds DB against 10 kohm
-xinx3     DX3   CODE3 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
-xipx3     DX3   CODE3 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; leakage bound
-xind3     D3    DX3   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; gate line, 8 nA off at fast
-xipd3     D3    DX3   VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
-+ as=1.36p ad=0.76p ps=9.36u pd=4.76u                          ; gate line, 0.7 ns into 300 fF
-
 * ---- varactors --------------------------------------------------------------
 * Inversion-mode PMOS with source and drain on VTUNE and the well on VDD. The
-* gates are AC coupled and held at VSS, so the full 0.2 to 1.0 V of VTUNE
+* gates are AC coupled and held at VGB, so the full 0.2 to 1.0 V of VTUNE
 * reaches the channel whatever the tank's common mode. The gate feed is kept
 * near 2 ns, because the gates' DC level moves as the core starts and must
 * settle to about 2 fF of tank capacitance before READY.
 xccp      TP    VGP   cap_cmim w=11.5u l=11.5u                  ; 198 fF series capacitor
 xccn      TN    VGN   cap_cmim w=11.5u l=11.5u                  ; matched to xccp
-xvarp     VTUNE VGP   VTUNE VDD  sg13_lv_pmos w=30u l=0.5u ng=15
-+ as=6p ad=6p ps=38u pd=38u                                    ; fine range about 2 steps at tt
-xvarn     VTUNE VGN   VTUNE VDD  sg13_lv_pmos w=30u l=0.5u ng=15
-+ as=6p ad=6p ps=38u pd=38u                                    ; matched to xvarp
-xrvp      VGP   VSS   VSS   rppd w=0.5u l=12u                   ; 6 kohm, 2.1 ns with 340 fF
-xrvn      VGN   VSS   VSS   rppd w=0.5u l=12u                   ; matched to xrvp
+xvarp     VTUNE VGP   VTUNE VDD  sg13_lv_pmos w=30u l=0.5u ng=10
++ as=6.15p ad=6.15p ps=37.1u pd=37.1u                          ; fine range about 2 steps at tt
+xvarn     VTUNE VGN   VTUNE VDD  sg13_lv_pmos w=30u l=0.5u ng=10
++ as=6.15p ad=6.15p ps=37.1u pd=37.1u                          ; matched to xvarp
+xrvp      VGP   VGB   VSS   rppd w=0.5u l=12u                   ; 6 kohm, 2.1 ns with 340 fF
+xrvn      VGN   VGB   VSS   rppd w=0.5u l=12u                   ; matched to xrvp
 
 .ends ortank_core

@@ -19,7 +19,7 @@ import sys
 
 import numpy as np
 
-from ortank import measure
+from ortank import measure, stress
 
 CYCLES = 20
 
@@ -100,6 +100,27 @@ def tuning(folder):
     emit("step_mhz", step, 1e-6)
     for label, value in zip(("f_k_lo_vt", "f_k_hi_vt", "f_k1_hi_vt", "f_k1_lo_vt"), f):
         emit(label + "_ghz", value, 1e-9)
+    device_stress(folder, [(e - STRESS_WINDOW, e) for e in ends])
+
+
+# Settled part of each state read for device stress, about 30 cycles.
+STRESS_WINDOW = 3.3e-9
+
+
+def device_stress(folder, windows):
+    """Worst terminal voltage over every exposed device, then each group's."""
+    t, vectors = stress.read_named(os.path.join(folder, "stress.txt"))
+    found = stress.peaks(t, vectors, windows)
+    top = stress.worst(found)
+    print(f"# stress worst {top.device} v{top.terminals} {top.volts:.3f} V")
+    emit("stress_v", top.volts)
+    groups = {"pair": ("xpp", "xpn"), "varactor": ("xvar",), "bank": ("xsw",),
+              "srcbank": ("xsrcp", "xsrcn"), "buffer": ("xbuffer",)}
+    for group, prefixes in groups.items():
+        members = [p for p in found if p.device.startswith(prefixes)]
+        peak = stress.worst(members)
+        print(f"# stress {group} {peak.device} v{peak.terminals} {peak.volts:.3f} V")
+        emit(f"stress_{group}_v", peak.volts)
 
 
 def top(folder):
@@ -148,7 +169,11 @@ def wakeup(folder):
     vdd, ten = params["vdd"], params["ten"]
     stop = t[-1]
     rise = crossing_time(t, ready, vdd / 2, ten)
-    emit("low_ns", (stop if rise is None else rise) - ten, 1e9)
+    # READY must be low at EN's edge, or it has not been low at all
+    if np.interp(ten, t, ready) >= vdd / 2:
+        emit("low_ns", 0.0)
+    else:
+        emit("low_ns", (stop if rise is None else rise) - ten, 1e9)
     t_rail = crossing_time(t, rail_ok, vdd / 2, ten)
     if t_rail is not None:
         emit("rail_ok_ns", t_rail - ten, 1e9)

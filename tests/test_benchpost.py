@@ -12,6 +12,7 @@ import unittest
 import numpy as np
 
 from ortank import benchpost
+from tests import test_stress
 
 VDD = 1.2     # V
 TEN = 1e-9    # s
@@ -214,6 +215,10 @@ class Tuning(BenchCase):
         write_params(self.folder, code=4, ends=self.ENDS, vtune=[0.2, 1.0, 1.0, 0.2])
         t = grid((66e-9, DT))
         write_waves(self.folder, "tuning.txt", t, tone(t, self.ENDS, freqs, 0.6))
+        vectors = test_stress.quiet(0.3)
+        vectors["xdut.xcore.ba2"] = np.full_like(t[:1], 1.25)
+        tq = np.linspace(0.0, 66e-9, 67)
+        test_stress.write_named(self.folder, tq, {k: np.broadcast_to(v[:1], tq.shape) for k, v in vectors.items()})
 
     def test_both_vtune_orders(self):
         # code k spans 9.00 to 9.30 GHz and code k+1 8.75 to 9.15 GHz, so the
@@ -231,6 +236,8 @@ class Tuning(BenchCase):
                 self.assertFigure(figures, "step_mhz", 200.0, 0.1)
                 for label, f in zip(("f_k_lo_vt", "f_k_hi_vt", "f_k1_hi_vt", "f_k1_lo_vt"), freqs):
                     self.assertFigure(figures, label + "_ghz", f, 1e-4)
+                self.assertFigure(figures, "stress_v", 0.95, 1e-9)
+                self.assertFigure(figures, "stress_bank_v", 0.95, 1e-9)
 
     def test_gap_is_negative(self):
         # 9.20 to 9.40 and 8.90 to 9.10 GHz: 100 MHz gap over a 300 MHz step
@@ -342,7 +349,7 @@ class Wakeup(BenchCase):
     F_FINAL = 9 * GHZ
     STOP    = 101e-9
 
-    def write_run(self, ready_rises=True):
+    def write_run(self, ready_rises=True, ready=None):
         write_params(self.folder, ten=TEN, vdd=VDD, guard=0)
         t = grid((29.5e-9, 10e-12), (34e-9, DT), (97e-9, 10e-12), (self.STOP, DT))
 
@@ -351,7 +358,10 @@ class Wakeup(BenchCase):
         freqs = self.F_FINAL * np.array([1 + 800e-6, 1 + 250e-6, 1.0])
         vd = tone(t, ends, freqs, 0.6)
 
-        ready = ramp(t, (29.9e-9, 0.0), (30.1e-9, VDD)) if ready_rises else np.zeros_like(t)
+        if ready is None:
+            ready = ramp(t, (29.9e-9, 0.0), (30.1e-9, VDD)) if ready_rises else np.zeros_like(t)
+        else:
+            ready = ready(t)
         hg = ramp(t, (1.1e-9, 0.0), (1.3e-9, VDD), (20e-9, VDD), (21e-9, 0.0))
         rail_ok = ramp(t, (2.9e-9, 0.0), (3.1e-9, VDD))
         detref = ramp(t, (0.0, 30e-3), (5e-9, -70e-3))
@@ -378,6 +388,33 @@ class Wakeup(BenchCase):
         for name in ("ready_ns", "settle_ppm", "f_final_ghz"):
             self.assertNotIn(name, figures)
         self.check_common(figures)
+
+    # READY guard: the figure is how long READY stays low from EN's edge
+
+    def test_ready_high_throughout(self):
+        self.write_run(ready=lambda t: np.full_like(t, VDD))
+        figures = self.run_bench("wakeup")
+        self.assertFigure(figures, "low_ns", 0.0, 1e-9)
+        self.assertNotIn("ready_ns", figures)
+
+    def test_ready_high_then_falling(self):
+        self.write_run(ready=lambda t: ramp(t, (9.9e-9, VDD), (10.1e-9, 0.0)))
+        figures = self.run_bench("wakeup")
+        self.assertFigure(figures, "low_ns", 0.0, 1e-9)
+        self.assertNotIn("ready_ns", figures)
+
+    def test_ready_rising_at_30_ns(self):
+        self.write_run(ready=lambda t: ramp(t, (30.9e-9, 0.0), (31.1e-9, VDD)))
+        figures = self.run_bench("wakeup")
+        self.assertFigure(figures, "low_ns", 30.0, 1e-4)
+        self.assertFigure(figures, "ready_ns", 30.0, 1e-4)
+
+    def test_ready_column_missing(self):
+        write_params(self.folder, ten=TEN, vdd=VDD, guard=0)
+        t = grid((self.STOP, 10e-12))
+        vd = 0.6 * np.sin(2 * np.pi * self.F_FINAL * t)
+        write_waves(self.folder, "wakeup.txt", t, vd, np.zeros_like(t), np.zeros_like(t), np.zeros_like(t))
+        self.assertEqual(self.run_main("wakeup"), 1)
 
 
 class Buffer(BenchCase):

@@ -1,0 +1,88 @@
+* ==========================================================================
+* ortank_codes.sp   bank code drivers
+* ==========================================================================
+.subckt ortank_codes CODE0 CODE1 CODE2 CODE3 D0 D1 D2 D3 DB0 DB1 DB2 DB3
++ ENI VDD VSS
+
+* ---- code inverters ---------------------------------------------------------
+* Leakage sets the size: 2 nA at fast for NMOS w 0.5 L 0.13 (off_nmos_fast),
+* 0.9 nA for PMOS w 0.5 L 0.2 (off_pmos_fast). The D stage drives 224 um of
+* switch gates, so it is wider to settle a code step within a nanosecond. D
+* comes from its own inverter pair, not from DB: the source banks load DB
+* through on switches, and a D taken from DB closes a loop that can latch the
+* bit in the wrong state.
+xinb0     DBD0  CODE0 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; bias line, leakage bound
+xipb0     DBD0  CODE0 VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
++ as=1.36p ad=0.76p ps=9.36u pd=4.76u                          ; bias line, sources the divider
+xinx0     DX0   CODE0 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
+xipx0     DX0   CODE0 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; leakage bound
+xind0     D0    DX0   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; gate line, 8 nA off at fast
+xipd0     D0    DX0   VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
++ as=1.36p ad=0.76p ps=9.36u pd=4.76u                          ; gate line, 0.7 ns into 300 fF
+xinb1     DBD1  CODE1 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; bias line, leakage bound
+xipb1     DBD1  CODE1 VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
++ as=1.36p ad=0.76p ps=9.36u pd=4.76u                          ; bias line, sources the divider
+xinx1     DX1   CODE1 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
+xipx1     DX1   CODE1 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; leakage bound
+xind1     D1    DX1   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; gate line, 8 nA off at fast
+xipd1     D1    DX1   VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
++ as=1.36p ad=0.76p ps=9.36u pd=4.76u                          ; gate line, 0.7 ns into 300 fF
+xinb2     DBD2  CODE2 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; bias line, leakage bound
+xipb2     DBD2  CODE2 VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
++ as=1.36p ad=0.76p ps=9.36u pd=4.76u                          ; bias line, sources the divider
+xinx2     DX2   CODE2 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
+xipx2     DX2   CODE2 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; leakage bound
+xind2     D2    DX2   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; gate line, 8 nA off at fast
+xipd2     D2    DX2   VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
++ as=1.36p ad=0.76p ps=9.36u pd=4.76u                          ; gate line, 0.7 ns into 300 fF
+xinb3     DBD3  CODE3 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; bias line, leakage bound
+xipb3     DBD3  CODE3 VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
++ as=1.36p ad=0.76p ps=9.36u pd=4.76u                          ; bias line, sources the divider
+xinx3     DX3   CODE3 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
+xipx3     DX3   CODE3 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; leakage bound
+xind3     D3    DX3   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; gate line, 8 nA off at fast
+xipd3     D3    DX3   VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
++ as=1.36p ad=0.76p ps=9.36u pd=4.76u                          ; gate line, 0.7 ns into 300 fF
+
+* ---- off-state level of the bank lines -------------------------------------
+* An off switch sees its DB level plus the tank swing coupled through its bank
+* capacitor, so DB taken at VDD put 1.9 V across gate and drain at fast. Each
+* DB line is divided to about 0.55 VDD while the macro runs. The divider's foot
+* is switched by ENI, so in power-down the lines return to VDD and draw
+* nothing. The divider is stiff because the lines must settle to the bank's
+* off capacitance within the wake-up: at 15 kohm the frequency at READY was
+* still 1400 ppm off at code 0.
+xrds0     DBD0  DB0   VSS   rppd w=1u l=10u                   ; 2.6 kohm, divider top
+xrdp0     DB0   DF0   VSS   rppd w=1u l=12u                   ; 3.1 kohm, about 200 uA while high
+xdf0      DF0   ENI   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; divider foot, 8 nA off at fast
+xrds1     DBD1  DB1   VSS   rppd w=1u l=10u                   ; matched to xrds0
+xrdp1     DB1   DF1   VSS   rppd w=1u l=12u                   ; matched to xrdp0
+xdf1      DF1   ENI   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; matched to xdf0
+xrds2     DBD2  DB2   VSS   rppd w=1u l=10u                   ; matched to xrds0
+xrdp2     DB2   DF2   VSS   rppd w=1u l=12u                   ; matched to xrdp0
+xdf2      DF2   ENI   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; matched to xdf0
+xrds3     DBD3  DB3   VSS   rppd w=1u l=10u                   ; matched to xrds0
+xrdp3     DB3   DF3   VSS   rppd w=1u l=12u                   ; matched to xrdp0
+xdf3      DF3   ENI   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; matched to xdf0
+
+.ends ortank_codes
