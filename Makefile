@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables test signoff check main clean
+.PHONY: all setup tables test layout layout_png signoff check main clean
 
 all: check
 
@@ -30,8 +30,18 @@ tables: setup
 test: setup
 	$(PYTHON) -m unittest discover -s tests -t .
 
+# ---- drawn core ---------------------------------------------------------------------
+layout: build/gds/ortank_core.gds
+
+build/gds/ortank_core.gds: tools/core_layout.py $(VENV)/ready
+	@mkdir -p build/gds
+	$(PYTHON) tools/core_layout.py $@
+
+layout_png: build/gds/ortank_core.gds
+	$(PYTHON) tools/core_layout.py --png $< doc/core_layout.png
+
 # ---- sign-off, every configuration -------------------------------------------------
-signoff: setup
+signoff: setup layout
 	@mkdir -p build/logs
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
