@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables test layout layout_png signoff check main clean
+.PHONY: all setup tables test layout layout_png signoff check main crossings clean
 
 all: check
 
@@ -62,6 +62,14 @@ check: tables test signoff
 main: setup
 	signoff sim signoff/ortank.toml top --corner tt
 	$(PYTHON) tools/main_plot.py build/signoff/ortank.sim.top/spec/top/tt build/main
+
+# ---- crossings of the ranges, outside CI -------------------------------------------
+# Each block's shortest bench once at each crossing; the results are kept in
+# doc/crossings.rst.
+crossings: setup layout
+	signoff sim crossings/ortank_crossings.toml tuning startup wakeup buffer powerdown top harmonics \
+	  --samples 0 --out build/crossings
+	cat build/crossings/spec/table.md
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@
 .csparam ten={ten}
 .csparam vdd={vdd}
 .save v(xdut.tp) v(xdut.tn) v(xdut.hg) v(xdut.vddc) v(xdut.rail_ok)
-.tran 2p 50n 0 2p
+.tran 2p 42n 0 2p
 .control
 set num_threads=1
 run

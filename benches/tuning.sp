@@ -4,7 +4,7 @@
 * ==========================================================================
 .include $ROOT/cells/ortank.sp
 .include $ROOT/benches/ports.inc
-.param code=0 sequence=1 warm=1 t1=8n t2=14n t3=22n t4=28n
+.param code=0 sequence=1 warm=1 t1=6n t2=10.5n t3=17.5n t4=22n
 
 * ---- four states in one run --------------------------------------------------
 * Code k at VTUNE 0.2 V, code k+1 from t1, VTUNE 1.0 V from t2, code k again

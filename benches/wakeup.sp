@@ -8,10 +8,10 @@
 .param code=15 vtune=0.6 guard=0
 
 * ---- time step -------------------------------------------------------------
-* settle_ppm compares two frequencies of one run, so 4 ps serves where the
+* settle_ppm compares two frequencies of one run, so 5 ps serves where the
 * absolute frequency benches keep 2 ps. The guard runs hold a dead tank and
-* read READY alone, at 10 ps.
-.param tstep={guard > 0 ? 10e-12 : 4e-12}
+* read READY alone, at 20 ps.
+.param tstep={guard > 0 ? 20e-12 : 5e-12}
 
 .csparam ten={ten}
 .csparam vdd={vdd}

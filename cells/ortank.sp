@@ -39,14 +39,9 @@ RWD       VDD   VDDD  1              ; wire, pin to detector
 RWQ       VDD   VDDQ  1              ; wire, pin to comparator
 RWS       VDD   VDDS  1              ; wire, pin to bias
 RWR       VDD   VDDR  1              ; wire, pin to driver
-* Tank and source nodes are short, symmetric runs inside the core's footprint.
-* The coil leads themselves belong to the lumped coil model.
-CWTP      TP    VSS   8f             ; wire, tank to bank, buffer and detector taps
-CWTN      TN    VSS   8f             ; wire, matched to CWTP
-CWSP1     SP1   VSS   3f             ; wire, PMOS source to L2 lead
-CWSP2     SP2   VSS   3f             ; wire, matched to CWSP1
-CWSN1     SN1   VSS   3f             ; wire, NMOS source to L3 lead
-CWSN2     SN2   VSS   3f             ; wire, matched to CWSN1
+* The drawn core carries its own wiring; these are the runs outside it.
+CWTP      TP    VSS   4f             ; wire, core edge to buffer and detector taps
+CWTN      TN    VSS   4f             ; wire, matched to CWTP
 CWVDDC    VDDC  VSS   20f            ; wire, header to coil centre tap
 CWHG      HG    VSS   15f            ; wire, driver to header gates
 CWNB      NBIAS VSS   10f            ; wire, bias to buffer and detector

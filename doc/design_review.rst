@@ -143,3 +143,115 @@ The table lists each finding with its severity, its fix and its coverage.
        gated by the detector's reset.
      - Project rows ``ready_guard_dead_core``,
        ``ready_guard_dead_core_mismatch`` and ``ready_guard_no_iref``.
+
+2. Second round
+---------------
+
+The first cut's netlists, benches and waveforms were read at a second review,
+and the plan's revisions were read once more by one reviewer who had no part
+in them. The table lists each finding with its severity, its fix and its
+coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The alignment was measured at the balanced operating point, where the
+       pairs' full transconductance loads the source resonators to a loaded
+       Q near 2, so the 3F0 band was undefined and the 2F0 peak at fast was
+       flat (12.3%).
+     - high
+     - ALIGNMENT_FIX
+     - ALIGNMENT_RUN
+   * - T2
+     - Gate stress past the kit's 1.65 V: the pair sees the differential
+       swing, an off bank switch held at VDD sees VDD plus the coupled swing,
+       and a varactor at VTUNE 1.0 V nears 1.7 V.
+     - high
+     - Peak terminal voltages printed and held at 1.65 V at every corner;
+       switches and varactors mended by bias, the pair by its amplitude.
+     - Project row ``device_stress`` on the tuning bench at codes 0 and 14
+       (codes 0, 1, 14 and 15 at both VTUNE ends), every corner, with each
+       group's worst printed. The bank lines are now divided to about
+       0.55 VDD (failure log, entry 19): bank switches 1.31 V and source-bank
+       switches 1.27 V at fast. The varactors read 1.40 V at every corner, so
+       their gate level stays at VSS. The pairs read 1.81 V at fast and
+       1.69 V at tt, and the row is open in the pending list (entry 23).
+   * - T3
+     - The READY guard's figure took the first rising crossing after EN, so
+       a READY stuck high read 100 ns low and passed.
+     - high
+     - The figure is the time READY stays low from EN's edge, and it is
+       zero unless READY is low at that edge.
+     - ``tests/test_benchpost.py``: READY high throughout, high then falling
+       (both 0 ns), rising at 30 ns (30 ns) and a missing column (the post
+       fails).
+   * - T4
+     - The first cut's sign-off cost about 218 CPU-min on one machine and
+       574 on another, too much for CI on two cores.
+     - high
+     - Benches that do not judge start-up start near the final amplitude,
+       read 20 cycles a state and save only the nodes read; the wake-up
+       bench takes a 5 ps step, which only its frequency ratio reads; faults
+       aim at rows of three runs or fewer.
+     - Each bench's CPU time and the ratio against the first cut, measured
+       side by side on one machine, are recorded in the README.
+   * - T5
+     - A model built from small-signal capacitance cannot hold 1.5% of
+       frequency.
+     - high
+     - Nonlinear parts take a large-signal capacitance from driven block
+       transients.
+     - Not built yet: the model bench comes with the model, and the row
+       ``model_frequency`` stays in the pending list.
+   * - T6
+     - An amplitude limit can break start-up or wake-up at slow, and a
+       regulated VDDC is a loop whose RAIL_OK must follow VDDC.
+     - medium
+     - A tail must be a triode switch at slow with loop gain 1.5 shown; a
+       regulator's stability shown at every corner.
+     - No amplitude limit was added in this round, so start-up and wake-up
+       are unchanged (startup and wake-up rows at every corner). A regulated
+       VDDC remains the planned fix for the pairs' stress and will come with
+       its own review, stability runs and start-up runs.
+
+3. Loops and self-biased blocks
+-------------------------------
+
+The macro has no linear feedback amplifier and no regulator. The blocks that
+bias themselves or hold a regenerative loop, and the runs that show their
+start-up or their behaviour, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Block
+     - Loop or self-bias
+     - Where it is shown
+   * - Core (ortank_core)
+     - Cross-coupled pairs with no tail, biased by VDDC alone
+     - Startup bench at every corner, codes 0 and 15, from a 50 aC seed
+       (row ``startup``); the seed study of R1; dead-core guard rows
+   * - Bias (ortank_bias)
+     - Restart comparator and latch that precharge NBIAS at EN and detect
+       IREF
+     - Every wake-up run starts with IREF off (rows ``wake_time``,
+       ``wake_time_mismatch``); row ``ready_guard_no_iref`` with IREF at 0 A
+   * - Driver (ortank_driver)
+     - Full-on detect that ends the gate ramp and raises RAIL_OK
+     - Startup bench prints ``rail_ok_ns`` and ``hg_half_ns`` at every
+       corner; every wake-up run
+   * - Detector (ortank_detector)
+     - Reset timer charged from the detector's own bias
+     - Wake-up bench prints DET minus REF at RAIL_OK; dead-core guard rows
+   * - Comparator (ortank_comparator)
+     - Hysteresis by a steered threshold current, and a bias check that
+       holds READY low without NBIAS
+     - Dead-core and no-IREF guard rows at every corner and with mismatch

@@ -178,3 +178,90 @@ operating points were found after the long transient, so Newton started from
 an oscillating state. The sweeps now come before the transient, each state
 starting from the last one's solution, and every state converges at every
 corner.
+
+19. Bank switches past the gate rating
+--------------------------------------
+
+The device stress figure of the tuning bench put 1.91 V across gate and drain
+of the largest bank switch at the fast corner, code 0, and 1.84 V at tt. An
+off switch held its drain and source at DB, which sat at VDD, and the tank
+swing coupled through the bank capacitor added about 0.65 V on top. Each DB
+line is now divided to about 0.55 VDD while the macro runs, with the
+divider's foot switched by ENI so that it draws nothing in power-down. The
+worst bank figure fell to 1.31 V at fast, and the source-bank switches, which
+share the DB lines, from 1.56 to 1.27 V.
+
+20. Divided bank lines settled too slowly at wake-up
+----------------------------------------------------
+
+With the first divider (27 and 33 kohm of rhigh) the wake-up bench at tt,
+code 0, read the frequency at READY 1408 ppm from its final value, against
+73 ppm with the lines held still. In power-down the DB lines sit at VDD, and
+at wake-up they fell to their divided level with a time constant near 14 ns,
+set by the divider against the bank nodes behind the feed resistors. The
+divider is now 2.6 and 3.1 kohm of rppd, about 200 uA for each line that is
+high, and the frequency at READY is 73 ppm off at tt and 100 ppm at slow,
+code 0.
+
+21. A falling VTUNE step settled slowly in the warm tuning bench
+----------------------------------------------------------------
+
+With the tuning bench started near its final amplitude and each state cut to
+6 to 8 ns, the state read after VTUNE fell from 1.0 to 0.2 V was 0.1% below
+the value reached 16 ns after the step, while a rising step and a code step
+had settled within 0.02%. The varactors leave inversion slowly. The four
+states are now ordered so that VTUNE only rises (code k and k+1 at 0.2 V,
+then k+1 and k at 1.0 V).
+
+22. Warm-start buffer swing read low
+------------------------------------
+
+The buffer bench started near its final amplitude read 805 mVppd at its
+first state 10 ns after the start, against 815 mVppd from the bench that
+starts with EN, at tt, code 0. The tank swing was still creeping up. The
+first state now lasts 14 ns and reads 813 mVppd.
+
+23. Cross-coupled pairs past the gate rating
+--------------------------------------------
+
+The device stress figure put 1.81 V between gate and source of the NMOS pair
+at the fast corner, code 0 (1.77 V on the PMOS pair, 1.70 V between gate and
+drain), 1.69 V at tt and 1.57 V at slow. The sources swing below VSS and
+above VDDC with the source resonators, so gate to source exceeds the
+differential amplitude. The swing follows VDDC: lowering VDD from 1.26 to
+1.20 V at fast lowered the figure by 95 mV. A 5 ohm resistor in the header
+strap lowered it by 34 mV and a 10 ohm resistor in L3's centre-tap feed by
+61 mV, the second at the cost of the 4F0 common-mode resonance's Q. Neither
+spares the slow corner, where start-up needs the full VDDC, and the row stays
+open. The fix in view is a regulated VDDC whose target tracks the pairs'
+thresholds, which changes the architecture and needs its own review.
+
+24. Off-grid rows in the drawn core
+-----------------------------------
+
+The first DRC run of the drawn core flagged contact, gate, via, contact-bar
+and rppd rules around bank bit 1 and its feeds. The row centre was half of a
+MIM side that is not on the 5 nm grid, so each rectangle edge snapped on its
+own and fingers, contacts and cuts moved 5 nm against each other. Row centres
+and MIM origins are now snapped before anything is drawn from them.
+
+25. Gate pads under the minimum Metal1 area
+-------------------------------------------
+
+M1.d reported 45 contacted gate pads of 0.29 by 0.30 um (0.087 um2, below
+0.09 um2). The pads are now 0.31 um wide.
+
+26. Feed resistor end on a gate bar
+-----------------------------------
+
+M2.b flagged the far end of bit 3's feed resistor, which landed on the Metal2
+row of the varactor gate bar. The gate bar now lies on the varactor centre
+line, and the layout script stops if a feed end comes within 1 um of a bar.
+
+27. Source strips left open in LVS
+----------------------------------
+
+LVS left one source strip unmatched on each of SP1, SP2, SN1 and SN2. The
+Metal2 exits to the source risers started at the outer edge of the row, while
+the source buses end one island pitch inside it. The exits now start at the
+bus ends.
