@@ -4,52 +4,98 @@
 * ==========================================================================
 .include $ROOT/cells/ortank.sp
 .include $ROOT/benches/ports.inc
-.param sequence=1 kick_q=5e-15 vtune=0.6
+.param sequence=1 warm=1 vtune=0.6
+.option klu
 
-* ---- 32 states in one transient ----------------------------------------------
-* Codes 0 to 15 at VTUNE 0.2 V, then 0 to 15 at 1.0 V, 6 ns a state (12 ns
-* where VTUNE moves). F0 of each state is its last 20 cycles.
-vcode0    c0_s     0        dc 0 pwl(0 0 30n 0 30.1n {vdd} 36n {vdd} 36.1n 0 42n 0
-+ 42.1n {vdd} 48n {vdd} 48.1n 0 54n 0 54.1n {vdd} 60n {vdd}
-+ 60.1n 0 66n 0 66.1n {vdd} 72n {vdd} 72.1n 0 78n 0
-+ 78.1n {vdd} 84n {vdd} 84.1n 0 90n 0 90.1n {vdd} 96n {vdd}
-+ 96.1n 0 102n 0 102.1n {vdd} 108n {vdd} 108.1n 0 114n 0
-+ 114.1n {vdd} 120n {vdd} 120.1n 0 132n 0 132.1n {vdd} 138n {vdd}
-+ 138.1n 0 144n 0 144.1n {vdd} 150n {vdd} 150.1n 0 156n 0
-+ 156.1n {vdd} 162n {vdd} 162.1n 0 168n 0 168.1n {vdd} 174n {vdd}
-+ 174.1n 0 180n 0 180.1n {vdd} 186n {vdd} 186.1n 0 192n 0
-+ 192.1n {vdd} 198n {vdd} 198.1n 0 204n 0 204.1n {vdd} 210n {vdd}
-+ 210.1n 0 216n 0 216.1n {vdd})
-vcode1    c1_s     0        dc 0 pwl(0 0 36n 0 36.1n {vdd} 48n {vdd} 48.1n 0 60n 0
-+ 60.1n {vdd} 72n {vdd} 72.1n 0 84n 0 84.1n {vdd} 96n {vdd}
-+ 96.1n 0 108n 0 108.1n {vdd} 120n {vdd} 120.1n 0 138n 0
-+ 138.1n {vdd} 150n {vdd} 150.1n 0 162n 0 162.1n {vdd} 174n {vdd}
-+ 174.1n 0 186n 0 186.1n {vdd} 198n {vdd} 198.1n 0 210n 0
-+ 210.1n {vdd})
-vcode2    c2_s     0        dc 0 pwl(0 0 48n 0 48.1n {vdd} 72n {vdd} 72.1n 0 96n 0
-+ 96.1n {vdd} 120n {vdd} 120.1n 0 150n 0 150.1n {vdd} 174n {vdd}
-+ 174.1n 0 198n 0 198.1n {vdd})
-vcode3    c3_s     0        dc 0 pwl(0 0 72n 0 72.1n {vdd} 120n {vdd} 120.1n 0 174n 0
-+ 174.1n {vdd})
-vtuning   vt_s     0        dc 0.2 pwl(0 0.2 120n 0.2 120.1n 1.0)
+* ---- 32 states in one warm transient ---------------------------------------------
+* Codes 0 to 15 at VTUNE 0.2 V, then 0 to 15 at 1.0 V. A code state lasts
+* 3.8 ns (1.3 ns to settle, then 20 cycles), the first 6 ns and the VTUNE step
+* 8 ns. VTUNE only steps up, because the varactors leave inversion slowly.
+vcode0    c0_s     0        dc 0 pwl(0 0 6n 0 6.1n {vdd} 9.8n {vdd} 9.9n 0 13.6n 0
++ 13.7n {vdd} 17.4n {vdd} 17.5n 0 21.2n 0 21.3n {vdd} 25n {vdd} 25.1n 0 28.8n 0
++ 28.9n {vdd} 32.6n {vdd} 32.7n 0 36.4n 0 36.5n {vdd} 40.2n {vdd} 40.3n 0 44n 0
++ 44.1n {vdd} 47.8n {vdd} 47.9n 0 51.6n 0 51.7n {vdd} 55.4n {vdd} 55.5n 0 59.2n 0
++ 59.3n {vdd} 63n {vdd} 63.1n 0 71n 0 71.1n {vdd} 74.8n {vdd} 74.9n 0 78.6n 0
++ 78.7n {vdd} 82.4n {vdd} 82.5n 0 86.2n 0 86.3n {vdd} 90n {vdd} 90.1n 0 93.8n 0
++ 93.9n {vdd} 97.6n {vdd} 97.7n 0 101.4n 0 101.5n {vdd} 105.2n {vdd} 105.3n 0
++ 109n 0 109.1n {vdd} 112.8n {vdd} 112.9n 0 116.6n 0 116.7n {vdd} 120.4n {vdd}
++ 120.5n 0 124.2n 0 124.3n {vdd})
+vcode1    c1_s     0        dc 0 pwl(0 0 9.8n 0 9.9n {vdd} 17.4n {vdd} 17.5n 0 25n 0
++ 25.1n {vdd} 32.6n {vdd} 32.7n 0 40.2n 0 40.3n {vdd} 47.8n {vdd} 47.9n 0 55.4n 0
++ 55.5n {vdd} 63n {vdd} 63.1n 0 74.8n 0 74.9n {vdd} 82.4n {vdd} 82.5n 0 90n 0
++ 90.1n {vdd} 97.6n {vdd} 97.7n 0 105.2n 0 105.3n {vdd} 112.8n {vdd} 112.9n 0
++ 120.4n 0 120.5n {vdd})
+vcode2    c2_s     0        dc 0 pwl(0 0 17.4n 0 17.5n {vdd} 32.6n {vdd} 32.7n 0 47.8n 0
++ 47.9n {vdd} 63n {vdd} 63.1n 0 82.4n 0 82.5n {vdd} 97.6n {vdd} 97.7n 0 112.8n 0
++ 112.9n {vdd})
+vcode3    c3_s     0        dc 0 pwl(0 0 32.6n 0 32.7n {vdd} 63n {vdd} 63.1n 0 97.6n 0
++ 97.7n {vdd})
+vtuning   vt_s     0        dc 0.2 pwl(0 0.2 63n 0.2 63.1n 1.0)
+
+* ---- warm start ----------------------------------------------------------------
+.ic v(xdut.tp)=1.2 v(xdut.tn)=0
+.save v(xdut.tp) v(xdut.tn) v(xdut.sp1) v(xdut.sp2) v(xdut.sn1) v(xdut.sn2) v(xdut.vddc)
+.save v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.db0) v(xdut.db1) v(xdut.db2) v(xdut.db3)
 
 * ---- small-signal probes at the source nodes ------------------------------------
-* One side driven at a time; by symmetry Zdm = 2 (Z11 - Z21), Zcm = (Z11 + Z21) / 2.
+* One side driven at a time. By symmetry Zdm = 2 (Z11 - Z21) and
+* Zcm = (Z11 + Z21) / 2.
 iprobep   0        xdut.sp1 dc 0 ac 0
 iproben   0        xdut.sn1 dc 0 ac 0
 
+* ---- bank lines held at their running levels ----------------------------------------
+* The tank is measured with EN low, so that the pairs carry no current. EN low
+* returns the DB lines to VDD, so each line is tied through 1 ohm to the level
+* read at the enabled operating point. The ties are open (1 Tohm) otherwise.
+rhold_d0  xdut.d0  hold_d0  1e12
+vhold_d0  hold_d0  0        dc 0
+rhold_d1  xdut.d1  hold_d1  1e12
+vhold_d1  hold_d1  0        dc 0
+rhold_d2  xdut.d2  hold_d2  1e12
+vhold_d2  hold_d2  0        dc 0
+rhold_d3  xdut.d3  hold_d3  1e12
+vhold_d3  hold_d3  0        dc 0
+rhold_b0  xdut.db0 hold_b0  1e12
+vhold_b0  hold_b0  0        dc 0
+rhold_b1  xdut.db1 hold_b1  1e12
+vhold_b1  hold_b1  0        dc 0
+rhold_b2  xdut.db2 hold_b2  1e12
+vhold_b2  hold_b2  0        dc 0
+rhold_b3  xdut.db3 hold_b3  1e12
+vhold_b3  hold_b3  0        dc 0
+
+* ---- capacitance of the running pairs ----------------------------------------------
+* Each capacitor adds, from source to gate, what one pair device adds at its
+* source when it is driven hard on: two thirds of the rise of cgg from Vgs = 0
+* to VDD (the channel's share at the source in saturation), taken at the fast
+* corner, where it is largest (pmos_fast 100 um at L 0.13: 36.3 fF; nmos_fast
+* 40 um at L 0.2: 35.2 fF). The PMOS value also holds 7 fF of source junction,
+* because VDDC is at 0 V in the measured state and the source junction is
+* reverse biased by VDD instead of about 20 mV.
+.param cpair_p=44f cpair_n=36f
+crunp1    xdut.sp1 xdut.tn  1e-21
+crunp2    xdut.sp2 xdut.tp  1e-21
+crunn1    xdut.sn1 xdut.tn  1e-21
+crunn2    xdut.sn2 xdut.tp  1e-21
+
 .csparam vdd={vdd}
-.tran 2p 222n 0 2p
+.csparam cpair_p={cpair_p}
+.csparam cpair_n={cpair_n}
+.tran 2p 128n 0 2p
 .control
 set num_threads=1
 
-* Enabled operating point for every state, each found from the last one. The
-* sweeps come before the transient because Newton started from an oscillating
-* state does not converge at the slow corner. The post checks VDDC and the
-* code read back from the bank lines, because a failed operating point falls
-* back to a quiet one without an error.
-alter ven dc = $&vdd
-alter iref dc = 50e-6
+* ---- enabled operating point of every state ----
+* The post checks VDDC and the code read back from the bank lines, because a
+* failed operating point falls back to a quiet one without an error.
+let hold_d0 = vector(32)
+let hold_d1 = vector(32)
+let hold_d2 = vector(32)
+let hold_d3 = vector(32)
+let hold_b0 = vector(32)
+let hold_b1 = vector(32)
+let hold_b2 = vector(32)
+let hold_b3 = vector(32)
 op
 foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let code = $state - 16*floor($state/16)
@@ -68,21 +114,99 @@ foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   let op_code = (v(xdut.d0) + 2*v(xdut.d1) + 4*v(xdut.d2) + 8*v(xdut.d3))/vdd
   set fname = "op_{$state}.txt"
   echo "vddc=$&op_vddc code=$&op_code" > $fname
+  let const.hold_d0[$state] = v(xdut.d0)
+  let const.hold_d1[$state] = v(xdut.d1)
+  let const.hold_d2[$state] = v(xdut.d2)
+  let const.hold_d3[$state] = v(xdut.d3)
+  let const.hold_b0[$state] = v(xdut.db0)
+  let const.hold_b1[$state] = v(xdut.db1)
+  let const.hold_b2[$state] = v(xdut.db2)
+  let const.hold_b3[$state] = v(xdut.db3)
   alter iprobep acmag = 1
   alter iproben acmag = 0
-  ac lin 381 12g 50g
-  set fname = "ac_p_{$state}.txt"
+  ac lin 77 12g 50g
+  set fname = "op_p_{$state}.txt"
   wrdata $fname v(xdut.sp1) v(xdut.sp2)
   alter iprobep acmag = 0
   alter iproben acmag = 1
-  ac lin 381 12g 50g
-  set fname = "ac_n_{$state}.txt"
+  ac lin 77 12g 50g
+  set fname = "op_n_{$state}.txt"
   wrdata $fname v(xdut.sn1) v(xdut.sn2)
 end
 
-* F0 of every state, from EN low again
+* ---- tank with the pairs off, then with the running pairs' capacitance ----
 alter ven dc = 0
 alter iref dc = 0
+alter rhold_d0 = 1
+alter rhold_d1 = 1
+alter rhold_d2 = 1
+alter rhold_d3 = 1
+alter rhold_b0 = 1
+alter rhold_b1 = 1
+alter rhold_b2 = 1
+alter rhold_b3 = 1
+foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let code = $state - 16*floor($state/16)
+  let v0 = vdd*(code - 2*floor(code/2))
+  let v1 = vdd*(floor(code/2) - 2*floor(code/4))
+  let v2 = vdd*(floor(code/4) - 2*floor(code/8))
+  let v3 = vdd*(floor(code/8) - 2*floor(code/16))
+  let vt = 0.2 + 0.8*floor($state/16)
+  alter vcode0 dc = $&v0
+  alter vcode1 dc = $&v1
+  alter vcode2 dc = $&v2
+  alter vcode3 dc = $&v3
+  alter vtuning dc = $&vt
+  alter vhold_d0 dc = const.hold_d0[$state]
+  alter vhold_d1 dc = const.hold_d1[$state]
+  alter vhold_d2 dc = const.hold_d2[$state]
+  alter vhold_d3 dc = const.hold_d3[$state]
+  alter vhold_b0 dc = const.hold_b0[$state]
+  alter vhold_b1 dc = const.hold_b1[$state]
+  alter vhold_b2 dc = const.hold_b2[$state]
+  alter vhold_b3 dc = const.hold_b3[$state]
+  op
+  let off_vddc = v(xdut.vddc)
+  let off_bias = abs(v(xdut.db0) - const.hold_b0[$state]) + abs(v(xdut.db3) - const.hold_b3[$state])
+  set fname = "off_{$state}.txt"
+  echo "vddc=$&off_vddc bias_error=$&off_bias" > $fname
+  alter crunp1 = 1e-21
+  alter crunp2 = 1e-21
+  alter crunn1 = 1e-21
+  alter crunn2 = 1e-21
+  foreach load tank loaded
+    alter iprobep acmag = 1
+    alter iproben acmag = 0
+    ac lin 191 12g 50g
+    set fname = "{$load}_p_{$state}.txt"
+    wrdata $fname v(xdut.sp1) v(xdut.sp2)
+    alter iprobep acmag = 0
+    alter iproben acmag = 1
+    ac lin 191 12g 50g
+    set fname = "{$load}_n_{$state}.txt"
+    wrdata $fname v(xdut.sn1) v(xdut.sn2)
+    alter crunp1 = $&cpair_p
+    alter crunp2 = $&cpair_p
+    alter crunn1 = $&cpair_n
+    alter crunn2 = $&cpair_n
+  end
+end
+
+* ---- F0 of every state, warm start, EN high throughout ----
+alter ven dc = $&vdd
+alter iref dc = 50e-6
+alter rhold_d0 = 1e12
+alter rhold_d1 = 1e12
+alter rhold_d2 = 1e12
+alter rhold_d3 = 1e12
+alter rhold_b0 = 1e12
+alter rhold_b1 = 1e12
+alter rhold_b2 = 1e12
+alter rhold_b3 = 1e12
+alter crunp1 = 1e-21
+alter crunp2 = 1e-21
+alter crunn1 = 1e-21
+alter crunn2 = 1e-21
 alter vcode0 dc = 0
 alter vcode1 dc = 0
 alter vcode2 dc = 0
@@ -90,6 +214,6 @@ alter vcode3 dc = 0
 alter vtuning dc = 0.2
 run
 wrdata harmonics.txt v(xdut.tp)-v(xdut.tn)
-echo "vdd=$&vdd states=32 ends=30e-9,36e-9,42e-9,48e-9,54e-9,60e-9,66e-9,72e-9,78e-9,84e-9,90e-9,96e-9,102e-9,108e-9,114e-9,120e-9,132e-9,138e-9,144e-9,150e-9,156e-9,162e-9,168e-9,174e-9,180e-9,186e-9,192e-9,198e-9,204e-9,210e-9,216e-9,222e-9" > bench.txt
+echo "vdd=$&vdd cpair_p=$&cpair_p cpair_n=$&cpair_n states=32 ends=6e-9,9.8e-9,13.6e-9,17.4e-9,21.2e-9,25e-9,28.8e-9,32.6e-9,36.4e-9,40.2e-9,44e-9,47.8e-9,51.6e-9,55.4e-9,59.2e-9,63e-9,71e-9,74.8e-9,78.6e-9,82.4e-9,86.2e-9,90e-9,93.8e-9,97.6e-9,101.4e-9,105.2e-9,109e-9,112.8e-9,116.6e-9,120.4e-9,124.2e-9,128e-9" > bench.txt
 .endc
 .end

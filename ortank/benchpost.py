@@ -103,7 +103,7 @@ def tuning(folder):
     device_stress(folder, [(e - STRESS_WINDOW, e) for e in ends])
 
 
-# Settled part of each state read for device stress, about 30 cycles.
+# Last part of each state read for device stress, about 30 cycles.
 STRESS_WINDOW = 3.3e-9
 
 
@@ -233,13 +233,13 @@ def powerdown(folder):
         emit(f"{name}_na", share, 1e9)
 
 
-def source_impedances(folder, side, state):
+def source_impedances(folder, load, side, state):
     """Differential and common-mode impedance magnitudes at one source pair.
 
     The deck drives node 1 of the pair alone, so with the pair symmetric
     Zdm = 2 (Z11 - Z21) and Zcm = (Z11 + Z21) / 2.
     """
-    name = f"ac_{side}_{state}.txt"
+    name = f"{load}_{side}_{state}.txt"
     data = measure.read_wrdata(os.path.join(folder, name), ncols=6, pairs=False)
     f = data[:, 0]
     if np.any(data[:, 3] != f) or np.any(np.diff(f) <= 0):
@@ -249,51 +249,109 @@ def source_impedances(folder, side, state):
     return f, np.abs(2.0 * (z11 - z21)), np.abs(0.5 * (z11 + z21))
 
 
+# common-mode harmonic read at each side
+CM_HARMONIC = {"p": ("cm2", 2), "n": ("cm4", 4)}
+
+# VDDC above this share of VDD means the pairs were not off in the tank state
+TANK_VDDC_SHARE = 0.05
+
+# largest error of a held bank line in the tank state
+HOLD_ERROR_V = 0.01
+
+
+def source_alignments(folder, side, state, f0):
+    """Alignments of the Zdm band centre against 3F0 and of the Zcm peak
+    against 2F0 or 4F0, each between the tank and the loaded sweep.
+
+    Each entry is an Alignment, or the message of the measurement that failed.
+    """
+    key, harmonic = CM_HARMONIC[side]
+    peaks = {"dm3": [], key: []}
+    for load in ("tank", "loaded"):
+        f, zdm, zcm = source_impedances(folder, load, side, state)
+        for name, find in (("dm3", lambda: measure.band_centre(f, zdm, f0).centre),
+                           (key, lambda: measure.peak_near(f, zcm, harmonic * f0))):
+            try:
+                peaks[name].append(find())
+            except ValueError as err:
+                peaks[name].append(f"{load}: {err}")
+    result = {}
+    for name, target in (("dm3", 3 * f0), (key, harmonic * f0)):
+        failed = [p for p in peaks[name] if isinstance(p, str)]
+        result[name] = "; ".join(failed) if failed else measure.bounded_alignment(*peaks[name], target)
+    return result
+
+
+def operating_point_peaks(folder, side, state, f0):
+    """Sampled Zdm maximum in 2.4 to 3.6 F0 and the Zcm peak, or None for it."""
+    f, zdm, zcm = source_impedances(folder, "op", side, state)
+    window = (f >= 2.4 * f0) & (f <= 3.6 * f0)
+    if np.count_nonzero(window) < 3:
+        raise ValueError(f"op_{side}_{state}.txt: fewer than 3 points in 2.4 to 3.6 F0")
+    dm = f[window][np.argmax(zdm[window])]
+    try:
+        cm = measure.peak_near(f, zcm, CM_HARMONIC[side][1] * f0)
+    except ValueError:
+        cm = None
+    return dm, cm
+
+
 def harmonics(folder):
     params = read_params(folder)
     t, (vd,) = waves(folder, "harmonics.txt", 1)
     ends = params["ends"]
     if len(ends) != int(params["states"]):
         raise ValueError(f"bench.txt gives {len(ends)} state ends for {params['states']:g} states")
-    errors = {"dm3": [], "cm2": [], "cm4": [], "dm3_peak": []}
-    undefined = {"dm3": [], "cm2": [], "cm4": []}
     vdd = params["vdd"]
+    if not (params["cpair_p"] > 0 and params["cpair_n"] > 0):
+        raise ValueError("the running pairs' capacitance must be positive")
+    found = {"dm3": [], "cm2": [], "cm4": []}
+    places = {"dm3": [], "cm2": [], "cm4": []}
+    undefined = {"dm3": [], "cm2": [], "cm4": []}
+    op_errors = {"dm3": [], "cm2": [], "cm4": []}
     for state, end in enumerate(ends):
         op = read_params(folder, f"op_{state}.txt")
         if op["vddc"] < 0.9 * vdd or abs(op["code"] - state % 16) > 0.1:
             raise ValueError(f"state {state}: operating point VDDC {op['vddc']:g} V, code {op['code']:g}")
+        off = read_params(folder, f"off_{state}.txt")
+        if off["vddc"] > TANK_VDDC_SHARE * vdd or off["bias_error"] > HOLD_ERROR_V:
+            raise ValueError(f"state {state}: tank state VDDC {off['vddc']:g} V, bank lines off by {off['bias_error']:g} V")
         f0 = measure.average_frequency(t, vd, end=end, cycles=CYCLES)
         notes = [f"state {state}", f"code {state % 16}", f"F0 {f0 * 1e-9:.4f} GHz"]
         for side in ("p", "n"):
-            f, zdm, zcm = source_impedances(folder, side, state)
-            window = (f >= 2.4 * f0) & (f <= 3.6 * f0)
-            peak = f[window][np.argmax(zdm[window])]
-            errors["dm3_peak"].append(measure.error_pct(peak, 3 * f0))
-            try:
-                band = measure.band_centre(f, zdm, f0)
-            except ValueError as err:
-                undefined["dm3"].append(f"state {state} side {side}: {err}")
-                notes.append(f"{side} dm peak {peak / f0:.3f} F0, band undefined")
-            else:
-                errors["dm3"].append(measure.error_pct(band.centre, 3 * f0))
-                humps = " ".join(f"{h[0] / f0:.3f}" for h in band.humps)
-                notes.append(f"{side} dm centre {band.centre / f0:.3f} F0 humps {humps}")
-            key, harmonic = ("cm2", 2) if side == "p" else ("cm4", 4)
-            try:
-                cm = measure.peak_near(f, zcm, harmonic * f0)
-            except ValueError as err:
-                undefined[key].append(f"state {state} side {side}: {err}")
-                notes.append(f"{side} cm peak near {harmonic}F0 not found")
-            else:
-                errors[key].append(measure.error_pct(cm, harmonic * f0))
-                notes.append(f"{side} cm {cm / f0:.3f} F0")
+            for name, value in source_alignments(folder, side, state, f0).items():
+                place = f"state {state} (code {state % 16}) side {side}"
+                if isinstance(value, str):
+                    undefined[name].append(f"{place}: {value}")
+                    notes.append(f"{side} {name} undefined")
+                    continue
+                found[name].append(value)
+                places[name].append(place)
+                notes.append(f"{side} {name} {value.tank / f0:.3f} to {value.loaded / f0:.3f} F0")
+            key, harmonic = CM_HARMONIC[side]
+            op_dm, op_cm = operating_point_peaks(folder, side, state, f0)
+            op_errors["dm3"].append(measure.error_pct(op_dm, 3 * f0))
+            if op_cm is not None:
+                op_errors[key].append(measure.error_pct(op_cm, harmonic * f0))
         print("# " + ", ".join(notes))
-    emit("dm3_peak_err_pct", measure.worst_max(errors["dm3_peak"])[0])
     for key in ("dm3", "cm2", "cm4"):
         for line in undefined[key]:
             print(f"# {key} undefined, {line}")
-        if not undefined[key]:
-            emit(f"{key}_err_pct", measure.worst_max(errors[key])[0])
+        if undefined[key]:
+            continue
+        worst, index = measure.worst_alignment(found[key])
+        print(f"# {key} worst at {places[key][index]}")
+        emit(f"{key}_err_pct", worst.total)
+        emit(f"{key}_measured_pct", worst.measured)
+        emit(f"{key}_bound_pct", worst.bound)
+    # the enabled operating point's response, for information
+    emit("dm3_op_peak_err_pct", measure.worst_max(op_errors["dm3"])[0])
+    for key in ("cm2", "cm4"):
+        missing = len(ends) - len(op_errors[key])
+        if missing:
+            print(f"# {key} operating point: no peak at {missing} states")
+        else:
+            emit(f"{key}_op_err_pct", measure.worst_max(op_errors[key])[0])
 
 
 BENCHES = {

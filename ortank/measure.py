@@ -516,3 +516,43 @@ def worst_min(values: Sequence[float]):
     vals = _values(values)
     i = min(range(len(vals)), key=lambda k: (vals[k], k))
     return vals[i], i
+
+
+# --------------------------------------------------------------------------
+# alignment with a bounded error
+
+
+class Alignment(NamedTuple):
+    measured: float  # midpoint of the two peaks against the target, percent
+    bound: float     # half the spread of the two peaks, percent of the target
+    total: float     # measured + bound
+    tank: float      # peak of the tank with the pairs off
+    loaded: float    # peak with the running pairs' capacitance added
+
+
+def bounded_alignment(tank, loaded, target) -> Alignment:
+    """Alignment of a resonance whose frequency lies between two peaks.
+
+    The estimate is the midpoint of the two, and half their spread bounds its
+    error, so the total is the distance of the farther peak from the target.
+    """
+    tank = _number(tank, "tank")
+    loaded = _number(loaded, "loaded")
+    target = _number(target, "target")
+    if tank <= 0 or loaded <= 0 or target <= 0:
+        raise ValueError(f"frequencies must be positive, got {tank}, {loaded}, {target}")
+    measured = error_pct(0.5 * (tank + loaded), target)
+    bound = 50.0 * abs(tank - loaded) / target
+    return Alignment(measured, bound, measured + bound, tank, loaded)
+
+
+def worst_alignment(items: Sequence[Alignment]):
+    """(alignment with the largest total, its index), the first one on a tie."""
+    if items is None:
+        raise ValueError("alignments are missing")
+    items = list(items)
+    for i, item in enumerate(items):
+        if not isinstance(item, Alignment):
+            raise ValueError(f"alignments[{i}] is not an Alignment: {item!r}")
+    _, i = worst_max([item.total for item in items])
+    return items[i], i

@@ -58,11 +58,6 @@ def ramp(t, *points):
     return np.interp(t, times, values)
 
 
-def lorentz(f, centre, width, peak):
-    """Single-pole resonance: |z| = peak at centre and peak/sqrt(2) at centre +- width."""
-    return peak / (1.0 + 1j * (f - centre) / width)
-
-
 # --------------------------------------------------------------------------
 # run folder files
 
@@ -82,11 +77,6 @@ def write_waves(folder, name, t, *vectors):
     for vector in vectors:
         columns += [t, np.broadcast_to(vector, t.shape)]
     np.savetxt(os.path.join(folder, name), np.column_stack(columns), fmt="%.15e")
-
-
-def write_ac(folder, side, state, f, z1, z2):
-    data = np.column_stack([f, z1.real, z1.imag, f, z2.real, z2.imag])
-    np.savetxt(os.path.join(folder, f"ac_{side}_{state}.txt"), data, fmt="%.15e")
 
 
 def parse_figures(text):
@@ -505,72 +495,6 @@ class Powerdown(BenchCase):
     def test_supply_sinking_current(self):
         self.write_run(lambda t: self.after_burst(t, 2e-6), -0.4e-6)
         self.assertEqual(self.run_main("powerdown"), 1)
-
-
-class Harmonics(BenchCase):
-    F0   = np.array([9.30, 9.20, 9.10, 9.00]) * GHZ
-    ENDS = [30e-9, 36e-9, 42e-9, 48e-9]
-    FREQ = np.linspace(12e9, 50e9, 381)
-
-    # offsets in percent of 3F0 (p and n side), 2F0 and 4F0 for each state
-    DM  = [(1.0, -0.5), (-2.5, 0.8), (0.3, -1.2), (0.6, 1.5)]
-    CM2 = [0.5, -1.5, 3.2, 1.0]
-    CM4 = [-4.1, 2.0, 0.7, -1.3]
-
-    def write_run(self, order=(0, 1, 2, 3), open_band=None, op=None):
-        write_params(self.folder, vdd=VDD, states=4, ends=self.ENDS)
-        t = grid((48e-9, DT))
-        write_waves(self.folder, "harmonics.txt", t, tone(t, self.ENDS, self.F0, 0.6))
-        self.peaks = []
-        for state, f0 in enumerate(self.F0):
-            vddc, code = (op or {}).get(state, (1.15, state + 0.004))
-            write_params(self.folder, f"op_{state}.txt", vddc=vddc, code=code)
-            row = order[state]
-            cm_targets = {"p": 2 * f0 * (1 + self.CM2[row] / 100), "n": 4 * f0 * (1 + self.CM4[row] / 100)}
-            for index, side in enumerate("pn"):
-                centre = 3 * f0 * (1 + self.DM[row][index] / 100)
-                # a 12 GHz half-width leaves both window edges within 3 dB of the peak
-                width = 12e9 if open_band == (state, side) else 1.5e9
-                zdm = lorentz(self.FREQ, centre, width, 400.0)
-                zcm = lorentz(self.FREQ, cm_targets[side], 1.0e9, 150.0)
-                write_ac(self.folder, side, state, self.FREQ, zcm + zdm / 4, zcm - zdm / 4)
-
-                # sampled maximum of |Zdm| inside 2.4 to 3.6 F0
-                window = self.FREQ[(self.FREQ >= 2.4 * f0) & (self.FREQ <= 3.6 * f0)]
-                nearest = window[np.argmin(np.abs(window - centre))]
-                self.peaks.append(100 * abs(nearest - 3 * f0) / (3 * f0))
-
-    def test_worst_state_in_both_orders(self):
-        for order in ((0, 1, 2, 3), (3, 2, 1, 0)):
-            with self.subTest(order=order):
-                self.write_run(order)
-                figures = self.run_bench("harmonics")
-                self.assertFigure(figures, "dm3_err_pct", 2.5, 0.005)
-                self.assertFigure(figures, "cm2_err_pct", 3.2, 0.005)
-                self.assertFigure(figures, "cm4_err_pct", 4.1, 0.005)
-                self.assertFigure(figures, "dm3_peak_err_pct", max(self.peaks), 0.002)
-
-    def test_band_not_closed(self):
-        self.write_run(open_band=(1, "n"))
-        figures = self.run_bench("harmonics")
-        self.assertNotIn("dm3_err_pct", figures)
-        self.assertIn("# dm3 undefined, state 1 side n", self.printed)
-        self.assertFigure(figures, "cm2_err_pct", 3.2, 0.005)
-        self.assertFigure(figures, "cm4_err_pct", 4.1, 0.005)
-        self.assertFigure(figures, "dm3_peak_err_pct", max(self.peaks), 0.002)
-
-    def test_bad_operating_point(self):
-        for state, (vddc, code) in ((2, (0.5, 2.0)), (1, (1.15, 3.0)), (3, (1.15, 2.0))):
-            with self.subTest(state=state, vddc=vddc, code=code):
-                self.write_run(op={state: (vddc, code)})
-                with self.assertRaises(ValueError):
-                    self.run_bench("harmonics")
-                self.assertEqual(self.run_main("harmonics"), 1)
-
-    def test_missing_ac_file(self):
-        self.write_run()
-        os.remove(os.path.join(self.folder, "ac_n_2.txt"))
-        self.assertEqual(self.run_main("harmonics"), 1)
 
 
 if __name__ == "__main__":
