@@ -167,8 +167,15 @@ coverage.
        Q near 2, so the 3F0 band was undefined and the 2F0 peak at fast was
        flat (12.3%).
      - high
-     - ALIGNMENT_FIX
-     - ALIGNMENT_RUN
+     - Alignment measured on the tank with the pairs off, with the pairs'
+       running capacitance bounded and counted against the 6% limit
+       (section 4).
+     - Harmonics bench at every code, both VTUNE ends and every corner;
+       ``tests/test_alignment.py`` holds the known-answer tests of the
+       bounded measurement (a known peak pair, targets on either side, the
+       farther peak as the total, the worst in both orders, missing and
+       garbled sweeps, pairs not off). The rows are still missed on the new
+       measurement and stay in the pending list.
    * - T2
      - Gate stress past the kit's 1.65 V: the pair sees the differential
        swing, an off bank switch held at VDD sees VDD plus the coupled swing,
@@ -255,3 +262,67 @@ start-up or their behaviour, are listed in the following table.
      - Hysteresis by a steered threshold current, and a bias check that
        holds READY low without NBIAS
      - Dead-core and no-IREF guard rows at every corner and with mismatch
+
+4. Alignment on the tank
+------------------------
+
+The source resonances are measured on the macro's own network, seen from the
+source nodes with the pairs off, because the running core does not load the
+source resonators with the pairs' full transconductance as the enabled
+operating point does. For each state the harmonics bench first finds the
+enabled operating point, records the levels of the bank lines D0 to D3 and
+DB0 to DB3 there, and checks VDDC and the code read back from those lines. It
+then sets EN low, so that VDDC falls to about 2 mV and the pairs carry no
+current, and ties each bank line through 1 ohm to its recorded running level,
+since EN low returns the DB lines to VDD. The post-processor fails the run if
+VDDC in this state is above 5% of VDD or a held line is more than 10 mV off.
+
+Two .ac sweeps are made at every state. The first sees the network with the
+pairs off. The second adds, from each source node to its device's gate, the
+capacitance that one pair device adds at its source when driven hard on. The
+running pairs' capacitance lies between the two, so the peak is taken midway
+between the two peak frequencies and half their spread is the bound. The
+judged figure is the measured error plus the bound, which equals the
+distance of the farther peak from its target, worst over codes, both VTUNE
+ends and both sides. The target is F0 of the same macro at the same state and
+corner, from the bench's own transient. The enabled operating point's
+response is printed beside it for information (``dm3_op_peak_err_pct``,
+``cm2_op_err_pct``, ``cm4_op_err_pct``).
+
+The added capacitances and the known errors of the method are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Remark
+   * - PMOS pair, per source node
+     - 44 fF
+     - 2/3 of the cgg rise from Vgs = 0 to VDD (pmos_fast, 100 um, L 0.13 um:
+       36.3 fF), plus 7 fF of source junction
+   * - NMOS pair, per source node
+     - 36 fF
+     - 2/3 of the cgg rise (nmos_fast, 40 um, L 0.2 um: 35.2 fF)
+   * - Check by a device .ac
+     - PMOS 38.5 to 40.2 fF, NMOS 28.1 to 29.3 fF
+     - on minus off source capacitance at tt, slow and fast, inside both
+       added values
+   * - VDDC at 0 V with the pairs off
+     - 6 to 7 fF per PMOS source
+     - source junction reverse biased by VDD instead of about 20 mV, within
+       the 44 fF
+   * - Held bank lines
+     - within 10 mV
+     - checked by the post-processor
+   * - Not modelled
+     -
+     - Cgd and transcapacitances of the running devices
+   * - F0 reference
+     - about 0.1% low
+     - trapezoidal method at a 2 ps step; states 8 and 24, after the step in
+       which every bit flips, read up to 0.13% high against a longer settle
+
+The bound alone is 2.3 to 3.9% at tt, so the alignment itself must stay
+within about 2% for the rows to hold.

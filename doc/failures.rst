@@ -265,3 +265,30 @@ LVS left one source strip unmatched on each of SP1, SP2, SN1 and SN2. The
 Metal2 exits to the source risers started at the outer edge of the row, while
 the source buses end one island pitch inside it. The exits now start at the
 bus ends.
+
+28. Harmonics sweeps found no vectors
+-------------------------------------
+
+Once the harmonics bench saved only the nodes it reads, every .ac sweep
+failed with "no such vector". A ``.save`` that lists TP and TN also limits
+the vectors of the operating points and sweeps. The source nodes, VDDC and
+the bank lines are now saved too.
+
+29. Bank lines held at 0 V in the tank sweeps
+---------------------------------------------
+
+The running levels of the bank lines were made with ``let`` after an
+analysis, so they belonged to that analysis's plot and were gone when the
+lines were tied to them, which tied the lines to 0 V. The vectors are now
+made before the first operating point.
+
+30. Source resonances off their harmonics with the pairs off
+------------------------------------------------------------
+
+Measured on the tank with the pairs off (design review, section 4), the PMOS
+side's common-mode peak lies 7 to 12% above 2F0 at tt and moves less than F0
+from code to code (2.08 F0 at code 0 to 2.20 F0 at code 15, VTUNE 1.0 V), and
+the differential band does not close inside 2.4 to 3.6 F0 in most states.
+The source banks were sized against the enabled operating point, where the
+pairs' conductance pulled the peaks. They have not been resized yet, and the
+three alignment rows are open.
