@@ -67,7 +67,7 @@ main: setup
 # Each block's shortest bench once at each crossing; the results are kept in
 # doc/crossings.rst.
 crossings: setup layout
-	signoff sim crossings/ortank_crossings.toml tuning startup wakeup buffer powerdown top harmonics \
+	signoff sim crossings/ortank_crossings.toml tuning startup wakeup buffer powerdown top loop harmonics \
 	  --samples 0 --out build/crossings
 	cat build/crossings/spec/table.md
 

@@ -2,7 +2,7 @@
 * ortank_driver.sp   slew-limited header gate driver
 * ==========================================================================
 
-.subckt ortank_driver EN ENI ENB HG RAIL_OK IRAMP VDDC VDD VSS
+.subckt ortank_driver EN ENI ENB HG RAIL_OK IRAMP RAMPB NBIAS VDDC VDD VSS
 
 * ---- enable buffers ----
 XNin   EN_INV   EN       VSS      VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u  pd=1.88u  ; input stage
@@ -21,21 +21,33 @@ XKEEP  HG       FULL     VDD      VDD sg13_lv_pmos w=0.5u l=2u    ng=1  as=0.17p
 * ---- ramp path ----
 XRAMP  IRAMP    PU_GATE  HG       VSS sg13_lv_nmos w=12u  l=0.13u ng=6  as=2.88p  ad=2.28p  ps=18.88u pd=14.28u ; passes IRAMP, stacks off-leakage
 
-* ---- full-on detect ----
-* A header replica compares HG against a weak sink, so the trip point tracks the
-* header threshold and stays below the Miller plateau at every corner.
-XSENSE HG_LOW   HG       VDD      VDD sg13_lv_pmos w=1u   l=0.2u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; header replica
-XSINK  HG_LOW   FULL_B   VSS      VSS sg13_lv_nmos w=0.3u l=1u    ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u  ; weak sink, off once full
+* ---- VDDC regulation ----
+* Once VDDC reaches about NBIAS plus one PMOS Vsg, XFB takes the ramp current
+* from HG and the header stops at the current that holds VDDC there. The level
+* falls with the thresholds, so the swing across the pairs stays near 1.6 V at
+* fast, while at slow it lies above VDD and the header stays fully on.
+* XFB conducts backwards while HG is above VDDC, so the path opens only with
+* the ramp current. Otherwise it would turn the header on at EN without IREF.
+XFS    FB_S     RAMPB    VDDC     VDD sg13_lv_pmos w=60u  l=0.2u  ng=12 as=12.9p  ad=11.4p  ps=75.16u pd=64.56u ; 25 mV at 0.7 mA, L 0.2 for leakage
+XFB    HG       NBIAS    FB_S     VDD sg13_lv_pmos w=32u  l=0.13u ng=4  as=8.48p  ad=6.08p  ps=50.12u pd=33.52u ; sets VDDC 1.11 V at tt
+XCC    HG       VDDC                  cap_cmim     w=31.6u l=31.6u                                                ; 1.5 pF, loop compensation
+
+* ---- settled detect ----
+* HG_LOW rises when HG is below about 0.3 V, which only a fully-on header
+* reaches (the slow case), or when a copy of XFB carries 40% of its share of
+* the ramp current (VDDC at its level). The sink is an IREF copy, so both
+* thresholds hold at every corner.
+XSENSE HG_LOW   HG       VDD      VDD sg13_lv_pmos w=1.5u l=0.5u  ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u  ; 18 uA at HG 0.3 V, 1 uA at 0.63 V (tt)
+XFBS   HG_LOW   NBIAS    FBS_S    VDD sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; XFB/32
+XFSS   FBS_S    RAMPB    VDDC     VDD sg13_lv_pmos w=1.5u l=0.2u  ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u  ; XFS/40
+XSINK  HG_LOW   NBIAS    SINK_MID VSS sg13_lv_nmos w=1.8u l=0.5u  ng=1  as=0.612p ad=0.612p ps=4.28u  pd=4.28u  ; 9 uA, IREF x0.18
+XSOFF  SINK_MID FULL_B   VSS      VSS sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; sink off once set
 XNfa   FULL_B   HG_LOW   FULL_MID VSS sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; nand
 XNfb   FULL_MID PU_GATE  VSS      VSS sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; nand
 XPfa   FULL_B   HG_LOW   VDD      VDD sg13_lv_pmos w=1u   l=0.2u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; nand
 XPfb   FULL_B   PU_GATE  VDD      VDD sg13_lv_pmos w=1u   l=0.2u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; nand
-XNfull FULL     FULL_B   VSS      VSS sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; drives pull-down gates
-XPfull FULL     FULL_B   VDD      VDD sg13_lv_pmos w=2u   l=0.2u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  ; drives pull-down gates
-
-* ---- final pull-down ----
-XPD1   HG       FULL     PD_MID   VSS sg13_lv_nmos w=10u  l=0.13u ng=5  as=2.2p   ad=2.2p   ps=14.2u  pd=14.2u  ; stacked for 9 nA off
-XPD2   PD_MID   FULL     VSS      VSS sg13_lv_nmos w=10u  l=0.13u ng=5  as=2.2p   ad=2.2p   ps=14.2u  pd=14.2u  ; stacked for 9 nA off
+XNfull FULL     FULL_B   VSS      VSS sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; drives sink and keeper
+XPfull FULL     FULL_B   VDD      VDD sg13_lv_pmos w=2u   l=0.2u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  ; drives sink and keeper
 
 * ---- rail good output ----
 XNrd   RAIL_PRE FULL     VSS      VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  ; delay stage

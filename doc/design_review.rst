@@ -189,7 +189,8 @@ coverage.
        0.55 VDD (failure log, entry 19): bank switches 1.31 V and source-bank
        switches 1.27 V at fast. The varactors read 1.40 V at every corner, so
        their gate level stays at VSS. The pairs read 1.81 V at fast and
-       1.69 V at tt, and the row is open in the pending list (entry 23).
+       1.69 V at tt (entry 23) until VDDC was regulated (section 5); they now
+       read 1.58 V at slow and tt and 1.44 V at fast, code 0.
    * - T3
      - The READY guard's figure took the first rising crossing after EN, so
        a READY stuck high read 100 ns low and passed.
@@ -223,17 +224,18 @@ coverage.
      - medium
      - A tail must be a triode switch at slow with loop gain 1.5 shown; a
        regulator's stability shown at every corner.
-     - No amplitude limit was added in this round, so start-up and wake-up
-       are unchanged (startup and wake-up rows at every corner). A regulated
-       VDDC remains the planned fix for the pairs' stress and will come with
-       its own review, stability runs and start-up runs.
+     - VDDC is now regulated where it can reach its level (tt, fast) and the
+       header is fully on at slow, so the limit is no tail at slow (section
+       5). Loop gain at every corner (row ``regulator_phase_margin``), VDDC
+       when RAIL_OK rises (row ``rail_ok_vddc``), start-up and wake-up rows
+       at every corner, power-down at fast.
 
 3. Loops and self-biased blocks
 -------------------------------
 
-The macro has no linear feedback amplifier and no regulator. The blocks that
-bias themselves or hold a regenerative loop, and the runs that show their
-start-up or their behaviour, are listed in the following table.
+The macro has one linear loop, the regulation of VDDC in the driver. The
+blocks that bias themselves or hold a loop, and the runs that show their
+stability, start-up or behaviour, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -252,9 +254,13 @@ start-up or their behaviour, are listed in the following table.
      - Every wake-up run starts with IREF off (rows ``wake_time``,
        ``wake_time_mismatch``); row ``ready_guard_no_iref`` with IREF at 0 A
    * - Driver (ortank_driver)
-     - Full-on detect that ends the gate ramp and raises RAIL_OK
-     - Startup bench prints ``rail_ok_ns`` and ``hg_half_ns`` at every
-       corner; every wake-up run
+     - VDDC regulation (XFB common-gate stage into HG, the header as pass
+       device, 1.5 pF Miller compensation), and the settled detect that
+       raises RAIL_OK
+     - Loop bench at every corner, loop gain by double injection at the
+       driver's VDDC pin (row ``regulator_phase_margin``); startup bench
+       prints ``rail_ok_ns`` and ``rail_ok_vddc_mv`` (row ``rail_ok_vddc``);
+       every wake-up run
    * - Detector (ortank_detector)
      - Reset timer charged from the detector's own bias
      - Wake-up bench prints DET minus REF at RAIL_OK; dead-core guard rows

@@ -157,6 +157,11 @@ def startup(folder):
     t_vddc = crossing_time(t, vddc, 0.9 * vdd, ten)
     if t_vddc is not None:
         emit("vddc_90_ns", t_vddc - ten, 1e9)
+    # VDDC when RAIL_OK rises, against its mean over the last 2 ns
+    final = t >= t[-1] - 2e-9
+    if np.count_nonzero(final) < 10:
+        raise ValueError("fewer than 10 samples in the last 2 ns")
+    emit("rail_ok_vddc_mv", abs(np.interp(t_rail, t, vddc) - np.mean(vddc[final])), 1e3)
     kick = (t >= t_rail) & (t <= t_rail + 250e-12)
     if not np.any(kick):
         raise ValueError("no samples in the 250 ps after RAIL_OK")
@@ -188,6 +193,27 @@ def wakeup(folder):
     f_final = measure.average_frequency(t, vd, end=stop, cycles=CYCLES)
     emit("settle_ppm", measure.settle_ppm(f_ready, f_final))
     emit("f_final_ghz", f_final, 1e-9)
+
+
+def loop(folder):
+    params = read_params(folder)
+    volt = measure.read_wrdata(os.path.join(folder, "voltage.txt"), ncols=6, pairs=False)
+    curr = measure.read_wrdata(os.path.join(folder, "current.txt"), ncols=6, pairs=False)
+    if volt.shape != curr.shape or np.any(volt[:, 0] != curr[:, 0]):
+        raise ValueError("the two injection sweeps differ in frequency")
+    v_return = volt[:, 1] + 1j * volt[:, 2]
+    v_forward = volt[:, 4] + 1j * volt[:, 5]
+    i_return = curr[:, 1] + 1j * curr[:, 2]
+    i_forward = curr[:, 4] + 1j * curr[:, 5]
+    gain = measure.loop_gain(-v_return / v_forward, i_return / i_forward)
+    margin = measure.phase_margin(volt[:, 0], gain)
+    emit("vddc_v", params["vddc"])
+    emit("dc_gain_db", margin.dc_db)
+    if np.isnan(margin.crossover_hz):
+        print("# loop gain below unity at every frequency: the header is fully on")
+    else:
+        emit("crossover_mhz", margin.crossover_hz, 1e-6)
+    emit("phase_margin_deg", margin.phase_margin_deg)
 
 
 def buffer(folder):
@@ -355,6 +381,7 @@ def harmonics(folder):
 
 
 BENCHES = {
+    "loop": loop,
     "harmonics": harmonics,
     "tuning": tuning,
     "top": top,

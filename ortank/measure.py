@@ -556,3 +556,66 @@ def worst_alignment(items: Sequence[Alignment]):
             raise ValueError(f"alignments[{i}] is not an Alignment: {item!r}")
     _, i = worst_max([item.total for item in items])
     return items[i], i
+
+
+# ---- loop gain ----------------------------------------------------------------
+
+class Margin(NamedTuple):
+    dc_db: float
+    crossover_hz: float
+    phase_margin_deg: float
+
+
+def loop_gain(tv, ti):
+    """Loop gain from voltage and current injection at one break point.
+
+    ``tv`` is -v(return)/v(forward) with a series voltage injected, ``ti`` the
+    ratio of the injected current that goes into the return side to the part
+    that goes into the forward side. Their combination holds for any ratio of
+    the two impedances at the break (Middlebrook's double injection).
+    """
+    tv = np.asarray(tv, dtype=complex)
+    ti = np.asarray(ti, dtype=complex)
+    if tv.shape != ti.shape or tv.ndim != 1 or tv.size < 2:
+        raise ValueError("voltage and current ratios must be equal-length vectors")
+    if not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti))):
+        raise ValueError("loop-gain ratios are not finite")
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def phase_margin(f, gain) -> Margin:
+    """DC gain, first unity crossing and phase margin of a loop gain.
+
+    The loop is negative feedback with closed-loop response 1/(1 + T), so the
+    phase starts near 0 and the margin is 180 degrees plus the unwrapped phase
+    at the first fall through unity. A loop below unity at every frequency
+    (a regulator whose pass device is driven fully on) has no crossover and
+    is given 180 degrees.
+    """
+    f = _vector(f, "frequency", 2)
+    gain = np.asarray(gain, dtype=complex)
+    if gain.shape != f.shape:
+        raise ValueError("frequency and loop gain differ in length")
+    if np.any(np.diff(f) <= 0):
+        raise ValueError("frequency does not increase")
+    mag = np.abs(gain)
+    if not np.all(np.isfinite(mag)):
+        raise ValueError("loop gain is not finite")
+    if np.all(mag < 1.0):
+        # below unity everywhere: no encirclement is possible
+        return Margin(20.0 * np.log10(mag[0]), math.nan, 180.0)
+    if mag[0] <= 1.0:
+        raise ValueError(f"loop gain at {f[0]:g} Hz is {mag[0]:.3g}, below unity but above it later")
+    if abs(np.angle(gain[0], deg=True)) > 45.0:
+        raise ValueError("loop gain at the lowest frequency is not near 0 degrees: "
+                         "positive feedback or a swapped injection")
+    below = np.nonzero(mag <= 1.0)[0]
+    if below.size == 0:
+        raise ValueError("loop gain never falls to unity in the sweep")
+    k = below[0]
+    phase = np.unwrap(np.angle(gain))
+    lm0, lm1 = np.log10(mag[k - 1]), np.log10(mag[k])
+    w = lm0 / (lm0 - lm1)
+    lf = np.log10(f[k - 1]) + w * (np.log10(f[k]) - np.log10(f[k - 1]))
+    ph = phase[k - 1] + w * (phase[k] - phase[k - 1])
+    return Margin(20.0 * np.log10(mag[0]), float(10.0 ** lf), float(180.0 + np.degrees(ph)))

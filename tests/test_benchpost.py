@@ -319,6 +319,8 @@ class Startup(BenchCase):
         self.assertFigure(figures, "rail_ok_ns", 1.5, 1e-4)
         self.assertFigure(figures, "hg_half_ns", 11.0, 1e-4)
         self.assertFigure(figures, "vddc_90_ns", 2.0, 1e-4)
+        # VDDC is 0.65 of its final level when RAIL_OK crosses half VDD at 2.5 ns
+        self.assertFigure(figures, "rail_ok_vddc_mv", 0.35 * VDD * 1e3, 1e-3)
 
         # the largest sample in the 250 ps after RAIL_OK lies in its last cycle
         self.assertIn("seed_mv", figures)
@@ -326,6 +328,17 @@ class Startup(BenchCase):
         high = float(self.envelope(self.T_RAIL + 250e-12)) / 1e-3
         self.assertGreaterEqual(figures["seed_mv"], low)
         self.assertLessEqual(figures["seed_mv"], high * 1.0001)
+
+    def test_rail_ok_vddc_above_final(self):
+        # VDDC overshoots to 1.1 VDD at RAIL_OK and settles to VDD
+        write_params(self.folder, ten=TEN, vdd=VDD)
+        t = grid((2.4e-9, 10e-12), (50e-9, DT))
+        vd = np.where(t >= self.T_RAIL, self.envelope(t) * np.sin(2 * np.pi * self.F * (t - self.T_RAIL)), 0.0)
+        vddc = ramp(t, (1.2e-9, 0.0), (2.0e-9, 1.1 * VDD), (2.6e-9, 1.1 * VDD), (4.0e-9, VDD))
+        rail_ok = ramp(t, (2.4e-9, 0.0), (2.6e-9, VDD))
+        write_waves(self.folder, "startup.txt", t, vd, np.zeros_like(t), vddc, rail_ok)
+        figures = self.run_bench("startup")
+        self.assertFigure(figures, "rail_ok_vddc_mv", 0.1 * VDD * 1e3, 1e-3)
 
     def test_rail_ok_never_rises(self):
         write_params(self.folder, ten=TEN, vdd=VDD)
