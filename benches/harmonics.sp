@@ -11,31 +11,35 @@
 * Codes 0 to 15 at VTUNE 0.2 V, then 0 to 15 at 1.0 V. A code state lasts
 * 3.8 ns (1.3 ns to settle, then 20 cycles), the first 6 ns and the VTUNE step
 * 8 ns. VTUNE only steps up, because the varactors leave inversion slowly.
+* Codes 8 and 24 follow the step in which every bit flips, after which F0
+* takes 3.3 ns to settle within 0.02% (1.3 ns read 0.19% high at tt), so
+* those states last 5.8 ns.
 vcode0    c0_s     0        dc 0 pwl(0 0 6n 0 6.1n {vdd} 9.8n {vdd} 9.9n 0 13.6n 0
 + 13.7n {vdd} 17.4n {vdd} 17.5n 0 21.2n 0 21.3n {vdd} 25n {vdd} 25.1n 0 28.8n 0
-+ 28.9n {vdd} 32.6n {vdd} 32.7n 0 36.4n 0 36.5n {vdd} 40.2n {vdd} 40.3n 0 44n 0
-+ 44.1n {vdd} 47.8n {vdd} 47.9n 0 51.6n 0 51.7n {vdd} 55.4n {vdd} 55.5n 0 59.2n 0
-+ 59.3n {vdd} 63n {vdd} 63.1n 0 71n 0 71.1n {vdd} 74.8n {vdd} 74.9n 0 78.6n 0
-+ 78.7n {vdd} 82.4n {vdd} 82.5n 0 86.2n 0 86.3n {vdd} 90n {vdd} 90.1n 0 93.8n 0
-+ 93.9n {vdd} 97.6n {vdd} 97.7n 0 101.4n 0 101.5n {vdd} 105.2n {vdd} 105.3n 0
-+ 109n 0 109.1n {vdd} 112.8n {vdd} 112.9n 0 116.6n 0 116.7n {vdd} 120.4n {vdd}
-+ 120.5n 0 124.2n 0 124.3n {vdd})
++ 28.9n {vdd} 32.6n {vdd} 32.7n 0 38.4n 0 38.5n {vdd} 42.2n {vdd} 42.3n 0 46n 0
++ 46.1n {vdd} 49.8n {vdd} 49.9n 0 53.6n 0 53.7n {vdd} 57.4n {vdd} 57.5n 0 61.2n 0
++ 61.3n {vdd} 65n {vdd} 65.1n 0 73n 0 73.1n {vdd} 76.8n {vdd} 76.9n 0 80.6n 0
++ 80.7n {vdd} 84.4n {vdd} 84.5n 0 88.2n 0 88.3n {vdd} 92n {vdd} 92.1n 0 95.8n 0
++ 95.9n {vdd} 99.6n {vdd} 99.7n 0 105.4n 0 105.5n {vdd} 109.2n {vdd} 109.3n 0 113n 0
++ 113.1n {vdd} 116.8n {vdd} 116.9n 0 120.6n 0 120.7n {vdd} 124.4n {vdd} 124.5n 0
++ 128.2n 0 128.3n {vdd})
 vcode1    c1_s     0        dc 0 pwl(0 0 9.8n 0 9.9n {vdd} 17.4n {vdd} 17.5n 0 25n 0
-+ 25.1n {vdd} 32.6n {vdd} 32.7n 0 40.2n 0 40.3n {vdd} 47.8n {vdd} 47.9n 0 55.4n 0
-+ 55.5n {vdd} 63n {vdd} 63.1n 0 74.8n 0 74.9n {vdd} 82.4n {vdd} 82.5n 0 90n 0
-+ 90.1n {vdd} 97.6n {vdd} 97.7n 0 105.2n 0 105.3n {vdd} 112.8n {vdd} 112.9n 0
-+ 120.4n 0 120.5n {vdd})
-vcode2    c2_s     0        dc 0 pwl(0 0 17.4n 0 17.5n {vdd} 32.6n {vdd} 32.7n 0 47.8n 0
-+ 47.9n {vdd} 63n {vdd} 63.1n 0 82.4n 0 82.5n {vdd} 97.6n {vdd} 97.7n 0 112.8n 0
-+ 112.9n {vdd})
-vcode3    c3_s     0        dc 0 pwl(0 0 32.6n 0 32.7n {vdd} 63n {vdd} 63.1n 0 97.6n 0
-+ 97.7n {vdd})
-vtuning   vt_s     0        dc 0.2 pwl(0 0.2 63n 0.2 63.1n 1.0)
++ 25.1n {vdd} 32.6n {vdd} 32.7n 0 42.2n 0 42.3n {vdd} 49.8n {vdd} 49.9n 0 57.4n 0
++ 57.5n {vdd} 65n {vdd} 65.1n 0 76.8n 0 76.9n {vdd} 84.4n {vdd} 84.5n 0 92n 0
++ 92.1n {vdd} 99.6n {vdd} 99.7n 0 109.2n 0 109.3n {vdd} 116.8n {vdd} 116.9n 0
++ 124.4n 0 124.5n {vdd})
+vcode2    c2_s     0        dc 0 pwl(0 0 17.4n 0 17.5n {vdd} 32.6n {vdd} 32.7n 0
++ 49.8n 0 49.9n {vdd} 65n {vdd} 65.1n 0 84.4n 0 84.5n {vdd} 99.6n {vdd} 99.7n 0
++ 116.8n 0 116.9n {vdd})
+vcode3    c3_s     0        dc 0 pwl(0 0 32.6n 0 32.7n {vdd} 65n {vdd} 65.1n 0
++ 99.6n 0 99.7n {vdd})
+vtuning   vt_s     0        dc 0.2 pwl(0 0.2 65n 0.2 65.1n 1.0)
 
 * ---- warm start ----------------------------------------------------------------
 .ic v(xdut.tp)=1.2 v(xdut.tn)=0
 .save v(xdut.tp) v(xdut.tn) v(xdut.sp1) v(xdut.sp2) v(xdut.sn1) v(xdut.sn2) v(xdut.vddc)
 .save v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.db0) v(xdut.db1) v(xdut.db2) v(xdut.db3)
+.save v(vssm) v(xdut.vddl)
 
 * ---- small-signal probes at the source nodes ------------------------------------
 * One side driven at a time. By symmetry Zdm = 2 (Z11 - Z21) and
@@ -81,13 +85,16 @@ crunn2    xdut.sn2 xdut.tp  1e-21
 .csparam vdd={vdd}
 .csparam cpair_p={cpair_p}
 .csparam cpair_n={cpair_n}
-.tran 2p 128n 0 2p
+.tran 2p 132n 0 2p
 .control
 set num_threads=1
 
 * ---- enabled operating point of every state ----
 * The post checks VDDC and the code read back from the bank lines, because a
-* failed operating point falls back to a quiet one without an error.
+* failed operating point falls back to a quiet one without an error. Both are
+* written with the macro's own rails, because the supply current lifts its VSS
+* through the bench's ground wire (8.5 mV at fast), and the code's weighted
+* sum would carry that offset 15 times.
 let hold_d0 = vector(32)
 let hold_d1 = vector(32)
 let hold_d2 = vector(32)
@@ -110,10 +117,15 @@ foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   alter vcode3 dc = $&v3
   alter vtuning dc = $&vt
   op
+  let op_vss = v(vssm)
+  let op_vddl = v(xdut.vddl)
   let op_vddc = v(xdut.vddc)
-  let op_code = (v(xdut.d0) + 2*v(xdut.d1) + 4*v(xdut.d2) + 8*v(xdut.d3))/vdd
+  let op_d0 = v(xdut.d0)
+  let op_d1 = v(xdut.d1)
+  let op_d2 = v(xdut.d2)
+  let op_d3 = v(xdut.d3)
   set fname = "op_{$state}.txt"
-  echo "vddc=$&op_vddc code=$&op_code" > $fname
+  echo "vss=$&op_vss vddl=$&op_vddl vddc=$&op_vddc d0=$&op_d0 d1=$&op_d1 d2=$&op_d2 d3=$&op_d3" > $fname
   let const.hold_d0[$state] = v(xdut.d0)
   let const.hold_d1[$state] = v(xdut.d1)
   let const.hold_d2[$state] = v(xdut.d2)
@@ -214,6 +226,6 @@ alter vcode3 dc = 0
 alter vtuning dc = 0.2
 run
 wrdata harmonics.txt v(xdut.tp)-v(xdut.tn)
-echo "vdd=$&vdd cpair_p=$&cpair_p cpair_n=$&cpair_n states=32 ends=6e-9,9.8e-9,13.6e-9,17.4e-9,21.2e-9,25e-9,28.8e-9,32.6e-9,36.4e-9,40.2e-9,44e-9,47.8e-9,51.6e-9,55.4e-9,59.2e-9,63e-9,71e-9,74.8e-9,78.6e-9,82.4e-9,86.2e-9,90e-9,93.8e-9,97.6e-9,101.4e-9,105.2e-9,109e-9,112.8e-9,116.6e-9,120.4e-9,124.2e-9,128e-9" > bench.txt
+echo "vdd=$&vdd cpair_p=$&cpair_p cpair_n=$&cpair_n states=32 ends=6e-9,9.8e-9,13.6e-9,17.4e-9,21.2e-9,25e-9,28.8e-9,32.6e-9,38.4e-9,42.2e-9,46e-9,49.8e-9,53.6e-9,57.4e-9,61.2e-9,65e-9,73e-9,76.8e-9,80.6e-9,84.4e-9,88.2e-9,92e-9,95.8e-9,99.6e-9,105.4e-9,109.2e-9,113e-9,116.8e-9,120.6e-9,124.4e-9,128.2e-9,132e-9" > bench.txt
 .endc
 .end

@@ -255,8 +255,30 @@ CM_HARMONIC = {"p": ("cm2", 2), "n": ("cm4", 4)}
 # VDDC above this share of VDD means the pairs were not off in the tank state
 TANK_VDDC_SHARE = 0.05
 
+# VDDC at the enabled operating point, above the macro's VSS, for a powered core
+CORE_POWERED_V = 0.7
+
+# largest error of the code read back from the bank lines
+CODE_ERROR = 0.1
+
 # largest error of a held bank line in the tank state
 HOLD_ERROR_V = 0.01
+
+
+def read_back(op):
+    """(VDDC, code) of an enabled operating point, both against the macro's
+    own rails.
+
+    The bench's supply and ground wires lift the macro's VSS and lower its VDD
+    by the supply current, so each bank line D0 to D3 is read as a share of
+    the code inverters' supply VDDL above the macro's VSS, and the shares are
+    weighted by their bits.
+    """
+    span = op["vddl"] - op["vss"]
+    if not span > 0:
+        raise ValueError(f"code inverter supply {op['vddl']:g} V is not above VSS {op['vss']:g} V")
+    code = sum((op[f"d{bit}"] - op["vss"]) / span * 2 ** bit for bit in range(4))
+    return op["vddc"] - op["vss"], code
 
 
 def source_alignments(folder, side, state, f0):
@@ -310,9 +332,9 @@ def harmonics(folder):
     undefined = {"dm3": [], "cm2": [], "cm4": []}
     op_errors = {"dm3": [], "cm2": [], "cm4": []}
     for state, end in enumerate(ends):
-        op = read_params(folder, f"op_{state}.txt")
-        if op["vddc"] < 0.9 * vdd or abs(op["code"] - state % 16) > 0.1:
-            raise ValueError(f"state {state}: operating point VDDC {op['vddc']:g} V, code {op['code']:g}")
+        vddc, code = read_back(read_params(folder, f"op_{state}.txt"))
+        if vddc < CORE_POWERED_V or abs(code - state % 16) > CODE_ERROR:
+            raise ValueError(f"state {state}: operating point VDDC {vddc:g} V, code {code:g}")
         off = read_params(folder, f"off_{state}.txt")
         if off["vddc"] > TANK_VDDC_SHARE * vdd or off["bias_error"] > HOLD_ERROR_V:
             raise ValueError(f"state {state}: tank state VDDC {off['vddc']:g} V, bank lines off by {off['bias_error']:g} V")

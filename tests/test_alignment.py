@@ -76,6 +76,29 @@ class WorstAlignment(unittest.TestCase):
 
 
 # --------------------------------------------------------------------------
+# code read back from the bank lines
+
+
+class ReadBack(unittest.TestCase):
+    def test_known_answer(self):
+        op = {"vss": 0.0085, "vddl": 1.2505, "vddc": 1.2296,
+              "d0": 0.0085, "d1": 1.2505, "d2": 0.0085, "d3": 1.2505}
+        vddc, code = benchpost.read_back(op)
+        self.assertAlmostEqual(vddc, 1.2211, places=6)
+        self.assertAlmostEqual(code, 10.0, places=9)
+
+    def test_share_of_the_rail(self):
+        op = {"vss": 0.01, "vddl": 1.01, "vddc": 1.0, "d0": 0.51, "d1": 0.01, "d2": 0.01, "d3": 0.11}
+        self.assertAlmostEqual(benchpost.read_back(op)[1], 0.5 + 0.8, places=9)
+
+    def test_bad_input(self):
+        with self.assertRaises(ValueError):
+            benchpost.read_back({"vss": 1.2, "vddl": 1.2, "vddc": 1.0, "d0": 0, "d1": 0, "d2": 0, "d3": 0})
+        with self.assertRaises(KeyError):
+            benchpost.read_back({"vss": 0.0, "vddl": 1.2, "vddc": 1.0, "d0": 0, "d1": 0, "d2": 0})
+
+
+# --------------------------------------------------------------------------
 # harmonics bench post-processor on a synthetic run folder
 
 
@@ -113,6 +136,14 @@ class HarmonicsBench(unittest.TestCase):
         self.folder = tempfile.mkdtemp(prefix="alignment_")
         self.addCleanup(shutil.rmtree, self.folder)
 
+    def write_op(self, state, vddc=1.15, lines=None, vss=0.0085, vddl=1.1915):
+        """Operating point with the macro's rails lifted off the bench's as
+        by 8.5 mA through the bench's 1 ohm supply and ground wires."""
+        if lines is None:
+            lines = [vss + (vddl - vss) * (state >> bit & 1) for bit in range(4)]
+        write_words(os.path.join(self.folder, f"op_{state}.txt"), vss=vss, vddl=vddl, vddc=vddc,
+                    **{f"d{bit}": level for bit, level in enumerate(lines)})
+
     def write_run(self, states=(0, 1), off_vddc=0.002, skip=None):
         write_words(os.path.join(self.folder, "bench.txt"), vdd=1.2, cpair_p=44e-15, cpair_n=36e-15,
                     states=2, ends=self.ENDS)
@@ -125,7 +156,7 @@ class HarmonicsBench(unittest.TestCase):
                 fh.write(f"{ti:.12e} {vi:.12e}\n")
         for state in states:
             f0 = self.F0[state]
-            write_words(os.path.join(self.folder, f"op_{state}.txt"), vddc=1.15, code=state + 0.003)
+            self.write_op(state)
             write_words(os.path.join(self.folder, f"off_{state}.txt"), vddc=off_vddc, bias_error=1e-4)
             for side, harmonic in (("p", 2), ("n", 4)):
                 for index, load in enumerate(("tank", "loaded")):
@@ -193,6 +224,32 @@ class HarmonicsBench(unittest.TestCase):
     def test_pairs_not_off(self):
         self.write_run(off_vddc=1.1)
         self.assertEqual(self.run_main(), 1)
+
+    def test_lifted_rails_read_the_code(self):
+        self.write_run()
+        self.assertIn("cm2_err_pct", self.run_bench())
+
+    def test_low_vddc_still_powered(self):
+        self.write_run()
+        self.write_op(1, vddc=0.95)
+        self.assertIn("cm2_err_pct", self.run_bench())
+
+    def test_core_not_powered(self):
+        self.write_run()
+        self.write_op(1, vddc=0.65)
+        self.assertEqual(self.run_main(), 1)
+
+    def test_wrong_code(self):
+        # bit 3 of state 1 lifted by 1% of the rail reads 1.08, by 1.5% reads 1.12
+        span = 1.1915 - 0.0085
+        for share, passes in ((0.01, True), (0.015, False)):
+            with self.subTest(share=share):
+                self.write_run()
+                self.write_op(1, lines=[1.1915, 0.0085, 0.0085, 0.0085 + share * span])
+                if passes:
+                    self.assertIn("cm2_err_pct", self.run_bench())
+                else:
+                    self.assertEqual(self.run_main(), 1)
 
     def test_missing_files(self):
         for name in ("loaded_n_1.txt", "tank_p_0.txt", "op_p_1.txt", "off_0.txt", "op_1.txt"):
