@@ -12,28 +12,28 @@
 * 3.8 ns (1.3 ns to settle, then 20 cycles), the first 6 ns and the VTUNE step
 * 8 ns. VTUNE only steps up, because the varactors leave inversion slowly.
 * Codes 8 and 24 follow the step in which every bit flips, after which F0
-* takes 3.3 ns to settle within 0.02% (1.3 ns read 0.19% high at tt), so
-* those states last 5.8 ns.
+* settles slowly, most at slow (1.3 ns read 1.2% high there, 0.19% at tt).
+* Those states last 7.3 ns, which leaves under 0.05% at every corner.
 vcode0    c0_s     0        dc 0 pwl(0 0 6n 0 6.1n {vdd} 9.8n {vdd} 9.9n 0 13.6n 0
 + 13.7n {vdd} 17.4n {vdd} 17.5n 0 21.2n 0 21.3n {vdd} 25n {vdd} 25.1n 0 28.8n 0
-+ 28.9n {vdd} 32.6n {vdd} 32.7n 0 38.4n 0 38.5n {vdd} 42.2n {vdd} 42.3n 0 46n 0
-+ 46.1n {vdd} 49.8n {vdd} 49.9n 0 53.6n 0 53.7n {vdd} 57.4n {vdd} 57.5n 0 61.2n 0
-+ 61.3n {vdd} 65n {vdd} 65.1n 0 73n 0 73.1n {vdd} 76.8n {vdd} 76.9n 0 80.6n 0
-+ 80.7n {vdd} 84.4n {vdd} 84.5n 0 88.2n 0 88.3n {vdd} 92n {vdd} 92.1n 0 95.8n 0
-+ 95.9n {vdd} 99.6n {vdd} 99.7n 0 105.4n 0 105.5n {vdd} 109.2n {vdd} 109.3n 0 113n 0
-+ 113.1n {vdd} 116.8n {vdd} 116.9n 0 120.6n 0 120.7n {vdd} 124.4n {vdd} 124.5n 0
-+ 128.2n 0 128.3n {vdd})
++ 28.9n {vdd} 32.6n {vdd} 32.7n 0 39.9n 0 40n {vdd} 43.7n {vdd} 43.8n 0 47.5n 0
++ 47.6n {vdd} 51.3n {vdd} 51.4n 0 55.1n 0 55.2n {vdd} 58.9n {vdd} 59n 0 62.7n 0
++ 62.8n {vdd} 66.5n {vdd} 66.6n 0 74.5n 0 74.6n {vdd} 78.3n {vdd} 78.4n 0 82.1n 0
++ 82.2n {vdd} 85.9n {vdd} 86n 0 89.7n 0 89.8n {vdd} 93.5n {vdd} 93.6n 0 97.3n 0
++ 97.4n {vdd} 101.1n {vdd} 101.2n 0 108.4n 0 108.5n {vdd} 112.2n {vdd} 112.3n 0
++ 116n 0 116.1n {vdd} 119.8n {vdd} 119.9n 0 123.6n 0 123.7n {vdd} 127.4n {vdd}
++ 127.5n 0 131.2n 0 131.3n {vdd})
 vcode1    c1_s     0        dc 0 pwl(0 0 9.8n 0 9.9n {vdd} 17.4n {vdd} 17.5n 0 25n 0
-+ 25.1n {vdd} 32.6n {vdd} 32.7n 0 42.2n 0 42.3n {vdd} 49.8n {vdd} 49.9n 0 57.4n 0
-+ 57.5n {vdd} 65n {vdd} 65.1n 0 76.8n 0 76.9n {vdd} 84.4n {vdd} 84.5n 0 92n 0
-+ 92.1n {vdd} 99.6n {vdd} 99.7n 0 109.2n 0 109.3n {vdd} 116.8n {vdd} 116.9n 0
-+ 124.4n 0 124.5n {vdd})
++ 25.1n {vdd} 32.6n {vdd} 32.7n 0 43.7n 0 43.8n {vdd} 51.3n {vdd} 51.4n 0 58.9n 0
++ 59n {vdd} 66.5n {vdd} 66.6n 0 78.3n 0 78.4n {vdd} 85.9n {vdd} 86n 0 93.5n 0
++ 93.6n {vdd} 101.1n {vdd} 101.2n 0 112.2n 0 112.3n {vdd} 119.8n {vdd} 119.9n 0
++ 127.4n 0 127.5n {vdd})
 vcode2    c2_s     0        dc 0 pwl(0 0 17.4n 0 17.5n {vdd} 32.6n {vdd} 32.7n 0
-+ 49.8n 0 49.9n {vdd} 65n {vdd} 65.1n 0 84.4n 0 84.5n {vdd} 99.6n {vdd} 99.7n 0
-+ 116.8n 0 116.9n {vdd})
-vcode3    c3_s     0        dc 0 pwl(0 0 32.6n 0 32.7n {vdd} 65n {vdd} 65.1n 0
-+ 99.6n 0 99.7n {vdd})
-vtuning   vt_s     0        dc 0.2 pwl(0 0.2 65n 0.2 65.1n 1.0)
++ 51.3n 0 51.4n {vdd} 66.5n {vdd} 66.6n 0 85.9n 0 86n {vdd} 101.1n {vdd} 101.2n 0
++ 119.8n 0 119.9n {vdd})
+vcode3    c3_s     0        dc 0 pwl(0 0 32.6n 0 32.7n {vdd} 66.5n {vdd} 66.6n 0
++ 101.1n 0 101.2n {vdd})
+vtuning   vt_s     0        dc 0.2 pwl(0 0.2 66.5n 0.2 66.6n 1.0)
 
 * ---- warm start ----------------------------------------------------------------
 .ic v(xdut.tp)=1.2 v(xdut.tn)=0
@@ -85,7 +85,7 @@ crunn2    xdut.sn2 xdut.tp  1e-21
 .csparam vdd={vdd}
 .csparam cpair_p={cpair_p}
 .csparam cpair_n={cpair_n}
-.tran 2p 132n 0 2p
+.tran 2p 135n 0 2p
 .control
 set num_threads=1
 
@@ -226,6 +226,6 @@ alter vcode3 dc = 0
 alter vtuning dc = 0.2
 run
 wrdata harmonics.txt v(xdut.tp)-v(xdut.tn)
-echo "vdd=$&vdd cpair_p=$&cpair_p cpair_n=$&cpair_n states=32 ends=6e-9,9.8e-9,13.6e-9,17.4e-9,21.2e-9,25e-9,28.8e-9,32.6e-9,38.4e-9,42.2e-9,46e-9,49.8e-9,53.6e-9,57.4e-9,61.2e-9,65e-9,73e-9,76.8e-9,80.6e-9,84.4e-9,88.2e-9,92e-9,95.8e-9,99.6e-9,105.4e-9,109.2e-9,113e-9,116.8e-9,120.6e-9,124.4e-9,128.2e-9,132e-9" > bench.txt
+echo "vdd=$&vdd cpair_p=$&cpair_p cpair_n=$&cpair_n states=32 ends=6e-9,9.8e-9,13.6e-9,17.4e-9,21.2e-9,25e-9,28.8e-9,32.6e-9,39.9e-9,43.7e-9,47.5e-9,51.3e-9,55.1e-9,58.9e-9,62.7e-9,66.5e-9,74.5e-9,78.3e-9,82.1e-9,85.9e-9,89.7e-9,93.5e-9,97.3e-9,101.1e-9,108.4e-9,112.2e-9,116e-9,119.8e-9,123.6e-9,127.4e-9,131.2e-9,135e-9" > bench.txt
 .endc
 .end

@@ -19,9 +19,9 @@ xcoils    TP TN SP1 SP2 VDDC SN1 SN2 VSS                       ortank_coils
 * resonance about twice as far as F0, and the NMOS side's about 1.3 times as
 * far, so each side has its own split, set with the harmonics bench at tt.
 xsrcp     SP1 SP2 D0 D1 D2 D3 DB0 DB1 DB2 DB3 VSS              ortank_srcbank
-+         wfix=7.1u wdiff=3.2u se=0.55 dif=0.45                ; 76 fF fixed, 15 fF differential
++         wfix=16.75u wdiff=2.36u se=2.76 dif=1.1 ws=2.5       ; 421 fF fixed, 8.4 fF differential
 xsrcn     SN1 SN2 D0 D1 D2 D3 DB0 DB1 DB2 DB3 VSS              ortank_srcbank
-+         wfix=7.75u wdiff=1.9u se=0.7 dif=0.3                 ; 90 fF fixed, 5.4 fF differential
++         wfix=14.43u wdiff=2.53u se=2.14 dif=0.57 ws=2.5      ; 312 fF fixed, 9.6 fF differential
 
 * ---- readout ------------------------------------------------------------------
 xbuffer   TP TN OUTP OUTN ENI ENB NBIAS VDDB VSS               ortank_buffer
