@@ -12,23 +12,23 @@ R1        X1    TN    2.922          ; Q 12 at 9 GHz
 * ---- PMOS source coil, centre tap to VDDC -----------------------------------
 * The secondaries are low-impedance resonators: small coils against large
 * source banks, so that the running pairs' capacitance moves the source
-* resonances little. L2 halves give 0.094 nH differential. The centre-tap feed
+* resonances little. L2 halves give 0.067 nH differential. The centre-tap feed
 * adds common-mode inductance only, which places the PMOS side's common-mode
 * resonance at 2F0.
-L2A       SP1   Y2A   0.041n         ; half of L2
-R2A       Y2A   CT2   0.800          ; L2 Q 10 at 27 GHz
-L2B       CT2   Y2B   0.041n         ; half of L2
-R2B       Y2B   SP2   0.800          ; L2 Q 10 at 27 GHz
-L2C       CT2   Y2C   0.0416n        ; centre-tap feed, sets 2F0
-R2C       Y2C   VDDC  0.706          ; Q 10 at 27 GHz
+L2A       SP1   Y2A   0.0293n        ; half of L2
+R2A       Y2A   CT2   0.572          ; L2 Q 10 at 27 GHz
+L2B       CT2   Y2B   0.0293n        ; half of L2
+R2B       Y2B   SP2   0.572          ; L2 Q 10 at 27 GHz
+L2C       CT2   Y2C   0.0297n        ; centre-tap feed, sets 2F0
+R2C       Y2C   VDDC  0.504          ; Q 10 at 27 GHz
 
 * ---- NMOS source coil, centre tap to VSS ------------------------------------
-L3A       SN1   Y3A   0.0448n        ; half of L3
-R3A       Y3A   CT3   1.064          ; L3 Q 10 at 27 GHz
-L3B       CT3   Y3B   0.0448n        ; half of L3
-R3B       Y3B   SN2   1.064          ; L3 Q 10 at 27 GHz
-L3C       CT3   Y3C   0.00466n       ; centre-tap feed, sets 4F0, a short wide strap
-R3C       Y3C   VSS   0.0791         ; Q 10 at 27 GHz
+L3A       SN1   Y3A   0.032n         ; half of L3
+R3A       Y3A   CT3   0.760          ; L3 Q 10 at 27 GHz
+L3B       CT3   Y3B   0.032n         ; half of L3
+R3B       Y3B   SN2   0.760          ; L3 Q 10 at 27 GHz
+L3C       CT3   Y3C   0.00333n       ; centre-tap feed, sets 4F0, a short wide strap
+R3C       Y3C   VSS   0.0565         ; Q 10 at 27 GHz
 
 * ---- couplings --------------------------------------------------------------
 * The primary couples equally to both halves of each secondary, so common-mode
