@@ -18,8 +18,8 @@ xcfix2    S2    VSS   cap_cmim w={wfix} l={wfix}                   ; matched to 
 * than F0 moves, and a differential step moves the differential one alone, so
 * each side takes the split that lets both follow F0 from code to code.
 * Switches hold at the inverse bit through rppd when off. Their widths scale
-* with ws, so that the bits' Q holds when se and dif grow, and the on
-* resistances below are at ws 1.
+* with ws, to hold up the bits' Q as se and dif grow, and the on resistances
+* below are at ws 1.
 xcs10     S1    N10   cap_cmim w={2.150u*sqrt(se)} l={2.150u*sqrt(se)} ; 6.93 fF at se 1
 xss10     N10   D0    VSS   VSS  sg13_lv_nmos w={4u*ws} l=0.13u ng=2
 + as={1.36p*ws} ad={0.76p*ws} ps={9.36u*ws} pd={4.76u*ws}      ; 165 ohm on at tt

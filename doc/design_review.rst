@@ -271,8 +271,12 @@ source nodes with the pairs off, because the running core does not load the
 source resonators with the pairs' full transconductance as the enabled
 operating point does. For each state the harmonics bench first finds the
 enabled operating point, records the levels of the bank lines D0 to D3 and
-DB0 to DB3 there, and checks VDDC and the code read back from those lines. It
-then sets EN low, so that VDDC falls to about 2 mV and the pairs carry no
+DB0 to DB3 there, and checks that the core is powered (VDDC more than 0.7 V
+above the macro's VSS) and that the code read back from D0 to D3 is within
+0.1 of the intended code. Each line is read as a share of the code
+inverters' supply above the macro's VSS, because the supply current lifts
+the macro's VSS through the bench's ground wire (8.5 mV at fast) and the
+weighted sum would carry that offset 15 times. It then sets EN low, so that VDDC falls to about 2 mV and the pairs carry no
 current, and ties each bank line through 1 ohm to its recorded running level,
 since EN low returns the DB lines to VDD. The post-processor fails the run if
 VDDC in this state is above 5% of VDD or a held line is more than 10 mV off.
@@ -321,8 +325,40 @@ following table.
      - Cgd and transcapacitances of the running devices
    * - F0 reference
      - about 0.1% low
-     - trapezoidal method at a 2 ps step; states 8 and 24, after the step in
-       which every bit flips, read up to 0.13% high against a longer settle
+     - trapezoidal method at a 2 ps step
+   * - F0 settling, states 8 and 24
+     - under 0.05%
+     - these follow the step in which every bit flips and last 7.3 ns
+       instead of 3.8 ns, at which they read 1.2% high at slow and 0.19%
+       at tt (7 to 8 step held 16 ns at tt, slow and fast)
 
-The bound alone is 2.3 to 3.9% at tt, so the alignment itself must stay
-within about 2% for the rows to hold.
+With the low-impedance secondaries the bound is 0.4 to 1.2% (harmonics runs
+h_tt_a3, h_slow_a3 and h_fast_a3). Most of the 6% goes to two effects that
+the source banks cannot follow. The banks are MIM, whose corners move them
+by 10% either way while F0 at code 0 barely moves, so the source resonances
+move about 3.5% either way against F0 between slow and fast. VTUNE moves F0
+by 2.5% and leaves the source resonances where they are. The worst states
+are therefore code 0 at VTUNE 1.0 V at fast (high) and the low codes at
+VTUNE 0.2 V at slow (low), and the banks are trimmed to place these two either side of the
+target. The figures of those runs, each the measured error plus the bound,
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow
+     - fast
+   * - dm_peak_3f0
+     - 2.99% (2.46 + 0.52)
+     - 5.94% (5.23 + 0.71)
+     - 5.80% (4.97 + 0.84)
+   * - cm_peak_2f0
+     - 1.93% (1.43 + 0.50)
+     - 5.57% (5.16 + 0.41)
+     - 5.89% (5.33 + 0.55)
+   * - cm_peak_4f0
+     - 2.72% (1.93 + 0.79)
+     - 5.86% (4.98 + 0.88)
+     - 5.95% (4.80 + 1.15)

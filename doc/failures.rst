@@ -292,3 +292,57 @@ the differential band does not close inside 2.4 to 3.6 F0 in most states.
 The source banks were sized against the enabled operating point, where the
 pairs' conductance pulled the peaks. They have not been resized yet, and the
 three alignment rows are open.
+
+31. Operating-point check of the harmonics bench failed at fast
+---------------------------------------------------------------
+
+At fast the harmonics bench stopped at its first state with the code read
+back 0.10 off (0.101 at code 0, 14.908 at code 15). The bank lines sat
+exactly on the macro's rails, but the check read them against the bench's
+ground and the full VDD. The supply current, 8.5 mA at fast, lifts the
+macro's VSS by 8.5 mV through the bench's 1 ohm ground wire and lowers its
+VDD by as much, and the weighted sum of the four bits carries that offset
+15 times. Each line is now read as a share of the code inverters' supply
+above the macro's VSS, which leaves the tolerance of 0.1 in place. The core
+counts as powered when VDDC is more than 0.7 V above VSS, a test that still
+holds once the header limits the core current and VDDC sits near 1 V.
+
+32. F0 read high after the step in which every bit flips
+--------------------------------------------------------
+
+States 8 and 24 follow the 7 to 8 step, in which every bit flips. With
+1.3 ns to settle they read F0 1.2% high at slow and 0.19% at tt against the
+same step held for 16 ns. F0 settles slowly after this step, most at slow.
+Those two states now last 7.3 ns, which leaves under 0.05% at every corner.
+
+33. Differential source band without a centre
+---------------------------------------------
+
+With the secondaries stacked at K23 0.3 (0.1 between opposite halves), the
+differential resonances of L2 and L3 split into two humps near 2.6 and
+3.2 F0, of similar height, and the 3 dB band ran past 2.4 to 3.6 F0 in most
+states. The secondaries are now offset, with K23 at 0.15 and 0.05, and the
+differential impedance at either source pair shows one peak.
+
+34. Alignment bound and corner spread against the 6% rows
+---------------------------------------------------------
+
+The running pairs' capacitance moved the source peaks so far that the stated
+bound alone took 2.3 to 3.8% of the 6%. Besides, the source banks are MIM,
+whose capacitance moves by 10% either way with corner, while F0 at code 0
+barely moves, so the source resonances move about 3.5% either way against
+F0 between slow and fast, and VTUNE moves F0 by 2.5% with the sources
+fixed. The secondaries are now low-impedance resonators. Their inductances
+are cut to 0.25 of the first cut's and the source banks are enlarged to
+match, with the switches three times wider (ws 3), and the bound is 0.4 to
+1.2%. The cost is a lower source impedance: the PMOS side's common-mode peak
+at tt falls from 94 to 22 ohm at code 0, and the switched bits' Q at 2F0
+from about 13 to about 5. The secondaries also load L1 less, which raises
+F0 by about 2% at code 0. band_top reads 10.04 to 10.08 GHz and band_bottom
+8.45 to 8.74 GHz at tt, slow and fast (tuning runs t_*0 and t_*14). The banks are then trimmed so that fast (high, at
+code 0 and VTUNE 1.0 V) and slow (low, at the low codes and VTUNE 0.2 V)
+sit either side of the target. The
+three rows pass at tt, slow and fast, but by 0.05 to 0.4% at the corners
+(harmonics runs h_*_a3). A source capacitance with the tank's mix of MIM
+and gate capacitance would shrink the corner spread, and is left for a
+later revision.
