@@ -335,14 +335,15 @@ F0 between slow and fast, and VTUNE moves F0 by 2.5% with the sources
 fixed. The secondaries are now low-impedance resonators. Their inductances
 are cut to 0.25 of the first cut's and the source banks are enlarged to
 match, with the switches three times wider (ws 3), and the bound is 0.4 to
-1.2%. The cost is a lower source impedance: the PMOS side's common-mode peak
-at tt falls from 94 to 22 ohm at code 0, and the switched bits' Q at 2F0
-from about 13 to about 5. The secondaries also load L1 less, which raises
-F0 by about 2% at code 0. band_top reads 10.04 to 10.08 GHz and band_bottom
-8.45 to 8.74 GHz at tt, slow and fast (tuning runs t_*0 and t_*14). The banks are then trimmed so that fast (high, at
-code 0 and VTUNE 1.0 V) and slow (low, at the low codes and VTUNE 0.2 V)
-sit either side of the target. The
-three rows pass at tt, slow and fast, but by 0.05 to 0.4% at the corners
-(harmonics runs h_*_a3). A source capacitance with the tank's mix of MIM
-and gate capacitance would shrink the corner spread, and is left for a
-later revision.
+1.2%. The banks are then trimmed so that fast (high, at code 0 and VTUNE
+1.0 V) and slow (low, at the low codes and VTUNE 0.2 V) sit either side of
+the target. The three rows pass at tt, slow and fast, by 0.05 to 0.4% at
+the corners (harmonics runs h_*_a3).
+
+The cost is a lower source impedance. The PMOS side's common-mode peak at
+tt falls from 94 to 22 ohm at code 0, and the switched bits' Q at 2F0 from
+about 13 to about 5. The secondaries also load L1 less, which raises F0 by
+about 2% at code 0. band_top reads 10.04 to 10.08 GHz and band_bottom 8.45
+to 8.74 GHz at tt, slow and fast (tuning runs t_*0 and t_*14). A source
+capacitance with the tank's mix of MIM and gate capacitance would shrink the
+corner spread, and is left for a later revision.
