@@ -6,8 +6,8 @@
 
 * ---- code inverters ---------------------------------------------------------
 * Leakage sets the size: 2 nA at fast for NMOS w 0.5 L 0.13 (off_nmos_fast),
-* 0.9 nA for PMOS w 0.5 L 0.2 (off_pmos_fast). The D stage drives 224 um of
-* switch gates, so it is wider to settle a code step within a nanosecond. D
+* 0.9 nA for PMOS w 0.5 L 0.2 (off_pmos_fast). The D stage of bit 3 drives
+* about 670 um of switch gates, so it is wider to settle a code step. D
 * comes from its own inverter pair, not from DB: the source banks load DB
 * through on switches, and a D taken from DB closes a loop that can latch the
 * bit in the wrong state.
