@@ -1,19 +1,23 @@
 * ortank top: whole macro at code 8, VTUNE 0.6 V
 * ==========================================================================
-* top.sp   whole-macro run, frequency, swing, power, READY
+* top.sp   whole-macro run, frequency, swing and power
 * ==========================================================================
 .include $ROOT/cells/ortank.sp
 .include $ROOT/benches/ports.inc
-.param code=8 vtune=0.6
+.param code=8 vtune=0.6 warm=1
 
-.csparam ten={ten}
+* ---- warm start ----------------------------------------------------------------
+* Start-up and READY are judged by the startup and wakeup benches. The buffer's
+* current and swing settle over some 15 ns, so the window is 16 to 22 ns.
+.ic v(xdut.tp)=1.2 v(xdut.tn)=0
+
 .csparam vdd={vdd}
 .save v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(ready) i(vsupply) i(vipin) v(xdut.vddc)
-.tran 2p 45n 0 2p
+.tran 2p 22n 0 2p
 .control
 set num_threads=1
 run
-echo "ten=$&ten vdd=$&vdd window=35e-9,45e-9" > bench.txt
+echo "vdd=$&vdd window=16e-9,22e-9" > bench.txt
 wrdata top.txt v(xdut.tp)-v(xdut.tn) v(outp)-v(outn) v(ready) i(vsupply) i(vipin) v(xdut.vddc)
 .endc
 .end

@@ -126,7 +126,7 @@ def device_stress(folder, windows):
 def top(folder):
     params = read_params(folder)
     t, (vd, vout, ready, isupply, ipin, vddc) = waves(folder, "top.txt", 6)
-    vdd, ten = params["vdd"], params["ten"]
+    vdd = params["vdd"]
     start, end = params["window"]
     emit("f_ghz", measure.average_frequency(t, vd, end=end, cycles=CYCLES), 1e-9)
     supply = -mean_over(t, isupply, start, end)
@@ -136,9 +136,11 @@ def top(folder):
     keep = t >= start
     emit("swing_mvppd", measure.swing_pp(t[keep], vout[keep], cycles=CYCLES), 1e3)
     emit("vddc_v", mean_over(t, vddc, start, end))
-    rise = crossing_time(t, ready, vdd / 2, ten)
-    if rise is not None:
-        emit("ready_ns", rise - ten, 1e9)
+    # a warm run has EN high from the start and gives no EN edge
+    if "ten" in params:
+        rise = crossing_time(t, ready, vdd / 2, params["ten"])
+        if rise is not None:
+            emit("ready_ns", rise - params["ten"], 1e9)
 
 
 def startup(folder):

@@ -251,8 +251,11 @@ class Tuning(BenchCase):
 
 
 class Top(BenchCase):
-    def write_run(self, ready_rises=True):
-        write_params(self.folder, ten=TEN, vdd=VDD, window=[50e-9, 60e-9])
+    def write_run(self, ready_rises=True, warm=False):
+        if warm:
+            write_params(self.folder, vdd=VDD, window=[50e-9, 60e-9])
+        else:
+            write_params(self.folder, ten=TEN, vdd=VDD, window=[50e-9, 60e-9])
         t = grid((49e-9, 10e-12), (60e-9, DT))
         vd = 0.8 * np.sin(2 * np.pi * 9 * GHZ * t + 0.3)
         vout = 0.25 * np.sin(2 * np.pi * 9 * GHZ * t + 1.1)
@@ -282,6 +285,13 @@ class Top(BenchCase):
         self.write_run(ready_rises=False)
         figures = self.run_bench("top")
         self.assertNotIn("ready_ns", figures)
+        self.assertFigure(figures, "p_mw", 6.06, 1e-4)
+
+    def test_warm_run(self):
+        self.write_run(warm=True)
+        figures = self.run_bench("top")
+        self.assertNotIn("ready_ns", figures)
+        self.assertFigure(figures, "f_ghz", 9.0, 1e-4)
         self.assertFigure(figures, "p_mw", 6.06, 1e-4)
 
 

@@ -37,7 +37,8 @@ def main(run_folder, out_folder):
     axes[3].set_ylabel("V, mA/10")
     axes[3].set_xlabel("time (ns)")
     axes[3].legend(loc="center right")
-    axes[0].set_title(f"ortank at tt, code 8, VTUNE 0.6 V, EN at {params['ten'] * 1e9:g} ns (schematic)")
+    start = f"EN at {params['ten'] * 1e9:g} ns" if "ten" in params else "warm start"
+    axes[0].set_title(f"ortank at tt, code 8, VTUNE 0.6 V, {start} (schematic)")
     for axis in axes:
         axis.grid(alpha=0.3)
 
