@@ -10,8 +10,9 @@
 * ---- time step -------------------------------------------------------------
 * settle_ppm compares two frequencies of one run, so 5 ps serves where the
 * absolute frequency benches keep 2 ps. The guard runs hold a dead tank and
-* read READY alone, at 20 ps.
-.param tstep={guard > 0 ? 20e-12 : 5e-12}
+* read READY alone, so their maximum step is 200 ps and the truncation-error
+* control still resolves the EN edge and any READY edge.
+.param tstep={guard > 0 ? 200e-12 : 5e-12}
 
 .csparam ten={ten}
 .csparam vdd={vdd}
