@@ -37,11 +37,18 @@ build/gds/ortank_core.gds: tools/core_layout.py $(VENV)/ready
 	@mkdir -p build/gds
 	$(PYTHON) tools/core_layout.py $@
 
+# Magic gives each finger of the core as a device of its own, which made every
+# time step of the macro's benches about 45% dearer. The macro's configuration
+# simulates this copy with the parallel fingers merged.
+build/extracted/ortank_core.spice: build/gds/ortank_core.gds tools/merge_fingers.py $(VENV)/ready
+	signoff extract signoff/ortank_core.toml ortank_core --to build/extracted/magic
+	$(PYTHON) tools/merge_fingers.py build/extracted/magic/ortank_core.spice $@
+
 layout_png: build/gds/ortank_core.gds
 	$(PYTHON) tools/core_layout.py --png $< doc/core_layout.png
 
 # ---- sign-off, every configuration -------------------------------------------------
-signoff: setup layout
+signoff: setup layout build/extracted/ortank_core.spice
 	@mkdir -p build/logs
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
