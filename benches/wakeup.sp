@@ -8,11 +8,13 @@
 .param code=15 vtune=0.6 guard=0
 
 * ---- time step -------------------------------------------------------------
-* settle_ppm compares two frequencies of one run, so 5 ps serves where the
-* absolute frequency benches keep 2 ps. The guard runs hold a dead tank and
-* read READY alone, so their maximum step is 200 ps and the truncation-error
-* control still resolves the EN edge and any READY edge.
-.param tstep={guard > 0 ? 200e-12 : 5e-12}
+* settle_ppm compares two frequencies of one run, so a 4 ps step serves where
+* the absolute frequency benches keep 2 ps. The step is held fixed, because
+* truncation-error control took steps between 2.5 and 5 ps, which cost 22%
+* more CPU time and spread the 20-cycle frequency by 55 ppm. The guard runs
+* hold a dead tank and read READY alone, at 200 ps.
+.option trtol=1000
+.param tstep={guard > 0 ? 200e-12 : 4e-12}
 
 .csparam ten={ten}
 .csparam vdd={vdd}
