@@ -37,6 +37,14 @@ vtuning   vt_s     0        dc 0.2 pwl(0 0.2 66.5n 0.2 66.6n 1.0)
 
 * ---- warm start ----------------------------------------------------------------
 .ic v(xdut.tp)=1.2 v(xdut.tn)=0
+
+* ---- ramp latch set for the enabled operating points ------------------------------
+* The bias block's ramp latch settles either way in a DC solution, and unset it
+* leaves the regulation path open with VDDC near 0.3 to 0.5 V. It is tied to
+* its running state through 1 ohm for the enabled operating points, where the
+* latch's own output is already there, and let go for the rest.
+rlatch    xdut.xbias.done latch_s 1
+vlatch    latch_s  0        {vdd}
 .save v(xdut.tp) v(xdut.tn) v(xdut.sp1) v(xdut.sp2) v(xdut.sn1) v(xdut.sn2) v(xdut.vddc)
 .save v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.db0) v(xdut.db1) v(xdut.db2) v(xdut.db3)
 .save v(vssm) v(xdut.vddl)
@@ -147,6 +155,7 @@ foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
 end
 
 * ---- tank with the pairs off, then with the running pairs' capacitance ----
+alter rlatch = 1e12
 alter ven dc = 0
 alter iref dc = 0
 alter rhold_d0 = 1

@@ -100,8 +100,10 @@ vpa       nbrk     vddc_a   dc 0 ac 0
 vpb       nbrk     vddc_b   dc 0
 iinj      0        nbrk     dc 0 ac 0
 
-* At slow the operating point does not converge from the DC guess alone.
-.nodeset v(vddc_a)=1.1 v(vddc_b)=1.1 v(xdut.hg)=0.1
+* At slow the operating point does not converge from the DC guess alone, and
+* the bias block's ramp latch can settle either way; it starts set, as in a
+* running macro.
+.nodeset v(vddc_a)=1.1 v(vddc_b)=1.1 v(xdut.hg)=0.1 v(xdut.xbias.done)={vdd} v(xdut.xbias.done_b)=0
 .csparam vdd={vdd}
 .save v(vddc_a) v(vddc_b) i(vpa) i(vpb) v(xdut.hg)
 .control

@@ -65,6 +65,9 @@ iref      0        iref_n   pwl(0 {(1-iref_gated)*(guard == 2 ? 0 : iref_ua*1u)}
 +                           {tend+100p} {(1-iref_gated)*(guard == 2 ? 0 : iref_ua*1u)})
 .else
 iref      0        iref_n   {iref_ua*1u}
+* The bias block's ramp latch settles either way in a DC solution, and unset
+* it leaves VDDC unregulated, so a warm deck starts with it set.
+.ic v(xdut.xbias.done)={vdd} v(xdut.xbias.done_b)=0
 .endif
 riref     iref_n   0        1meg
 ciref     iref_n   0        1p

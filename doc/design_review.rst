@@ -189,8 +189,9 @@ coverage.
        0.55 VDD (failure log, entry 19): bank switches 1.31 V and source-bank
        switches 1.27 V at fast. The varactors read 1.40 V at every corner, so
        their gate level stays at VSS. The pairs read 1.81 V at fast and
-       1.69 V at tt (entry 23) until VDDC was regulated (section 5); they now
-       read 1.58 V at slow and tt and 1.44 V at fast, code 0.
+       1.69 V at tt (entry 23). With VDDC regulated (section 5) they read
+       1.58 V at slow and tt and 1.44 V at fast, and with the resized source
+       resonators 1.36, 1.37 and 1.28 V (code 0, tuning runs while sizing).
    * - T3
      - The READY guard's figure took the first rising crossing after EN, so
        a READY stuck high read 100 ns low and passed.
@@ -369,3 +370,119 @@ are given in the following table.
      - 2.72% (1.93 + 0.79)
      - 5.86% (4.98 + 0.88)
      - 5.95% (4.80 + 1.15)
+
+5. Regulated VDDC
+-----------------
+
+With VDDC taken from VDD through a fully-on header, the pairs' peak |Vgs| at
+code 0 was 1.59 V at slow, 1.70 V at tt and 1.81 V at fast, and it falls by
+about 1.75 V per volt of VDDC. The header therefore stays the pass device of
+a regulation loop. XFB, a PMOS from VDDC to HG with its gate on NBIAS, takes
+the ramp current from HG once VDDC reaches NBIAS plus one PMOS Vsg, and the
+header settles at the current that holds VDDC there. The level follows the
+NMOS and PMOS thresholds. At slow it lies above what the header can deliver,
+so XFB stays off and the header is fully on, as before. A 1.5 pF Miller
+capacitor from HG to VDDC compensates the loop. XFB's series switch follows
+the bias block's ramp enable (RAMPB), because XFB conducts backwards while HG
+is above VDDC. RAIL_OK rises once HG is below about 0.3 V (fully-on header)
+or once a copy of XFB carries 40% of its share of the ramp current.
+
+The loop gain is taken by the loop bench at the balanced operating point
+(EN high, code 0), by voltage and then current injection at the driver's
+VDDC pin, combined so that the impedance ratio at the break drops out. The
+figures of the runs made while sizing, before the source resonators were
+resized, are given in the following table (loop and start-up benches,
+extracted core). The sign-off run's figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDDC at the operating point
+     - DC loop gain
+     - Crossover
+     - Phase margin
+     - VDDC at RAIL_OK against its oscillating level
+   * - slow
+     - 1.132 V
+     - -42 dB
+     - none
+     - 180 degrees (header fully on)
+     - 7.1 mV (code 0), 11.8 mV (code 15)
+   * - tt
+     - 1.124 V
+     - 17.8 dB
+     - 103 MHz
+     - 99 degrees
+     - 15.6 mV, 13.5 mV
+   * - fast
+     - 1.039 V
+     - 17.1 dB
+     - 282 MHz
+     - 87 degrees
+     - 18.8 mV, 15.5 mV
+
+The revision was read by one reviewer who had no part in it and got the
+requirements and the revision alone. The findings, their fixes and their
+coverage are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - In regulation VDDC follows NBIAS and XFB's Vsg up to the loop's
+       crossover, so their noise reaches VDDC, and the VCO's pushing turns
+       it into phase noise near the -98 dBc/Hz row.
+     - high
+     - None yet. The phase-noise estimate must carry a supply term (noise
+       at VDDC from .noise with the loop closed, times dF/dVDDC from the
+       transistors). A filtered NBIAS for XFB is the fix if the term is
+       large.
+     - Not built yet: comes with the phase-noise estimate (row
+       ``phase_noise_1m`` in the pending list).
+   * - R2
+     - The level rises in the cold, so at ss, 1.26 V and -40 C the header
+       can reach it and the pairs' stress may pass 1.65 V.
+     - high
+     - A flat reference (IREF into rppd against a small pair) would remove
+       the temperature and threshold dependence.
+     - Crossings ``slow_cold_high`` and ``fast_cold_high``. At ss, 1.26 V
+       and -40 C the pairs read 1.76 V with the first source resonators and
+       1.52 V with the resized ones, whose lower impedance cuts the sources'
+       swing (doc/crossings.rst).
+   * - R3
+     - When RAMPB closes the path, XFB conducts backwards from HG at VDD
+       into VDDC at 0 V and pulls HG down faster than the ramp, which raises
+       the inrush.
+     - medium
+     - Accepted. The header reaches the ramp's level within about 1.5 ns at
+       tt; the inrush current is not a row.
+     - Startup and wake-up benches (HG and VDDC saved).
+   * - R4
+     - A header replica against a weak sink trips early in the ramp, so
+       RAIL_OK can rise with VDDC far below its level.
+     - medium
+     - The replica now trips only below about 0.3 V on HG, and the sink is
+       an IREF copy.
+     - Row ``rail_ok_vddc`` at every corner, codes 0 and 15.
+   * - R5
+     - Fast becomes the corner with the smallest swing, which reduces the
+       detector's margin, the buffer swing and the phase noise there.
+     - medium
+     - Accepted for now; the flat reference of R2 would also remove it.
+     - Rows ``output_swing``, ``wake_time`` and ``wake_settling`` at fast;
+       the phase noise comes with the estimate.
+   * - R6
+     - The off series switch is the only block between HG at VDD and VDDC
+       in power-down and adds leakage at fast and 105 C.
+     - low
+     - The switch uses L 0.2 um.
+     - Row ``powerdown_current``: 1.68 uA at fast with the first source
+       banks, 1.91 uA with the resized ones, whose three times wider switches
+       add gate leakage on the code lines (driver 148 nA in both).

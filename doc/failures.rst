@@ -347,3 +347,46 @@ about 2% at code 0. band_top reads 10.04 to 10.08 GHz and band_bottom 8.45
 to 8.74 GHz at tt, slow and fast (tuning runs t_*0 and t_*14). A source
 capacitance with the tank's mix of MIM and gate capacitance would shrink the
 corner spread, and is left for a later revision.
+
+35. Current-limited header starved the slow corner
+--------------------------------------------------
+
+A diode on HG (112 um) that took the ramp current made the header a current
+mirror, 3.7 mA at fast, and the pairs' stress fell to 1.56 V there. The
+mirror's current fell with the corner (the ramp current is 0.58 mA at slow
+against 0.74 mA at fast, and the header works near triode at slow), so VDDC
+at slow settled at 0.97 V once oscillating and start-up at slow, code 15,
+took 25.4 ns. The header is now driven fully on at slow and held by a
+regulation loop only where VDDC reaches its level.
+
+36. Regulation path turned the header on at EN
+----------------------------------------------
+
+With its series switch on ENB, the feedback device XFB conducted backwards
+from HG into VDDC as soon as EN rose, because HG sat at VDD and VDDC at 0 V.
+The header came on before the IREF detect, and at fast the core oscillated at
+full swing before RAIL_OK (1.2 V at the kick). It would have done the same
+with IREF absent. The switch now follows the ramp enable of the bias block
+(RAMPB), so the path opens only once the ramp current runs.
+
+37. RAIL_OK late at tt, early at fast
+-------------------------------------
+
+The first settled detect compared a header replica and a copy of XFB against
+a weak sink whose current moved with the corner. At tt RAIL_OK came after the
+core had started by itself, so the start-up bench found no rise, and at fast
+it came on VDDC's overshoot, 48 mV above the oscillating level with 0.6 pF of
+compensation. The sink is now an IREF copy, the replica trips only below
+about 0.3 V on HG (a fully-on header), and the compensation is 1.5 pF.
+
+38. Enabled operating point found VDDC near 0.3 V
+-------------------------------------------------
+
+With the regulated VDDC, the harmonics bench's enabled operating points at
+tt (state 7) and fast (state 3) converged to VDDC at 0.51 and 0.33 V, and
+the bench stopped at its check that the core is powered. The loop bench at
+slow did not converge at all. The bias block's ramp latch can settle either
+way in a DC solution, and with it unset the regulation path is open. A node
+set on VDDC, HG and the latch served the loop bench, but the harmonics bench
+still landed unset at some states, so there the latch is tied to its running
+state through 1 ohm for the enabled operating points alone.
