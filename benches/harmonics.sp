@@ -5,7 +5,10 @@
 .include $ROOT/cells/ortank.sp
 .include $ROOT/benches/ports.inc
 .param sequence=1 warm=1 vtune=0.6
-.option klu
+* With EN low at slow and -40 C the off devices leave some nodes all but
+* floating, and the operating points failed; 1 Tohm from every node to ground
+* lets them converge.
+.option klu rshunt=1e12
 
 * ---- 32 states in one warm transient ---------------------------------------------
 * Codes 0 to 15 at VTUNE 0.2 V, then 0 to 15 at 1.0 V. A code state lasts
@@ -40,9 +43,9 @@ vtuning   vt_s     0        dc 0.2 pwl(0 0.2 66.5n 0.2 66.6n 1.0)
 
 * ---- ramp latch set for the enabled operating points ------------------------------
 * The bias block's ramp latch settles either way in a DC solution, and unset it
-* leaves the regulation path open with VDDC near 0.3 to 0.5 V. It is tied to
-* its running state through 1 ohm for the enabled operating points, where the
-* latch's own output is already there, and let go for the rest.
+* leaves the regulation path open with VDDC near 0.3 to 0.5 V. It is tied
+* through 1 ohm to the state that its own logic holds: set for the enabled
+* operating points, reset with EN low, and let go for the transient.
 rlatch    xdut.xbias.done latch_s 1
 vlatch    latch_s  0        {vdd}
 .save v(xdut.tp) v(xdut.tn) v(xdut.sp1) v(xdut.sp2) v(xdut.sn1) v(xdut.sn2) v(xdut.vddc)
@@ -155,7 +158,7 @@ foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
 end
 
 * ---- tank with the pairs off, then with the running pairs' capacitance ----
-alter rlatch = 1e12
+alter vlatch dc = 0
 alter ven dc = 0
 alter iref dc = 0
 alter rhold_d0 = 1
@@ -214,6 +217,7 @@ foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
 end
 
 * ---- F0 of every state, warm start, EN high throughout ----
+alter rlatch = 1e12
 alter ven dc = $&vdd
 alter iref dc = 50e-6
 alter rhold_d0 = 1e12

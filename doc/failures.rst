@@ -388,5 +388,10 @@ the bench stopped at its check that the core is powered. The loop bench at
 slow did not converge at all. The bias block's ramp latch can settle either
 way in a DC solution, and with it unset the regulation path is open. A node
 set on VDDC, HG and the latch served the loop bench, but the harmonics bench
-still landed unset at some states, so there the latch is tied to its running
-state through 1 ohm for the enabled operating points alone.
+still landed unset at some states, so there the latch is tied through 1 ohm
+to the state that its logic holds (set with EN high, reset with EN low) for
+each DC solution, and let go for the transient. Released between the two
+sets of operating points, it left every operating point with EN low
+unconverged at slow. Tied, those operating points still failed at slow,
+where the off devices leave some nodes all but floating at -40 C; a shunt of
+1 Tohm from every node to ground (rshunt) lets them converge.

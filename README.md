@@ -25,14 +25,14 @@ The macro's blocks and signals are shown below. Each block is one
 hand-written SPICE subcircuit in `cells/`, and the core also has a layout.
 
 ```
- EN ──[driver]──┬── HG ──[header]── VDD to VDDC
+ EN ──[driver]──┬── HG ──[header]── VDD to VDDC (regulated near NBIAS plus one PMOS Vsg)
                 └── RAIL_OK ──────────────────────────────────┐
  VDDC ── CT2 ─[ L2 ]─ SP1, SP2 ── PMOS pair ──┐               │
                                               ├── TP, TN ──┬─[buffer]──────────────── OUTP, OUTN
  L1, bank (D, DB), varactors (VTUNE) ────────┤            └─[detector]─[comparator]─ READY
  CODE ──[code drivers]── D, DB (DB divided to 0.55 VDD while EN is high)
  VSS ── CT3 ─[ L3 ]─ SN1, SN2 ── NMOS pair ───┘
- IREF ──[bias]── NBIAS to buffer, detector, comparator; ramp current to driver
+ IREF ──[bias]── NBIAS to buffer, detector, comparator, driver; ramp current and RAMPB to driver
 ```
 
 The cells are listed in the following table.
@@ -43,12 +43,12 @@ The cells are listed in the following table.
 | ortank_codes | code inverters for the bank's gate lines (D) and bias lines (DB), and the DB dividers switched by ENI |
 | ortank_srcbank | fixed capacitors and a 4-bit bank of single-ended and differential pairs at one pair of source nodes (two instances, each with its own split) |
 | ortank_coils | L1, the halves of L2 and L3, their couplings and series resistances (lumped) |
-| ortank_header | PMOS power switch and the VDDC discharge device |
-| ortank_driver | slew-limited header gate driver and RAIL_OK |
+| ortank_header | PMOS pass device of VDDC and the VDDC discharge device |
+| ortank_driver | slew-limited header gate driver, VDDC regulation (fully on at slow) and RAIL_OK |
 | ortank_buffer | AC-coupled CML pair with rsil loads |
 | ortank_detector | rectifier, replica and reset timer (ARM) |
 | ortank_comparator | continuous-time comparator with a resistor threshold, READY gate |
-| ortank_bias | IREF diode, ramp copy and restart precharge |
+| ortank_bias | IREF diode, ramp copy, ramp latch (RAMPB) and restart precharge |
 | ortank | top level, VDDC decoupling, supply straps and estimated wire loads outside the core |
 
 ## 2 Ports
