@@ -34,13 +34,13 @@ XCC    HG       VDDC                  cap_cmim     w=31.6u l=31.6u              
 
 * ---- settled detect ----
 * HG_LOW rises when HG is below about 0.3 V, which only a fully-on header
-* reaches (the slow case), or when a copy of XFB carries 40% of its share of
+* reaches (the slow case), or when a copy of XFB carries 65% of its share of
 * the ramp current (VDDC at its level). The sink is an IREF copy, so both
 * thresholds hold at every corner.
 XSENSE HG_LOW   HG       VDD      VDD sg13_lv_pmos w=1.5u l=0.5u  ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u  ; 18 uA at HG 0.3 V, 1 uA at 0.63 V (tt)
 XFBS   HG_LOW   NBIAS    FBS_S    VDD sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; XFB/32
 XFSS   FBS_S    RAMPB    VDDC     VDD sg13_lv_pmos w=1.5u l=0.2u  ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u  ; XFS/40
-XSINK  HG_LOW   NBIAS    SINK_MID VSS sg13_lv_nmos w=1.8u l=0.5u  ng=1  as=0.612p ad=0.612p ps=4.28u  pd=4.28u  ; 9 uA, IREF x0.18
+XSINK  HG_LOW   NBIAS    SINK_MID VSS sg13_lv_nmos w=2.8u l=0.5u  ng=1  as=0.952p ad=0.952p ps=6.28u  pd=6.28u  ; 14 uA, IREF x0.28
 XSOFF  SINK_MID FULL_B   VSS      VSS sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; sink off once set
 XNfa   FULL_B   HG_LOW   FULL_MID VSS sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; nand
 XNfb   FULL_MID PU_GATE  VSS      VSS sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; nand

@@ -10,13 +10,16 @@ passives, and the fast process with hot, high supply and fast passives. The
 crossings below pair them the other ways. Each block's shortest bench was run
 once at each crossing by ``make crossings`` (configuration
 ``crossings/ortank_crossings.toml``, extracted core, no mismatch), outside CI,
-on 2026-12-23 at the commit that added this file. The harmonics bench was not
-part of that run.
+on 2026-12-23 with the regulated VDDC and the resized source resonators (main
+at the commit that recorded these results). The harmonics bench was not part
+of that run.
 
 1. Crossings
 ------------
 
-The crossings are listed in the following table.
+The crossings are listed in the following table. The last two were added
+because the regulated VDDC follows the thresholds, so it is highest in the
+cold, where at 1.26 V the header can reach it.
 
 .. list-table::
    :header-rows: 1
@@ -46,12 +49,22 @@ The crossings are listed in the following table.
      - 1.26 V
      - 105 C
      - wcs
+   * - slow_cold_high
+     - ss
+     - 1.26 V
+     - -40 C
+     - typical
+   * - fast_cold_high
+     - ff
+     - 1.26 V
+     - -40 C
+     - typical
 
 2. Results
 ----------
 
-The following table gives each figure at each crossing, against the
-specification's limit. Misses are marked.
+The following table gives each figure at each crossing, against the limit of
+the specification or of the project's own row. Misses are marked.
 
 .. list-table::
    :header-rows: 1
@@ -62,75 +75,119 @@ specification's limit. Misses are marked.
      - fast_hot_low
      - slow_passives_fast
      - fast_passives_slow
+     - slow_cold_high
+     - fast_cold_high
    * - band_top, code 0 (GHz)
      - at least 9.6
-     - 9.948
-     - 9.735
-     - 10.076
-     - 9.598 (missed)
+     - 10.186
+     - 10.023
+     - 10.342
+     - 9.873
+     - 10.140
+     - 10.008
    * - band_bottom, code 14 (GHz)
      - at most 8.8
-     - 8.513
-     - 8.392
-     - 8.734
-     - 8.176
+     - 8.665
+     - 8.572
+     - 8.905 (missed)
+     - 8.349
+     - 8.628
+     - 8.531
    * - code_overlap, codes 0 and 14 (%)
      - at least 10
-     - 205
+     - 199
+     - 160
+     - 212
      - 151
-     - 227
-     - 129
-   * - device_stress, code 0 (V)
+     - 182
+     - 167
+   * - device_stress, codes 0 and 14 (V)
      - at most 1.65
-     - 1.592
-     - 1.618
-     - 1.594
-     - 1.811 (missed)
+     - 1.37
+     - 1.27
+     - 1.37
+     - 1.34
+     - 1.52
+     - 1.36
    * - output_swing, code 0 (mVppd)
      - at least 400
-     - 647
-     - 916
-     - 588
-     - 1073
+     - 625
+     - 835
+     - 567
+     - 939
+     - 709
+     - 784
    * - wake_time, code 0 (ns)
      - at most 80
-     - 24.3
-     - 20.6
-     - 24.4
-     - 21.1
+     - 30.1
+     - 22.5
+     - 28.5
+     - 22.7
+     - 27.4
+     - 22.0
    * - wake_settling, code 0 (ppm)
      - at most 2000
-     - 74
-     - 85
-     - 13
-     - 93
+     - 146
+     - 281
+     - 113
+     - 342
+     - 221
+     - 277
    * - startup, code 15 (ns)
      - at most 25
-     - 17.7
-     - 10.4
-     - 16.6
-     - 9.6
+     - 20.7
+     - 12.9
+     - 19.6
+     - 11.9
+     - 16.0
+     - 11.6
    * - powerdown_current (uA)
      - at most 2
-     - 
-     - 1.46
-     - 
-     - 1.58
+     -
+     - 1.68
+     -
+     - 1.91
+     -
+     -
    * - function, code 8 (GHz)
      - 8.8 to 9.6
-     - 9.086
-     - 8.900
-     - 9.273
-     - 8.724 (missed)
+     - 9.263
+     - 9.097
+     - 9.472
+     - 8.909
+     - 9.229
+     - 9.087
+   * - regulator_phase_margin (degrees)
+     - at least 45
+     - 180
+     - 87.0
+     - 180
+     - 86.5
+     - 180
+     - 77.4
+   * - rail_ok_vddc, code 0 (mV)
+     - at most 20
+     - 0.05
+     - 35.4 (missed)
+     - 0.21
+     - 45.3 (missed)
+     - 18.0
+     - 10.1
 
 3. Misses
 ---------
 
-Every block works at every crossing. At fast_passives_slow the capacitors sit
-at their high corner while the devices are fast and hot, so the whole band
-moves down: the top of code 0 falls 2.5 MHz short of 9.6 GHz and code 8 runs
-at 8.724 GHz. The overlap of adjacent codes was run at codes 0 and 14 only,
-where it holds. The pairs' gate stress
-follows VDD, so it is missed at the one crossing with 1.26 V, as at the fast
-corner. Both misses are listed in the pending list and have not been mended
-yet.
+Every block works at every crossing, and the pairs' stress stays within
+1.65 V at all six (1.52 V at ss, 1.26 V and -40 C, where the regulation loop
+takes part). Two rows are missed, and both are in the pending list.
+
+- band_bottom at slow_passives_fast: the low-corner capacitors raise the
+  whole band, and the resized source resonators load L1 less than the first
+  ones, so the bottom of code 14 reads 8.905 GHz against at most 8.8 GHz.
+- rail_ok_vddc at the two hot fast crossings: RAIL_OK rises on VDDC's
+  overshoot after the ramp, 35 and 45 mV above its oscillating level (at most
+  20 mV; 18.8 mV at the fast corner). The wake-up rows hold there (22.5 and
+  22.7 ns, 281 and 342 ppm).
+
+The device stress at ss, 1.26 V and -40 C read 1.76 V with the first source
+resonators and the regulated VDDC, and 1.52 V with the resized ones.

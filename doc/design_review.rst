@@ -385,7 +385,7 @@ so XFB stays off and the header is fully on, as before. A 1.5 pF Miller
 capacitor from HG to VDDC compensates the loop. XFB's series switch follows
 the bias block's ramp enable (RAMPB), because XFB conducts backwards while HG
 is above VDDC. RAIL_OK rises once HG is below about 0.3 V (fully-on header)
-or once a copy of XFB carries 40% of its share of the ramp current.
+or once a copy of XFB carries 65% of its share of the ramp current.
 
 The loop gain is taken by the loop bench at the balanced operating point
 (EN high, code 0), by voltage and then current injection at the driver's

@@ -395,3 +395,13 @@ sets of operating points, it left every operating point with EN low
 unconverged at slow. Tied, those operating points still failed at slow,
 where the off devices leave some nodes all but floating at -40 C; a shunt of
 1 Tohm from every node to ground (rshunt) lets them converge.
+
+39. RAIL_OK before VDDC settled in the sign-off run
+---------------------------------------------------
+
+With the resized source resonators and the merged-finger core, VDDC rose
+more slowly near its level, and RAIL_OK came 21 to 29 mV below VDDC's
+oscillating level at tt and fast (row rail_ok_vddc, clean-clone run before
+this entry), when the copy of XFB carried 40% of its share. The sink now
+takes 65% of that share (14 uA), and the start-up runs read 0.6 to 8.5 mV at
+every corner, with start-up at slow, code 15, at 22.5 ns.
