@@ -168,9 +168,9 @@ the specification or of the project's own row. Misses are marked.
    * - rail_ok_vddc, code 0 (mV)
      - at most 20
      - 0.05
-     - 35.4 (missed)
+     - 10.8 (35.4)
      - 0.21
-     - 45.3 (missed)
+     - 13.9 (45.3)
      - 18.0
      - 10.1
 
@@ -179,15 +179,16 @@ the specification or of the project's own row. Misses are marked.
 
 Every block works at every crossing, and the pairs' stress stays within
 1.65 V at all six (1.52 V at ss, 1.26 V and -40 C, where the regulation loop
-takes part). Two rows are missed, and both are in the pending list.
+takes part). One row is missed, and it is in the pending list: at
+slow_passives_fast the low-corner capacitors raise the whole band, and the
+resized source resonators load L1 less than the first ones, so the bottom of
+code 14 reads 8.905 GHz against at most 8.8 GHz.
 
-- band_bottom at slow_passives_fast: the low-corner capacitors raise the
-  whole band, and the resized source resonators load L1 less than the first
-  ones, so the bottom of code 14 reads 8.905 GHz against at most 8.8 GHz.
-- rail_ok_vddc at the two hot fast crossings: RAIL_OK rises on VDDC's
-  overshoot after the ramp, 35 and 45 mV above its oscillating level (at most
-  20 mV; 18.8 mV at the fast corner). The wake-up rows hold there (22.5 and
-  22.7 ns, 281 and 342 ppm).
+In this run RAIL_OK rose 35 and 45 mV below VDDC's oscillating level at the
+two hot fast crossings (figures in parentheses). The settled detect's sink
+was then raised (failure log, entry 39), and the start-up bench was repeated
+at those two crossings, code 0, alone: 10.8 and 13.9 mV. The other figures
+are from the run before that change.
 
 The device stress at ss, 1.26 V and -40 C read 1.76 V with the first source
 resonators and the regulated VDDC, and 1.52 V with the resized ones.
