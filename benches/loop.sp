@@ -102,7 +102,9 @@ iinj      0        nbrk     dc 0 ac 0
 
 * At slow the operating point does not converge from the DC guess alone, and
 * the bias block's ramp latch can settle either way; it starts set, as in a
-* running macro.
+* running macro. 1 Tohm from every node to ground helps the nodes that the
+* off devices leave all but floating at -40 C.
+.option rshunt=1e12
 .nodeset v(vddc_a)=1.1 v(vddc_b)=1.1 v(xdut.hg)=0.1 v(xdut.xbias.done)={vdd} v(xdut.xbias.done_b)=0
 .csparam vdd={vdd}
 .save v(vddc_a) v(vddc_b) i(vpa) i(vpb) v(xdut.hg)

@@ -11,7 +11,7 @@
 * The 1 ns maximum step leaves the burst to the truncation-error control,
 * which takes steps near 5 ps there, and lets the quiet sleep run in long
 * steps.
-.tran 20p 1041n 0 1n
+.tran 20p 1041n 0 20p
 * every branch's current, through the supply straps of the top level
 .save i(vsupply) i(vipin) v(irefm) v(xdut.vddc)
 .save @r.xdut.rwh[i] @r.xdut.rwb[i] @r.xdut.rwl[i] @r.xdut.rwd[i]

@@ -405,3 +405,13 @@ oscillating level at tt and fast (row rail_ok_vddc, clean-clone run before
 this entry), when the copy of XFB carried 40% of its share. The sink now
 takes 65% of that share (14 uA), and the start-up runs read 0.6 to 8.5 mV at
 every corner, with start-up at slow, code 15, at 22.5 ns.
+
+40. Two sign-off runs stopped without a figure
+----------------------------------------------
+
+In the clean-clone run after entry 39, the power-down bench at fast stopped
+at 6.3 ns with the time step too small (node vdd_l), and the loop bench's
+operating point at slow did not converge; both had run in the run before.
+The power-down bench had taken a 1 ns maximum step to save CPU time, which
+the wake-up edges of the burst could not follow, and it is back at 20 ps.
+The loop bench now has the same 1 Tohm shunt as the harmonics bench.

@@ -72,86 +72,126 @@ the bias restart. With IREF absent the macro stays off and READY stays low.
 ## 3 Results
 
 The results below come from one `.ci/run` on a clean clone of main with an
-empty HOME on 2026-12-23 on 8 cores (the run that CI repeats), which ran
-`signoff run` on both configurations. Every figure is from ngspice on the
-extracted core with the other blocks as schematics, junction areas and
-estimated wire loads; no figure comes from a model yet. Each row gives the
-limit of the specification and the worst figure over the corners that the row
-names (tt, slow and fast).
+empty HOME on 2026-12-24 on 8 cores (the run that CI repeats), which ran
+`signoff run` on both configurations. In that run the power-down bench at
+fast and the loop bench at slow stopped without a figure (failure log, entry
+40); both benches were mended and run again alone, and their rows give those
+runs' figures (power-down 1.90 uA at fast; loop at slow below unity at every
+frequency). The next CI run is the first whole run of the mended benches. Every figure is from ngspice on the
+extracted core (its parallel fingers merged) with the other blocks as
+schematics, junction areas and estimated wire loads; no figure comes from a
+model yet. Each row gives the limit and the worst figure over the corners
+that the row names (tt, slow and fast).
 
 | Row | Limit | Worst | Where | tt |
 |---|---|---|---|---|
-| band_top, highest frequency of codes 0 and 1 | at least 9.6 GHz | 9.828 GHz | slow | 9.83 GHz |
-| core_band_top, the same in the core's own configuration | at least 9.6 GHz | 9.828 GHz | slow | |
-| band_bottom, lowest frequency of codes 14 and 15 | at most 8.8 GHz | 8.592 GHz | fast | |
-| code_overlap, adjacent codes | at least 10% of a step | 116% | fast, code 3 | |
-| dm_peak_3f0, differential source peak against 3F0 | at most 6% | not measured (band undefined) | | |
-| cm_peak_2f0, common-mode peak against 2F0 | at most 6% | 12.2% (missed), fast not measured | tt | 12.2% |
-| cm_peak_4f0, common-mode peak against 4F0 | at most 6% | 10.2% (missed), fast not measured | slow | 7.8% |
-| output_swing, into 50 fF per side | at least 400 mVppd | 698 mVppd | slow, code 0 | |
-| wake_time, EN to READY | at most 80 ns | 26.6 ns | slow, code 15 | |
-| wake_settling, frequency error at READY | at most 2000 ppm | 98 ppm | slow, code 15 | |
-| wake_time_mismatch, 10 samples at tt | at most 80 ns | 23.7 ns | | |
-| wake_settling_mismatch, 10 samples at tt | at most 2000 ppm | 96 ppm | | |
-| powerdown_current, VDD and IREF pin, EN low | at most 2 uA | 1.58 uA | fast | |
-| power, total while running | at most 14 mW | | | 8.56 mW |
-| function_typical, code 8, VTUNE 0.6 V | 8.8 to 9.6 GHz | | | 8.986 GHz |
-| function, every corner | 8.8 to 9.6 GHz | 8.913 GHz | slow | 8.986 GHz |
-| startup, EN to 90% amplitude | at most 25 ns | 18.7 ns | slow, code 15 | |
-| device_stress (project row), peak terminal voltage | at most 1.65 V | 1.814 V (missed) | fast, code 0, NMOS pair | |
+| band_top, highest frequency of codes 0 and 1 | at least 9.6 GHz | 10.045 GHz | slow | 10.11 GHz |
+| core_band_top, the same in the core's own configuration | at least 9.6 GHz | 10.045 GHz | slow | |
+| band_bottom, lowest frequency of codes 14 and 15 | at most 8.8 GHz | 8.797 GHz | fast | 8.60 GHz |
+| code_overlap, adjacent codes | at least 10% of a step | 129% | tt, code 3 | |
+| dm_peak_3f0, differential source peak against 3F0 | at most 6% | 5.97% | slow | 3.28% |
+| cm_peak_2f0, PMOS common-mode peak against 2F0 | at most 6% | 5.96% | slow | 2.66% |
+| cm_peak_4f0, NMOS common-mode peak against 4F0 | at most 6% | 5.93% | slow | 3.05% |
+| output_swing, into 50 fF per side | at least 400 mVppd | 676 mVppd | slow, code 0 | 795 mVppd |
+| wake_time, EN to READY | at most 80 ns | 32.3 ns | slow, code 15 | |
+| wake_settling, frequency error at READY | at most 2000 ppm | 209 ppm | fast, code 0 | |
+| wake_time_mismatch, 10 samples at tt | at most 80 ns | 26.7 ns | | |
+| wake_settling_mismatch, 10 samples at tt | at most 2000 ppm | 69 ppm | | |
+| powerdown_current, VDD and IREF pin, EN low | at most 2 uA | 1.90 uA (see below) | fast | |
+| power, total while running | at most 14 mW | | | 7.73 mW |
+| function_typical, code 8, VTUNE 0.6 V | 8.8 to 9.6 GHz | | | 9.170 GHz |
+| function, every corner | 8.8 to 9.6 GHz | 9.073 GHz (9.299 at fast) | slow | 9.170 GHz |
+| startup, EN to 90% amplitude | at most 25 ns | 22.5 ns | slow, code 15 | |
+| device_stress (project row), peak terminal voltage | at most 1.65 V | 1.375 V | tt, code 0, pairs | 1.375 V |
+| regulator_phase_margin (project row) | at least 45 degrees | 86.5 degrees (see below) | fast | 98.5 degrees |
+| rail_ok_vddc (project row), VDDC at RAIL_OK against its oscillating level | at most 20 mV | 8.5 mV | slow, code 15 | |
+| READY guard rows (project rows), READY low with a dead core or no IREF | at least 100 ns | 100 ns | every corner and sample | |
 | phase_noise_1m, model estimate | at most -98 dBc/Hz | not built yet | | |
 | model_frequency, model against transistors | at most 1.5% | not built yet | | |
 
 The alignment rows are measured on the tank with the pairs off and the bank
 lines held at their running levels, and each figure is the measured error plus
-a bound for the running pairs' capacitance (design review, section 4). At the
-fast corner the harmonics bench stopped at its first operating-point check
-(the code read back from the bank lines was 0.10 off), so no alignment figure
-was made there. The device stress row is met by the bank and source-bank
-switches (1.31 and 1.27 V at fast), the varactors (1.40 V) and the buffer pair;
-the pairs exceed it at tt and fast. The READY guard rows (dead core, dead core
-with mismatch, IREF at 0 A) held READY low for the whole 100 ns. The drawn
-core is clean in DRC and LVS, and its configuration ended SIGNOFF PASS. Both
-planted faults were caught. The verdict of the macro's configuration is
-SIGNOFF OPEN, with every open row in `signoff/pending`.
+a bound for the running pairs' capacitance (design review, section 4). They
+are met at every corner with little margin at slow. VDDC is regulated at tt
+and fast and the header is fully on at slow (design review, section 5); the
+pairs' peak terminal voltage, which read 1.81 V at fast with an unregulated
+VDDC and the first source resonators, now stays below 1.38 V. The READY guard
+rows (dead core, dead core with mismatch, IREF at 0 A) held READY low for the
+whole 100 ns. The drawn core is clean in DRC and LVS, and its configuration
+ended SIGNOFF PASS. Both planted faults were caught. The verdict of the
+macro's configuration is SIGNOFF OPEN, with every open row in
+`signoff/pending`.
+
+The running amplitude at code 0, VTUNE 0.2 V, from the buffer and top
+benches of the same run, is given in the following table, because the phase
+noise that it buys is the next figure.
+
+| Corner | VDDC (top bench, code 8) | Peak of TP - TN (tuning bench, code 0) | Buffer output (code 0) |
+|---|---|---|---|
+| tt | 1.120 V | 1.31 V | 795 mVppd |
+| slow | 1.118 V | 1.32 V | 676 mVppd |
+| fast | 1.035 V | 1.21 V | 850 mVppd |
 
 The drawn core's extraction gave 60 fF on TP and 56 fF on TN (18.5 and
 16.1 fF of it to VSS, 4.1 fF between them). It moved the top of the band at
-tt from 10.05 GHz (schematic) to 9.83 GHz, about 5% more tank capacitance,
-inside the 8% that band_top allowed.
+tt from 10.05 GHz (schematic) to 9.83 GHz with the first source resonators,
+about 5% more tank capacitance, inside the 8% that band_top allowed.
 
-The CPU time of the whole CI run was measured side by side with a full
-`signoff run signoff/ortank.toml` of the previous main, both started together
-on this 8-core machine, each under `time`. The table below gives the user CPU
-time of each run and the sum of each testbench's run times in the same two
-runs. The two runs shared the cores, so the testbench sums are wall times
-under contention and only their totals compare well.
+The CPU time was measured side by side: `.ci/run` on a clean clone of this
+main and `.ci/run` on a clean clone of the earlier main (the first cut, whose
+sign-off the budget refers to) were started together on this 8-core machine,
+each under `time`, at the commit before the settled detect's sink was
+widened (a device size that changes no run's length), with the power-down
+bench still at its 1 ns step, which entry 40 of the failure log took back
+(about 1.5 CPU-min more). This main's run
+includes both configurations, DRC, LVS, extraction, both fault reruns, the
+tables and the tests.
 
-| Testbench | Runs | Previous main (min) | This main (min) |
+| Run | User CPU (min) | Wall time (s) |
+|---|---|---|
+| first cut, `.ci/run` (its lock check failed, every testbench ran) | 261.9 | 4001 |
+| this main, `.ci/run` | 131.3 | 2477 |
+
+This main's sign-off costs 50% of the first cut's, against a target of 45%,
+so the budget is open in the pending list. The two runs shared the machine
+with each other and with the crossings run, so the wall times are long.
+
+Single testbench runs of the two mains side by side at tt (power-down at
+fast) gave the user CPU seconds per run in the following table, with the run
+counts of each sign-off. The harmonics pair was not run side by side.
+
+| Testbench | Runs, first cut | Runs, this main | First cut (s per run) | This main (s per run) |
+|---|---|---|---|---|
+| tuning | 45 | 45 (and 3 in the core's configuration) | 162 | 68 |
+| wakeup, main and mismatch samples | 16 | 16 | 229 | 140 |
+| wakeup, guard runs | 16 | 16 | 144 to 174 | 4 to 5 |
+| startup | 6 | 6 | 121 | 107 |
+| top | 3 | 6 (3 for the fault) | 139 | 53 |
+| buffer | 6 | 6 | 93 | 51 |
+| powerdown | 1 | 1 | 210 | 59 (1 ns step, since taken back) |
+| harmonics | 3 | 3 | 554 | 377 |
+| loop | | 3 | | about 30 |
+
+Most of the saving comes from warm starts, a fixed 4 ps step in the wake-up
+bench (which only its frequency ratio reads), 200 ps steps in the guard runs
+(which read only READY), and the core's parallel fingers merged into one
+device each (`tools/merge_fingers.py`), which made each time step about 45%
+cheaper with the same figures. Each change was shown by running the old and
+the new testbench once on the same circuit, with the figures in the following
+table.
+
+| Change | Corner | Old testbench | New testbench |
 |---|---|---|---|
-| tuning | 45 | 261.9 | 145.5 |
-| wakeup | 32 | 156.8 | 140.9 |
-| harmonics | 3 | 70.9 | 61.0 |
-| buffer | 6 | 23.3 | 16.9 |
-| startup | 6 | 10.4 | 33.2 |
-| top | 3 | 8.1 | 18.1 |
-| powerdown | 1 | 4.4 | 13.0 |
-| core_band_top (core configuration) | 3 | | 5.2 |
-| user CPU time of the whole run | | 305.7 | 228.0 |
+| power-down, 1 ns maximum step (taken back, failure log entry 40) | fast | 1.5828 uA | 1.5827 uA |
+| top, warm start and 22 ns instead of 45 ns from EN | tt | 8.9862 GHz, 8.5644 mW, 839.97 mVppd | 8.9861 GHz, 8.5641 mW, 839.79 mVppd |
+| wake-up guards, 200 ps maximum step | tt and slow | READY low 100 ns | READY low 100 ns |
+| core fingers merged | tt, code 0 | 9.8292 GHz, overlap 177.39%, stress 1.6985 V | 9.8292 GHz, overlap 177.37%, stress 1.6985 V |
+| wake-up, fixed 4 ps step instead of at most 5 ps | tt, code 0 | READY 22.293 ns, 11.7 ppm | READY 22.292 ns, 35.5 ppm |
+| the same | slow, code 15 | READY 26.605 ns, 98.5 ppm | READY 26.610 ns, 98.1 ppm |
 
-This main's run includes both configurations, DRC, LVS, extraction, both
-fault reruns, the tables and the tests, and costs 75% of the previous main's
-sign-off, against a target of 45%. It took 3685 s of wall time while sharing
-the machine. Single testbenches run side by side at tt (each pair started
-together) gave these user CPU times, previous against this main: tuning 147
-against 68 s (a 28 ns bench; the committed one is 22 ns), wake-up 497
-against 203 s for one run and its two guard runs, buffer 95 against 44 s,
-top 132 against 106 s. The same circuit run with the previous and the new
-testbenches gave these figures at tt: tuning at code 0, 9.9936, 9.7189,
-9.6181 and 9.8852 GHz (previous, 66 ns) against 9.9930, 9.7188, 9.6206 and
-9.8864 GHz (this bench, 22 ns); wake-up settle_ppm 51.2 ppm at 2 ps against
-50.5 ppm at 5 ps, READY 22.385 against 22.384 ns; buffer swing at code 0,
-815 against 813 mVppd.
+The wake-up bench's settle figure moved at tt because the 5 ps limit let the
+step wander between 2.5 and 5 ps, which spread the 20-cycle frequency by about
+55 ppm; with the fixed step the spread is about 14 ppm.
 
 ## 4 Use
 
@@ -166,7 +206,7 @@ first.
 
 | Command | What it does |
 |---|---|
-| `make main` | runs the whole macro at typical (top testbench), prints frequency, output swing, power and READY time, and writes `build/main/top_waveform.png` |
+| `make main` | runs the whole macro at typical (top testbench), prints frequency, output swing, power and VDDC from a warm start, and writes `build/main/top_waveform.png` |
 | `make layout` | draws the core into `build/gds/ortank_core.gds` |
 | `make layout_png` | redraws `doc/core_layout.png` from that GDS |
 | `make check` | rebuilds the sizing tables and compares them with `tables/`, runs the Python tests, draws the core, runs `signoff run` on `signoff/ortank.toml` and `signoff/ortank_core.toml` and prints `signoff/pending`; it fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN |
