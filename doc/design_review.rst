@@ -174,8 +174,9 @@ coverage.
        ``tests/test_alignment.py`` holds the known-answer tests of the
        bounded measurement (a known peak pair, targets on either side, the
        farther peak as the total, the worst in both orders, missing and
-       garbled sweeps, pairs not off). The rows are still missed on the new
-       measurement and stay in the pending list.
+       garbled sweeps, pairs not off). With the source resonators resized
+       (failure log, entries 33 and 34) the rows are met at every corner,
+       5.97% at worst (slow).
    * - T2
      - Gate stress past the kit's 1.65 V: the pair sees the differential
        swing, an off bank switch held at VDD sees VDD plus the coupled swing,
