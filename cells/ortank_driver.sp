@@ -1,5 +1,5 @@
 * ==========================================================================
-* ortank_driver.sp   slew-limited header gate driver
+* ortank_driver.sp   header gate driver, VDDC regulation and RAIL_OK
 * ==========================================================================
 
 .subckt ortank_driver EN ENI ENB HG RAIL_OK IRAMP RAMPB NBIAS VDDC VDD VSS
@@ -24,12 +24,12 @@ XRAMP  IRAMP    PU_GATE  HG       VSS sg13_lv_nmos w=12u  l=0.13u ng=6  as=2.88p
 * ---- VDDC regulation ----
 * Once VDDC reaches about NBIAS plus one PMOS Vsg, XFB takes the ramp current
 * from HG and the header stops at the current that holds VDDC there. The level
-* falls with the thresholds, so the swing across the pairs stays near 1.6 V at
-* fast, while at slow it lies above VDD and the header stays fully on.
+* falls with the thresholds, which keeps the pairs within their gate rating at
+* tt and fast, while at slow it lies above VDD and the header stays fully on.
 * XFB conducts backwards while HG is above VDDC, so the path opens only with
 * the ramp current. Otherwise it would turn the header on at EN without IREF.
 XFS    FB_S     RAMPB    VDDC     VDD sg13_lv_pmos w=60u  l=0.2u  ng=12 as=12.9p  ad=11.4p  ps=75.16u pd=64.56u ; 25 mV at 0.7 mA, L 0.2 for leakage
-XFB    HG       NBIAS    FB_S     VDD sg13_lv_pmos w=32u  l=0.13u ng=4  as=8.48p  ad=6.08p  ps=50.12u pd=33.52u ; sets VDDC 1.11 V at tt
+XFB    HG       NBIAS    FB_S     VDD sg13_lv_pmos w=32u  l=0.13u ng=4  as=8.48p  ad=6.08p  ps=50.12u pd=33.52u ; VDDC 1.12 V at tt, 1.04 V at fast
 XCC    HG       VDDC                  cap_cmim     w=31.6u l=31.6u                                                ; 1.5 pF, loop compensation
 
 * ---- settled detect ----
@@ -37,7 +37,7 @@ XCC    HG       VDDC                  cap_cmim     w=31.6u l=31.6u              
 * reaches (the slow case), or when a copy of XFB carries 65% of its share of
 * the ramp current (VDDC at its level). The sink is an IREF copy, so both
 * thresholds hold at every corner.
-XSENSE HG_LOW   HG       VDD      VDD sg13_lv_pmos w=1.5u l=0.5u  ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u  ; 18 uA at HG 0.3 V, 1 uA at 0.63 V (tt)
+XSENSE HG_LOW   HG       VDD      VDD sg13_lv_pmos w=1.5u l=0.5u  ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u  ; long L, so only a fully-on header trips it
 XFBS   HG_LOW   NBIAS    FBS_S    VDD sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; XFB/32
 XFSS   FBS_S    RAMPB    VDDC     VDD sg13_lv_pmos w=1.5u l=0.2u  ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u  ; XFS/40
 XSINK  HG_LOW   NBIAS    SINK_MID VSS sg13_lv_nmos w=2.8u l=0.5u  ng=1  as=0.952p ad=0.952p ps=6.28u  pd=6.28u  ; 14 uA, IREF x0.28

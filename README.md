@@ -144,7 +144,7 @@ bench still at its 1 ns step, which entry 40 of the failure log took back
 includes both configurations, DRC, LVS, extraction, both fault reruns, the
 tables and the tests.
 
-| Run | User CPU (min) | Wall time (s) |
+| Run (side by side) | User CPU (min) | Wall time (s) |
 |---|---|---|
 | first cut, `.ci/run` (its lock check failed, every testbench ran) | 261.9 | 4001 |
 | this main, `.ci/run` | 131.3 | 2477 |
@@ -155,19 +155,23 @@ with each other and with the crossings run, so the wall times are long.
 
 Single testbench runs of the two mains side by side at tt (power-down at
 fast) gave the user CPU seconds per run in the following table, with the run
-counts of each sign-off. The harmonics pair was not run side by side.
+counts of each sign-off and their product in CPU-min. The harmonics pair was
+not run side by side, and the power-down figure is for the 1 ns step that was
+taken back. The last landed main (before this one) cost 228.0 CPU-min in its
+own side-by-side run against 305.7 for the first cut (75%); that pair was
+measured on another occasion, so only each pair's ratio compares.
 
-| Testbench | Runs, first cut | Runs, this main | First cut (s per run) | This main (s per run) |
-|---|---|---|---|---|
-| tuning | 45 | 45 (and 3 in the core's configuration) | 162 | 68 |
-| wakeup, main and mismatch samples | 16 | 16 | 229 | 140 |
-| wakeup, guard runs | 16 | 16 | 144 to 174 | 4 to 5 |
-| startup | 6 | 6 | 121 | 107 |
-| top | 3 | 6 (3 for the fault) | 139 | 53 |
-| buffer | 6 | 6 | 93 | 51 |
-| powerdown | 1 | 1 | 210 | 59 (1 ns step, since taken back) |
-| harmonics | 3 | 3 | 554 | 377 |
-| loop | | 3 | | about 30 |
+| Testbench | Runs, first cut | Runs, this main | First cut (s per run) | This main (s per run) | First cut (CPU-min) | This main (CPU-min) |
+|---|---|---|---|---|---|---|
+| tuning | 45 | 45 (and 3 in the core's configuration) | 162 | 68 | 121.5 | 54.4 |
+| wakeup, main and mismatch samples | 16 | 16 | 229 | 140 | 61.1 | 37.3 |
+| wakeup, guard runs | 16 | 16 | 144 to 174 | 4 to 5 | 39.8 | 1.3 |
+| startup | 6 | 6 | 121 | 107 | 12.1 | 10.7 |
+| top | 3 | 6 (3 for the fault) | 139 | 53 | 7.0 | 5.3 |
+| buffer | 6 | 6 | 93 | 51 | 9.3 | 5.1 |
+| powerdown | 1 | 1 | 210 | 59 (1 ns step, since taken back) | 3.5 | 1.0 |
+| harmonics | 3 | 3 | 554 | 377 | 27.7 | 18.9 |
+| loop | | 3 | | 5 (alone, while CI ran) | | 0.3 |
 
 Most of the saving comes from warm starts, a fixed 4 ps step in the wake-up
 bench (which only its frequency ratio reads), 200 ps steps in the guard runs
