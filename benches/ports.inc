@@ -7,6 +7,11 @@
 .param code=8 vtune=0.6 ten=1n tend=1 iref_ua=50 iref_gated=1
 .param kick_q=50e-18 guard=0 sequence=0 warm=0
 
+* KLU solves the same matrix as the default sparse solver in 10 to 15% less
+* time on this netlist, with the same figures to the last printed digit
+* (tuning at tt, code 7; README, section 3).
+.option klu
+
 * ---- leaf cells ---------------------------------------------------------------
 * The sign-off run supplies the cells that its configuration lists and drops
 * these copies; a configuration that lists one cell takes the rest from here.

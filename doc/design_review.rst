@@ -208,9 +208,10 @@ coverage.
      - high
      - Benches that do not judge start-up start near the final amplitude,
        read 20 cycles a state and save only the nodes read; the wake-up
-       bench takes a fixed 4 ps step, which only its frequency ratio reads;
+       bench takes a fixed 5 ps step, which only its frequency ratio reads;
        the macro's benches simulate the drawn core with its parallel
-       fingers merged; faults aim at rows of three runs or fewer.
+       fingers merged and solve with KLU; faults aim at rows of three runs
+       or fewer.
      - Each bench's CPU time and the ratio against the first cut, measured
        side by side on one machine, are recorded in the README.
    * - T5
