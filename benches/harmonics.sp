@@ -60,7 +60,7 @@ iproben   0        xdut.sn1 dc 0 ac 0
 
 * ---- bank lines held at their running levels ----------------------------------------
 * The tank is measured with EN low, so that the pairs carry no current. EN low
-* returns the DB lines to VDD, so each line is tied through 1 ohm to the level
+* takes the DB lines to VSS, so each line is tied through 1 ohm to the level
 * read at the enabled operating point. The ties are open (1 Tohm) otherwise.
 rhold_d0  xdut.d0  hold_d0  1e12
 vhold_d0  hold_d0  0        dc 0

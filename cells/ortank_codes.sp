@@ -4,6 +4,15 @@
 .subckt ortank_codes CODE0 CODE1 CODE2 CODE3 D0 D1 D2 D3 DB0 DB1 DB2 DB3
 + ENI VDD VSS
 
+* ---- power-down level ------------------------------------------------------
+* With EN low the DB lines go to VSS, not VDD. Held at VDD they put the full
+* supply across every off source-bank switch (96 um wide for bit 3) and drew
+* 4.2 uA at fast, code 0.
+xino      OFF   ENI   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
+xipo      OFF   ENI   VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; drives eight gates
+
 * ---- code inverters ---------------------------------------------------------
 * Leakage sets the size: 2 nA at fast for NMOS w 0.5 L 0.13 (off_nmos_fast),
 * 0.9 nA for PMOS w 0.5 L 0.2 (off_pmos_fast). The D stage of bit 3 drives
@@ -13,8 +22,12 @@
 * bit in the wrong state.
 xinb0     DBD0  CODE0 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; bias line, leakage bound
-xipb0     DBD0  CODE0 VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
-+ as=1.36p ad=0.76p ps=9.36u pd=4.76u                          ; bias line, sources the divider
+xing0     DBD0  OFF   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; holds the line low in power-down
+xipb0     DBM0  CODE0 VDD   VDD  sg13_lv_pmos w=8u l=0.2u ng=4
++ as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; stacked, twice the single device
+xipg0     DBD0  OFF   DBM0  VDD  sg13_lv_pmos w=8u l=0.2u ng=4
++ as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; enable in the stack
 xinx0     DX0   CODE0 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
 xipx0     DX0   CODE0 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
@@ -25,8 +38,12 @@ xipd0     D0    DX0   VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
 + as=1.36p ad=0.76p ps=9.36u pd=4.76u                          ; gate line, 0.7 ns into 300 fF
 xinb1     DBD1  CODE1 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; bias line, leakage bound
-xipb1     DBD1  CODE1 VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
-+ as=1.36p ad=0.76p ps=9.36u pd=4.76u                          ; bias line, sources the divider
+xing1     DBD1  OFF   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; holds the line low in power-down
+xipb1     DBM1  CODE1 VDD   VDD  sg13_lv_pmos w=8u l=0.2u ng=4
++ as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; stacked, twice the single device
+xipg1     DBD1  OFF   DBM1  VDD  sg13_lv_pmos w=8u l=0.2u ng=4
++ as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; enable in the stack
 xinx1     DX1   CODE1 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
 xipx1     DX1   CODE1 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
@@ -37,8 +54,12 @@ xipd1     D1    DX1   VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
 + as=1.36p ad=0.76p ps=9.36u pd=4.76u                          ; gate line, 0.7 ns into 300 fF
 xinb2     DBD2  CODE2 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; bias line, leakage bound
-xipb2     DBD2  CODE2 VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
-+ as=1.36p ad=0.76p ps=9.36u pd=4.76u                          ; bias line, sources the divider
+xing2     DBD2  OFF   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; holds the line low in power-down
+xipb2     DBM2  CODE2 VDD   VDD  sg13_lv_pmos w=8u l=0.2u ng=4
++ as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; stacked, twice the single device
+xipg2     DBD2  OFF   DBM2  VDD  sg13_lv_pmos w=8u l=0.2u ng=4
++ as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; enable in the stack
 xinx2     DX2   CODE2 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
 xipx2     DX2   CODE2 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
@@ -49,8 +70,12 @@ xipd2     D2    DX2   VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
 + as=1.36p ad=0.76p ps=9.36u pd=4.76u                          ; gate line, 0.7 ns into 300 fF
 xinb3     DBD3  CODE3 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; bias line, leakage bound
-xipb3     DBD3  CODE3 VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
-+ as=1.36p ad=0.76p ps=9.36u pd=4.76u                          ; bias line, sources the divider
+xing3     DBD3  OFF   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; holds the line low in power-down
+xipb3     DBM3  CODE3 VDD   VDD  sg13_lv_pmos w=8u l=0.2u ng=4
++ as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; stacked, twice the single device
+xipg3     DBD3  OFF   DBM3  VDD  sg13_lv_pmos w=8u l=0.2u ng=4
++ as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; enable in the stack
 xinx3     DX3   CODE3 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
 xipx3     DX3   CODE3 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
@@ -64,8 +89,8 @@ xipd3     D3    DX3   VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
 * An off switch sees its DB level plus the tank swing coupled through its bank
 * capacitor, so DB taken at VDD put 1.9 V across gate and drain at fast. Each
 * DB line is divided to about 0.55 VDD while the macro runs. The divider's foot
-* is switched by ENI, so in power-down the lines return to VDD and draw
-* nothing. The divider is stiff because the lines must settle to the bank's
+* is switched by ENI, and in power-down the bias inverter holds the line at
+* VSS, so it draws nothing. The divider is stiff because the lines must settle to the bank's
 * off capacitance within the wake-up: at 15 kohm the frequency at READY was
 * still 1400 ppm off at code 0.
 xrds0     DBD0  DB0   VSS   rppd w=1u l=10u                   ; 2.6 kohm, divider top

@@ -288,7 +288,7 @@ inverters' supply above the macro's VSS, because the supply current lifts
 the macro's VSS through the bench's ground wire (8.5 mV at fast) and the
 weighted sum would carry that offset 15 times. It then sets EN low, so that VDDC falls to about 2 mV and the pairs carry no
 current, and ties each bank line through 1 ohm to its recorded running level,
-since EN low returns the DB lines to VDD. The post-processor fails the run if
+since EN low takes the DB lines to VSS. The post-processor fails the run if
 VDDC in this state is above 5% of VDD or a held line is more than 10 mV off.
 
 Two .ac sweeps are made at every state. The first sees the network with the

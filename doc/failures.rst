@@ -415,3 +415,17 @@ operating point at slow did not converge; both had run in the run before.
 The power-down bench had taken a 1 ns maximum step to save CPU time, which
 the wake-up edges of the burst could not follow, and it is back at 20 ps.
 The loop bench now has the same 1 Tohm shunt as the harmonics bench.
+
+41. Power-down current at code 0
+--------------------------------
+
+The power-down bench runs at code 15, where it read 1.90 uA at fast. At code
+0 the same bench read 5.65 uA (a single run at fast, outside the sign-off),
+4.2 uA of it in the code drivers' branch. With EN low the DB lines sat at
+VDD, so every off source-bank switch had the full supply across drain and
+source at 105 C, and the 96 um switches of bit 3 alone drew about 2 uA
+through their 21 kohm feeds. The bias inverters are now NOR gates with ENI,
+which take the DB lines to VSS in power-down. Code 0 then read 1.56 uA and
+code 15 1.90 uA, and the wake-up settling at fast, code 0 fell from 208 to
+64 ppm, because the lines now rise from VSS to their running level instead
+of falling from VDD.
