@@ -9,7 +9,13 @@
 .csparam ten={ten}
 .csparam vdd={vdd}
 .save v(xdut.tp) v(xdut.tn) v(xdut.hg) v(xdut.vddc) v(xdut.rail_ok)
-.tran 2p 42n 0 2p
+
+* ---- time step ---------------------------------------------------------------
+* The bench reads times and amplitudes, not a frequency, so it takes a fixed
+* 4 ps step. At slow, code 15 t90 read 22.482 ns at 2 ps and 22.528 ns at
+* 4 ps, at fast, code 0 10.773 and 10.768 ns, for 45% less CPU time.
+.option trtol=1000
+.tran 4p 42n 0 4p
 .control
 set num_threads=1
 run
