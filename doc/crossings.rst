@@ -12,7 +12,9 @@ once at each crossing by ``make crossings`` (configuration
 ``crossings/ortank_crossings.toml``, extracted core, no mismatch), outside CI,
 on 2026-12-23 with the regulated VDDC and the resized source resonators (main
 at the commit that recorded these results). The harmonics bench was not part
-of that run.
+of that run. The crossings were not run again after the later changes (the
+KLU solver, the wake-up bench's 5 ps and the start-up bench's 4 ps steps,
+and the DB lines held at VSS in power-down).
 
 1. Crossings
 ------------

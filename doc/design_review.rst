@@ -208,7 +208,8 @@ coverage.
      - high
      - Benches that do not judge start-up start near the final amplitude,
        read 20 cycles a state and save only the nodes read; the wake-up
-       bench takes a fixed 5 ps step, which only its frequency ratio reads;
+       bench takes a fixed 5 ps step, which only its frequency ratio reads,
+       and the start-up bench a fixed 4 ps step, since it reads no frequency;
        the macro's benches simulate the drawn core with its parallel
        fingers merged and solve with KLU; faults aim at rows of three runs
        or fewer.

@@ -40,7 +40,7 @@ The cells are listed in the following table.
 | Cell | Contents |
 |---|---|
 | ortank_core | NMOS and PMOS pairs, 4-bit differential bank with its switches and bias feeds, PMOS varactors AC-coupled to the tank (drawn, `tools/core_layout.py`) |
-| ortank_codes | code inverters for the bank's gate lines (D) and bias lines (DB), and the DB dividers switched by ENI |
+| ortank_codes | code inverters for the bank's gate lines (D), NOR gates with ENI for the bias lines (DB, at VSS with EN low), and the DB dividers switched by ENI |
 | ortank_srcbank | fixed capacitors and a 4-bit bank of single-ended and differential pairs at one pair of source nodes (two instances, each with its own split) |
 | ortank_coils | L1, the halves of L2 and L3, their couplings and series resistances (lumped) |
 | ortank_header | PMOS pass device of VDDC and the VDDC discharge device |
@@ -72,9 +72,9 @@ the bias restart. With IREF absent the macro stays off and READY stays low.
 ## 3 Results
 
 The results below come from one `.ci/run` on a clean clone of main (commit
-acf0b46) with an empty HOME on 2026-12-24 on 8 cores (the run that CI
+8ff56b6) with an empty HOME on 2026-12-24 on 8 cores (the run that CI
 repeats), which ran `signoff run` on both configurations and took 1132 s of
-wall time and 118.8 min of user CPU time with the machine to itself. Every
+wall time and 123.3 min of user CPU time with the machine to itself. Every
 figure is from ngspice on the extracted core (its parallel fingers merged)
 with the other blocks as schematics, junction areas and estimated wire loads;
 no figure comes from a model yet. Each row gives the limit and the worst
@@ -86,14 +86,14 @@ figure over the corners that the row names (tt, slow and fast).
 | core_band_top, the same in the core's own configuration | at least 9.6 GHz | 10.045 GHz | slow | |
 | band_bottom, lowest frequency of codes 14 and 15 | at most 8.8 GHz | 8.797 GHz | fast | 8.60 GHz |
 | code_overlap, adjacent codes | at least 10% of a step | 129% | tt, code 3 | |
-| dm_peak_3f0, differential source peak against 3F0 | at most 6% | 5.97% | slow | 3.28% |
-| cm_peak_2f0, PMOS common-mode peak against 2F0 | at most 6% | 5.96% | slow | 2.66% |
-| cm_peak_4f0, NMOS common-mode peak against 4F0 | at most 6% | 5.93% | slow | 3.05% |
+| dm_peak_3f0, differential source peak against 3F0 | at most 6% | 5.99% | slow | 3.28% |
+| cm_peak_2f0, PMOS common-mode peak against 2F0 | at most 6% | 5.99% | slow | 2.68% |
+| cm_peak_4f0, NMOS common-mode peak against 4F0 | at most 6% | 5.94% | slow | 3.06% |
 | output_swing, into 50 fF per side | at least 400 mVppd | 676 mVppd | slow, code 0 | 795 mVppd |
 | wake_time, EN to READY | at most 80 ns | 32.3 ns | slow, code 15 | |
-| wake_settling, frequency error at READY | at most 2000 ppm | 209 ppm | fast, code 0 | |
-| wake_time_mismatch, 10 samples at tt | at most 80 ns | 26.7 ns | | |
-| wake_settling_mismatch, 10 samples at tt | at most 2000 ppm | 69 ppm | | |
+| wake_settling, frequency error at READY | at most 2000 ppm | 108 ppm | slow, code 0 | |
+| wake_time_mismatch, 10 samples at tt | at most 80 ns | 27.0 ns | | |
+| wake_settling_mismatch, 10 samples at tt | at most 2000 ppm | 79 ppm | | |
 | powerdown_current, VDD and IREF pin, EN low | at most 2 uA | 1.90 uA | fast | |
 | power, total while running | at most 14 mW | | | 7.73 mW |
 | function_typical, code 8, VTUNE 0.6 V | 8.8 to 9.6 GHz | | | 9.170 GHz |
@@ -101,7 +101,7 @@ figure over the corners that the row names (tt, slow and fast).
 | startup, EN to 90% amplitude | at most 25 ns | 22.5 ns | slow, code 15 | |
 | device_stress (project row), peak terminal voltage | at most 1.65 V | 1.375 V | tt, code 0, pairs | 1.375 V |
 | regulator_phase_margin (project row) | at least 45 degrees | 86.5 degrees | fast | 98.5 degrees |
-| rail_ok_vddc (project row), VDDC at RAIL_OK against its oscillating level | at most 20 mV | 8.5 mV | slow, code 15 | |
+| rail_ok_vddc (project row), VDDC at RAIL_OK against its oscillating level | at most 20 mV | 8.6 mV | slow, code 15 | |
 | READY guard rows (project rows), READY low with a dead core or no IREF | at least 100 ns | 100 ns | every corner and sample | |
 | phase_noise_1m, model estimate | at most -98 dBc/Hz | not built yet | | |
 | model_frequency, model against transistors | at most 1.5% | not built yet | | |
@@ -109,7 +109,10 @@ figure over the corners that the row names (tt, slow and fast).
 The alignment rows are measured on the tank with the pairs off and the bank
 lines held at their running levels, and each figure is the measured error plus
 a bound for the running pairs' capacitance (design review, section 4). They
-are met at every corner with little margin at slow. VDDC is regulated at tt
+are met at every corner with little margin at slow, where cm_peak_2f0 read
+5.958% before the code drivers' power-down change and 5.994% after it. The
+power-down row runs at code 15, the worst code. At code 0 a single run of the
+same testbench gave 1.56 uA at fast (failure log, entry 41). VDDC is regulated at tt
 and fast and the header is fully on at slow (design review, section 5); the
 pairs' peak terminal voltage, which read 1.81 V at fast with an unregulated
 VDDC and the first source resonators, now stays below 1.38 V. The READY guard
@@ -135,51 +138,54 @@ tt from 10.05 GHz (schematic) to 9.83 GHz with the first source resonators,
 about 5% more tank capacitance, inside the 8% that band_top allowed.
 
 The CPU time was measured side by side: `.ci/run` on a clean clone of this
-main and `.ci/run` on a clean clone of the earlier main (the first cut, whose
-sign-off the budget refers to) were started together on this 8-core machine,
-each under `time`, at the commit before the settled detect's sink was
-widened (a device size that changes no run's length), with the power-down
-bench still at its 1 ns step, which entry 40 of the failure log took back
-(about 1.5 CPU-min more). This main's run
-includes both configurations, DRC, LVS, extraction, both fault reruns, the
-tables and the tests.
+main (commit abce805, before the start-up bench's 4 ps step and the code
+drivers' power-down level) and `.ci/run` on a clean clone of the first cut,
+whose sign-off the budget refers to, were started together on this 8-core
+machine on 2026-12-24, each under `time`. For the first 40 minutes single
+testbench runs (about 15 CPU-min) shared the machine with them. This main's
+run includes both configurations, DRC, LVS, extraction, both fault reruns,
+the tables and the tests.
 
 | Run (side by side) | User CPU (min) | Wall time (s) |
 |---|---|---|
-| first cut, `.ci/run` (its lock check failed, every testbench ran) | 261.9 | 4001 |
-| this main, `.ci/run` | 131.3 | 2477 |
+| first cut, `.ci/run` (its lock check failed, every testbench ran) | 295.4 | 3387 |
+| this main at abce805, `.ci/run` | 119.8 | 2108 |
 
-This main's sign-off costs 50% of the first cut's, against a target of 45%,
-so the budget is open in the pending list. The two runs shared the machine
-with each other and with the crossings run, so the wall times are long.
+This main's sign-off costs 40.6% of the first cut's, against a target of
+45%. The first cut's run cost 261.9 CPU-min in the previous side-by-side
+pair, so the same run moves by about 13% between occasions, and only each
+pair's ratio compares. Earlier pairs gave 75% and then 50%. The start-up
+bench's 4 ps step, which came after this pair, takes about 5 CPU-min more
+off this main's run.
 
 Single testbench runs of the two mains side by side at tt (power-down at
-fast) gave the user CPU seconds per run in the following table, with the run
-counts of each sign-off and their product in CPU-min. The harmonics pair was
-not run side by side, and the power-down figure is for the 1 ns step that was
-taken back. The last landed main (before this one) cost 228.0 CPU-min in its
-own side-by-side run against 305.7 for the first cut (75%); that pair was
-measured on another occasion, so only each pair's ratio compares.
+fast), ngspice alone, gave the user CPU seconds per run in the following
+table, with the run counts of each sign-off and their product in CPU-min.
+The harmonics and guard figures come from the previous pair and were not
+run again.
 
 | Testbench | Runs, first cut | Runs, this main | First cut (s per run) | This main (s per run) | First cut (CPU-min) | This main (CPU-min) |
 |---|---|---|---|---|---|---|
-| tuning | 45 | 45 (and 3 in the core's configuration) | 162 | 68 | 121.5 | 54.4 |
-| wakeup, main and mismatch samples | 16 | 16 | 229 | 140 | 61.1 | 37.3 |
+| tuning | 45 | 45 (and 3 in the core's configuration) | 134 | 58 | 100.4 | 46.4 |
+| wakeup, main and mismatch samples | 16 | 16 | 206 | 95 | 54.8 | 25.3 |
 | wakeup, guard runs | 16 | 16 | 144 to 174 | 4 to 5 | 39.8 | 1.3 |
-| startup | 6 | 6 | 121 | 107 | 12.1 | 10.7 |
-| top | 3 | 6 (3 for the fault) | 139 | 53 | 7.0 | 5.3 |
-| buffer | 6 | 6 | 93 | 51 | 9.3 | 5.1 |
-| powerdown | 1 | 1 | 210 | 59 (1 ns step, since taken back) | 3.5 | 1.0 |
+| startup | 6 | 6 | 108 | 50 | 10.8 | 5.0 |
+| top | 3 | 6 (3 for the fault) | 133 | 50 | 6.6 | 5.0 |
+| buffer | 6 | 6 | 91 | 49 | 9.1 | 4.9 |
+| powerdown | 1 | 1 | 186 | 208 | 3.1 | 3.5 |
 | harmonics | 3 | 3 | 554 | 377 | 27.7 | 18.9 |
-| loop | | 3 | | 5 (alone, while CI ran) | | 0.3 |
+| loop | | 3 | | 5 | | 0.3 |
 
-Most of the saving comes from warm starts, a fixed 4 ps step in the wake-up
-bench (which only its frequency ratio reads), 200 ps steps in the guard runs
-(which read only READY), and the core's parallel fingers merged into one
-device each (`tools/merge_fingers.py`), which made each time step about 45%
-cheaper with the same figures. Each change was shown by running the old and
-the new testbench once on the same circuit, with the figures in the following
-table.
+Most of the saving comes from warm starts, fixed steps where no absolute
+frequency is read (5 ps in the wake-up bench, whose settle figure is a ratio
+of two frequencies of one run, 4 ps in the start-up bench, which reads times
+and amplitudes, and 200 ps in the guard runs, which read only READY), the
+core's parallel fingers merged into one device each
+(`tools/merge_fingers.py`), which made each time step about 45% cheaper with
+the same figures, and the KLU solver in every macro testbench, which took
+10 to 15% off each run with the same figures. Each change was shown by
+running the old and the new testbench once on the same circuit, with the
+figures in the following table.
 
 | Change | Corner | Old testbench | New testbench |
 |---|---|---|---|
@@ -189,10 +195,15 @@ table.
 | core fingers merged | tt, code 0 | 9.8292 GHz, overlap 177.39%, stress 1.6985 V | 9.8292 GHz, overlap 177.37%, stress 1.6985 V |
 | wake-up, fixed 4 ps step instead of at most 5 ps | tt, code 0 | READY 22.293 ns, 11.7 ppm | READY 22.292 ns, 35.5 ppm |
 | the same | slow, code 15 | READY 26.605 ns, 98.5 ppm | READY 26.610 ns, 98.1 ppm |
+| KLU instead of the default solver (47.8 and 43.2 s) | tt, code 7 | 9.4444 and 9.1035 GHz, overlap 229.97%, stress 1.3436 V | the same to the last digit |
+| KLU (112.1 and 95.4 s), then a fixed 5 ps step (81.4 s) | slow, code 15 | READY 32.258 ns, 64.7 ppm | READY 32.258 ns, 64.5 ppm; at 5 ps 32.260 ns, 65.0 ppm |
+| start-up, fixed 4 ps step instead of 2 ps (108.4 and 60.6 s) | slow, code 15 | t90 22.482 ns, VDDC at RAIL_OK 8.58 mV | t90 22.528 ns, 8.59 mV |
+| the same (109.3 and 65.4 s) | fast, code 0 | t90 10.773 ns, 4.49 mV | t90 10.768 ns, 4.52 mV |
 
-The wake-up bench's settle figure moved at tt because the 5 ps limit let the
+The wake-up bench's settle figure moved at tt because a 5 ps limit let the
 step wander between 2.5 and 5 ps, which spread the 20-cycle frequency by about
-55 ppm; with the fixed step the spread is about 14 ppm.
+55 ppm; with the fixed step the spread is about 14 ppm. The start-up, wake-up
+and KLU rows were run singly on this machine, four to six at a time.
 
 ## 4 Use
 
