@@ -111,8 +111,9 @@ lines held at their running levels, and each figure is the measured error plus
 a bound for the running pairs' capacitance (design review, section 4). They
 are met at every corner with little margin at slow, where cm_peak_2f0 read
 5.958% before the code drivers' power-down change and 5.994% after it. The
-power-down row runs at code 15, the worst code. At code 0 a single run of the
-same testbench gave 1.56 uA at fast (failure log, entry 41). VDDC is regulated at tt
+power-down row runs at code 15, where every bank switch is on and the code
+lines' gate leakage is largest. At code 0 a single run of the same testbench
+gave 1.56 uA at fast (failure log, entry 41), and other codes were not run. VDDC is regulated at tt
 and fast and the header is fully on at slow (design review, section 5); the
 pairs' peak terminal voltage, which read 1.81 V at fast with an unregulated
 VDDC and the first source resonators, now stays below 1.38 V. The READY guard
