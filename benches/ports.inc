@@ -9,7 +9,8 @@
 
 * KLU solves the same matrix as the default sparse solver in 10 to 15% less
 * time on this netlist, with the same figures to the last printed digit
-* (tuning at tt, code 7; README, section 3).
+* (tuning at tt, code 7; README, section 3). KLU breaks .noise, so a noise
+* deck that includes this file selects the sparse solver again.
 .option klu
 
 * ---- leaf cells ---------------------------------------------------------------

@@ -8,9 +8,8 @@
 
 .csparam tend={tend}
 .csparam vdd={vdd}
-* The 1 ns maximum step leaves the burst to the truncation-error control,
-* which takes steps near 5 ps there, and lets the quiet sleep run in long
-* steps.
+* The maximum step stays at 20 ps. A 1 ns limit saved CPU time, but the
+* wake-up edges of the burst then stopped with the time step too small.
 .tran 20p 1041n 0 20p
 * every branch's current, through the supply straps of the top level
 .save i(vsupply) i(vipin) v(irefm) v(xdut.vddc)

@@ -89,10 +89,10 @@ xipd3     D3    DX3   VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
 * An off switch sees its DB level plus the tank swing coupled through its bank
 * capacitor, so DB taken at VDD put 1.9 V across gate and drain at fast. Each
 * DB line is divided to about 0.55 VDD while the macro runs. The divider's foot
-* is switched by ENI, and in power-down the bias inverter holds the line at
-* VSS, so it draws nothing. The divider is stiff because the lines must settle to the bank's
-* off capacitance within the wake-up: at 15 kohm the frequency at READY was
-* still 1400 ppm off at code 0.
+* is switched by ENI, and in power-down the bias gate holds the line at VSS,
+* so it draws nothing. The divider is stiff because the lines must settle to
+* the bank's off capacitance within the wake-up: at 15 kohm the frequency at
+* READY was still 1400 ppm off at code 0.
 xrds0     DBD0  DB0   VSS   rppd w=1u l=10u                   ; 2.6 kohm, divider top
 xrdp0     DB0   DF0   VSS   rppd w=1u l=12u                   ; 3.1 kohm, about 200 uA while high
 xdf0      DF0   ENI   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1

@@ -429,3 +429,13 @@ which take the DB lines to VSS in power-down. Code 0 then read 1.56 uA and
 code 15 1.90 uA, and the wake-up settling at fast, code 0 fell from 208 to
 64 ppm, because the lines now rise from VSS to their running level instead
 of falling from VDD.
+
+42. Wider stack in the code drivers stopped the harmonics bench
+----------------------------------------------------------------
+
+After entry 41 the alignment rows at slow moved closer to their limit
+(cm_peak_2f0 5.958% to 5.994%). To make the DB lines' rising edge as strong
+as before, the stacked PMOS of each bias gate was widened from 8 to 12 um in
+one harmonics run at slow. Its transient stopped at the first time point with
+the time step too small (node vdd_l), so the change was not kept and the
+stack stays at 8 um. The margin is recorded as thin in the README.
