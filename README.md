@@ -159,6 +159,12 @@ pair's ratio compares. Earlier pairs gave 75% and then 50%. The start-up
 bench's 4 ps step, which came after this pair, takes about 5 CPU-min more
 off this main's run.
 
+Against the last landed main (commit 726c020), the two `.ci/run` on clean
+clones were started together in the same way at commit c517dfd: 155.5
+CPU-min for the last landed main (2325 s) and 138.9 CPU-min for this one
+(2262 s), 89%. Both were slower than alone, because the pair took 16 threads
+on 8 cores (this main alone: 119.7 CPU-min).
+
 Single testbench runs of the two mains side by side at tt (power-down at
 fast), ngspice alone, gave the user CPU seconds per run in the following
 table, with the run counts of each sign-off and their product in CPU-min.
