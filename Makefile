@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables test layout layout_png signoff check main crossings clean
+.PHONY: all setup tables test layout layout_png signoff check main crossings model_temperature clean
 
 all: check
 
@@ -77,6 +77,12 @@ crossings: setup layout
 	signoff sim crossings/ortank_crossings.toml tuning startup wakeup buffer powerdown top loop harmonics \
 	  --samples 0 --out build/crossings
 	cat build/crossings/spec/table.md
+
+# ---- model across temperature, outside CI -------------------------------------------
+# The model at codes 0, 8 and 15 from -40 to 105 C at each process corner, the
+# transistors at 27 C; the results are kept in doc/model_temperature.rst.
+model_temperature: setup layout build/extracted/ortank_core.spice
+	$(PYTHON) tools/model_temperature.py build/model_temperature doc/model_temperature.rst
 
 clean:
 	rm -rf build

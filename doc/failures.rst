@@ -439,3 +439,44 @@ as before, the stacked PMOS of each bias gate was widened from 8 to 12 um in
 one harmonics run at slow. Its transient stopped at the first time point with
 the time step too small (node vdd_l), so the change was not kept and the
 stack stays at 8 um. The margin is recorded as thin in the README.
+
+43. Model blocks read the source resonators' ringing
+----------------------------------------------------
+
+The model's first driven blocks started their sine at full amplitude. The
+source resonators rang at their own frequencies through the short read, and
+F0 solved from the same drive moved by 0.3% with the end of the read window
+(code 8 at tt). The drive now starts with a raised cosine over two periods,
+after which F0 moved by 0.01% between four and eight periods of drive.
+
+44. Second transient of one ngspice session lost the swing
+----------------------------------------------------------
+
+The model bench's transistor reference first ran both VTUNE ends in one
+ngspice session, each transient from its own operating point. At code 8, tt,
+the second one started from another operating point (VDDC 1.137 V against
+1.124 V) and at the kick VDDC fell to -0.7 V, so the swing collapsed and was
+still growing when the cycles were read, 0.5% off in frequency. Each end is
+now its own deck, and a reference whose cycle amplitudes spread by more than
+5% or whose frequency moves by more than 0.2% between the halves of the read
+is a failed run.
+
+45. Varactor gates settle slower than the model's read
+------------------------------------------------------
+
+The varactors' gate feed (6 kohm against about 340 fF) settles in about
+2 ns, and their large-signal capacitance grew from 23.0 to 23.5 fF between
+five and twenty periods of drive (code 8 at tt), about 0.1% of F0. The
+varactors are now also driven alone for 30 periods, and the change of their
+admittance from the core's read window to the end of that run is added to
+the core.
+
+46. First amplitude step overshot into a core without gain
+----------------------------------------------------------
+
+The amplitude search first took the core's fundamental current as fixed. At
+code 8, tt, it stepped from 1.23 to 1.76 V, where the pairs no longer gave
+gain (core conductance +2.8 mS) and the search stopped. The pairs' conductance
+falls about as the seventh power of the amplitude near the balance, so the
+first step now assumes the sixth, the next ones take a secant, and a core
+without gain steps down by 20%.

@@ -3,29 +3,29 @@
 # ==========================================================================
 """Command bench of the model_frequency row.
 
-    python3 -m ortank.modelbench
+    python3 -m ortank.modelbench [--model-only]
 
 Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
 $SIGNOFF_CODE. Every parameter of the model comes from block simulations of
-this corner in this run; the transistor reference is the whole macro.
+this corner in this run; the transistor reference is the whole macro, left
+out with --model-only.
 Figures are printed as ``name = number``. Any failed simulation or
 measurement exits non-zero before a figure is printed.
 """
 
 from __future__ import annotations
 
-import math
 import os
 import re
 import resource
 import subprocess
 import sys
-import time
 from typing import NamedTuple
 
 import numpy as np
 
 from ortank import measure, model
+from ortank.benchpost import read_params
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -52,7 +52,7 @@ A_START = 1.17
 # ---- linear parts ----------------------------------------------------------------
 AC_START = 6e9
 AC_STOP = 14e9
-AC_POINTS = 161
+AC_POINTS = 81
 
 # ---- transistor reference --------------------------------------------------------
 REF_SETTLE = 1.5e-9       # from the kick to the first cycle read
@@ -279,6 +279,11 @@ def design():
 # decks
 
 
+def rounded(stop):
+    """A stop time as the deck prints it, so the record ends exactly there."""
+    return float(f"{stop:.6g}")
+
+
 def deck_head(title, env):
     return (f"* {title}\n"
             f".include {env['header']}\n"
@@ -408,7 +413,7 @@ def block_deck(env, parts, design_, points, name):
     for k, (vtune, amp, freq) in enumerate(points):
         inst.append(f"xp{k} VDDC D0 D1 D2 D3 DB0 DB1 DB2 DB3 VDDL ENI ENB NBIAS VDDB VDDD RAIL_OK 0 "
                     f"tank_point vtune={vtune:.6g} amp={amp:.6g} freq={freq:.9g}")
-    stop = max((SETTLE_PERIODS + READ_PERIODS) / f for _, _, f in points)
+    stop = rounded(max((SETTLE_PERIODS + READ_PERIODS) / f for _, _, f in points))
     lets = sum((point_lets(k) for k in range(len(points))), [])
     vectors = sum((point_vectors(k) for k in range(len(points))), [])
     saves = []
@@ -450,7 +455,7 @@ def varactor_deck(env, parts, design_, points, name):
                  f"let v{k}_var = (i(v.xv{k}.vvarp) - i(v.xv{k}.vvarn)) / 2"]
         vectors += [f"v{k}_vd", f"v{k}_var"]
         saves += [f"v(xv{k}.tp)", f"v(xv{k}.tn)", f"i(v.xv{k}.vvarp)", f"i(v.xv{k}.vvarn)"]
-    stop = max((VARACTOR_PERIODS + READ_PERIODS) / f for _, _, f in points)
+    stop = rounded(max((VARACTOR_PERIODS + READ_PERIODS) / f for _, _, f in points))
     return (deck_head("ortank model: varactors alone, settled", env)
             + parts["varactor"] + varactor_subckt(design_)
             + bias_sources(env["op"]) + "\n".join(inst) + "\n"
@@ -619,7 +624,7 @@ def linear_parts(env):
             "wire_core": model.sweep(f, cols["lin_w"]), "wire_top": model.sweep(f, cols["lin_t"])}
 
 
-def small_signal_start(env, vtunes, linear):
+def small_signal_start(env, vtunes):
     """F0 of every point from its small-signal admittance, and the start
     amplitude."""
     names = sum((point_vectors(k)[1:] for k in range(len(vtunes))), [])
@@ -672,16 +677,19 @@ def solve_point(p: Point, y, linear):
     """F0 and the next amplitude from the admittances measured at p.
 
     The core's share holds its own pins and what its source currents induce
-    in L1 through the secondaries (the coil's current less the .ac one).
+    in L1 through the secondaries (the coil's current less the .ac one). The
+    top level's wires are linear and come from the .ac run; in the block
+    they only load the common mode.
     """
     yl = model.at(linear["inductor"], p.freq)
+    y_wire = model.at(linear["wire_top"], p.freq)
     y_core = y["core"] + y["coil"] - yl
-    y_tank = y_core + y["buf"] + y["det"] + y["wire"]
+    y_tank = y_core + y["buf"] + y["det"] + y_wire
     c_tank = model.capacitance(y_tank, p.freq)
     freq = model.resonance(linear["inductor"], c_tank)
     g_core = model.conductance(y_core)
     g_loss = model.conductance(yl) + model.conductance(y["buf"]) + model.conductance(y["det"]) \
-        + model.conductance(y["wire"])
+        + model.conductance(y_wire)
     return freq, model.Balance(p.amplitude, g_core, g_loss), y_core, c_tank
 
 
@@ -691,7 +699,7 @@ def parts_at(p: Point, y, y_core, c_tank, linear):
          for name, key in (("bank", "bank"), ("varactors", "var"), ("buffer", "buf"), ("detector", "det"))}
     c["fixed"] = model.capacitance(model.at(linear["fixed"], p.freq), p.freq) * 1e15
     wire_core = model.capacitance(model.at(linear["wire_core"], p.freq), p.freq) * 1e15
-    c["wiring"] = wire_core + model.capacitance(y["wire"], p.freq) * 1e15
+    c["wiring"] = wire_core + model.capacitance(model.at(linear["wire_top"], p.freq), p.freq) * 1e15
     core = model.capacitance(y_core, p.freq) * 1e15
     c["pairs"] = core - c["bank"] - c["varactors"] - c["fixed"] - wire_core
     c["tank"] = c_tank * 1e15
@@ -749,7 +757,7 @@ def reference(env, solutions):
     charge = max(s.amplitude * s.caps["tank"] * 1e-15 for s in solutions)
     kick = charge / (KICK_WIDTH + KICK_EDGE)
     slowest = REF_MARGIN * min(s.freq for s in solutions)
-    stop = KICK_START + REF_SETTLE + (REF_CYCLES + 1) / slowest
+    stop = rounded(KICK_START + REF_SETTLE + (REF_CYCLES + 1) / slowest)
     found = []
     for k, vtune in enumerate(VTUNE_ENDS):
         # one deck for each end: a second run in one ngspice session once
@@ -813,7 +821,7 @@ def emit(name, value, digits=5):
     print(f"{name} = {measure._number(value, name):.{digits}g}")
 
 
-def run():
+def run(with_reference=True):
     env = environment()
     with open(os.path.join(env["dir"], "ports_model.inc"), "w", encoding="utf-8") as fh:
         fh.write(ports_text(env["vdd"]))
@@ -822,12 +830,11 @@ def run():
 
     # operating point and linear parts
     ngspice(env, "op", op_deck(env), ["op.txt"])
-    from ortank.benchpost import read_params
     op = read_params(env["dir"], "op.txt")
     env["op"] = {n: measure._number(op[n], n) for n in BIAS_NETS + ("tp",)}
     ngspice(env, "ac", ac_deck(env, parts, design_, VTUNE_CURVE), ["ac.txt"])
     linear = linear_parts(env)
-    starts = small_signal_start(env, VTUNE_CURVE, linear)
+    starts = small_signal_start(env, VTUNE_CURVE)
 
     # Ends first. The middle points start from their small-signal F0 scaled
     # as at the ends, and from the ends' amplitude, both interpolated.
@@ -839,19 +846,20 @@ def run():
         middles.append(Point(p.vtune, (1 - w) * ends[0].amplitude + w * ends[1].amplitude, scale * p.freq))
     curve = [ends[0]] + iterate(env, parts, design_, middles, linear, "curve") + [ends[1]]
 
-    measured = reference(env, ends)
+    measured = reference(env, ends) if with_reference else None
 
     # figures, all computed before any is printed
     figures = []
-    for s, m in zip(ends, measured):
+    for k, s in enumerate(ends):
         tag = f"vt{int(round(s.vtune * 10)):02d}"
-        figures += [(f"f_model_{tag}_ghz", s.freq * 1e-9, 6),
-                    (f"f_transistors_{tag}_ghz", m.freq * 1e-9, 6),
-                    (f"err_{tag}_pct", measure.error_pct(s.freq, m.freq), 4),
-                    (f"amp_model_{tag}_v", s.amplitude, 4),
-                    (f"amp_transistors_{tag}_v", m.amplitude, 4),
-                    (f"half_swing_transistors_{tag}_v", m.half_swing, 4),
-                    (f"l_eff_{tag}_nh", s.inductor.series_h * 1e9, 5),
+        figures += [(f"f_model_{tag}_ghz", s.freq * 1e-9, 6), (f"amp_model_{tag}_v", s.amplitude, 4)]
+        if measured:
+            m = measured[k]
+            figures += [(f"f_transistors_{tag}_ghz", m.freq * 1e-9, 6),
+                        (f"err_{tag}_pct", measure.error_pct(s.freq, m.freq), 4),
+                        (f"amp_transistors_{tag}_v", m.amplitude, 4),
+                        (f"half_swing_transistors_{tag}_v", m.half_swing, 4)]
+        figures += [(f"l_eff_{tag}_nh", s.inductor.series_h * 1e9, 5),
                     (f"l_parallel_{tag}_nh", s.inductor.parallel_h * 1e9, 5)]
         figures += [(f"c_{name}_{tag}_ff", value, 4) for name, value in s.caps.items()]
         figures += [(f"g_pairs_{tag}_ms", s.conductances["pairs"] * 1e3, 4),
@@ -862,8 +870,9 @@ def run():
     figures.append(("kvco_mhz_per_v", model.kvco([s.vtune for s in curve], [s.freq for s in curve]) * 1e-6, 4))
     figures.append(("iterations", max(s.iterations for s in ends), 2))
     figures.append(("iterations_curve", max(s.iterations for s in curve[1:-1]), 2))
-    error, _ = model.worst_error_pct([s.freq for s in ends], [m.freq for m in measured])
-    figures.append(("f_err_pct", error, 4))
+    if measured:
+        error, _ = model.worst_error_pct([s.freq for s in ends], [m.freq for m in measured])
+        figures.append(("f_err_pct", error, 4))
     children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     own = resource.getrusage(resource.RUSAGE_SELF).ru_utime
     figures += [("cpu_ngspice_s", children, 4), ("cpu_s", children + own, 4)]
@@ -873,9 +882,13 @@ def run():
         emit(name, value, digits)
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--model-only"]):
+        print("usage: python3 -m ortank.modelbench [--model-only]", file=sys.stderr)
+        return 2
     try:
-        run()
+        run(with_reference=not argv)
     except (BenchError, ValueError, KeyError, OSError) as err:
         print(f"modelbench: {type(err).__name__}: {err}", file=sys.stderr)
         return 1
