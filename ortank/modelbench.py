@@ -64,6 +64,9 @@ KICK_START = 5e-12
 KICK_WIDTH = 16e-12       # flat top; with 2 ps edges the pulse holds 18 ps of its current
 KICK_EDGE = 2e-12
 
+# VDDC below this share of VDD at the operating point is a failed bias
+CORE_POWERED = 0.7
+
 # bias nets of a driven block, read from the macro's operating point
 BIAS_NETS = ("vddc", "vddl", "d0", "d1", "d2", "d3", "db0", "db1", "db2", "db3",
              "eni", "enb", "nbias", "vddb", "vddd", "rail_ok")
@@ -295,13 +298,21 @@ def control(body):
 
 
 def op_deck(env):
-    """The macro's enabled operating point, for the blocks' bias."""
+    """The macro's enabled operating point, for the blocks' bias.
+
+    The bias block's ramp latch settles either way in a DC solution, and
+    unset it leaves VDDC unregulated near 0.4 to 0.6 V (tt at -40 and 105 C),
+    so it is tied through 1 ohm to the state that its logic holds while the
+    macro runs, as in the harmonics bench.
+    """
     lets = "\n".join(f"let op_{n} = v(xdut.{n}) - v(vssm)" for n in BIAS_NETS + ("tp", "tn"))
     words = " ".join(f"{n}=$&op_{n}" for n in BIAS_NETS + ("tp", "tn"))
     return (deck_head("ortank model: operating point of the macro", env)
             + f".include {ROOT}/cells/ortank.sp\n"
             + f".include {env['dir']}/ports_model.inc\n"
             + f".param code={env['code']} vtune={VTUNE_OP}\n"
+            + "rlatch    xdut.xbias.done latch_s 1\n"
+            + "vlatch    latch_s  0        {vdd}\n"
             + control(f"op\n{lets}\necho \"{words}\" > op.txt"))
 
 
@@ -329,7 +340,8 @@ def point_subckt(d: Design):
     The drive is two ideal sines from a floating midpoint, a measurement
     source only, so TP - TN is set and the common mode finds its own level as
     in the oscillator. The copies see TP and TN through unity VCVS, so they
-    take nothing from the common mode.
+    take nothing from the common mode. The detector's outputs are left open
+    (the comparator is not a load on the tank).
     """
     core = renamed(d.core, {"tp": "TPC", "tn": "TNC", "vtune": "VTUNE"})
     coils = renamed(d.coils, {"tp": "TPL", "tn": "TNL"})
@@ -389,6 +401,9 @@ AMMETERS = {"core": "vcore", "coil": "vcoil", "buf": "vbuf", "det": "vdet", "wir
 
 
 def bias_sources(op):
+    """Bias of a driven block, held at the macro's operating point: VDDC, the
+    bank lines at the code's levels, and the supplies, enables and NBIAS of
+    the taps. Like the drive, these are measurement sources."""
     lines = ["vb_vss     VSS      0 0"]
     for n in BIAS_NETS:
         lines.append(f"vb_{n:<8} {n.upper():<8} 0 {op[n]:.6g}")
@@ -711,6 +726,32 @@ def parts_at(p: Point, y, y_core, c_tank, linear):
     return c, g
 
 
+def middle_starts(env, parts, design_, ends, starts, linear):
+    """Start points of the tuning curve between the ends.
+
+    Only the varactors follow VTUNE, so each middle point starts from the
+    rest of the tank interpolated between the ends plus its own varactors,
+    driven alone and settled at the interpolated amplitude.
+    """
+    guesses = []
+    for p in starts:
+        w = (p.vtune - ends[0].vtune) / (ends[1].vtune - ends[0].vtune)
+        amp = (1 - w) * ends[0].amplitude + w * ends[1].amplitude
+        freq = (1 - w) * ends[0].freq + w * ends[1].freq
+        rest = (1 - w) * (ends[0].caps["tank"] - ends[0].caps["varactors"]) \
+            + w * (ends[1].caps["tank"] - ends[1].caps["varactors"])
+        guesses.append((p.vtune, amp, freq, rest * 1e-15))
+    name = "curve_start"
+    ngspice(env, name, varactor_deck(env, parts, design_, [g[:3] for g in guesses], name), [name + ".txt"])
+    t, cols = read_named(os.path.join(env["dir"], name + ".txt"),
+                         sum(([f"v{k}_vd", f"v{k}_var"] for k in range(len(guesses))), []))
+    out = []
+    for k, (vtune, amp, freq, rest) in enumerate(guesses):
+        y = model.admittance(t, cols[f"v{k}_var"], cols[f"v{k}_vd"], freq, READ_PERIODS)
+        out.append(Point(vtune, amp, model.resonance(linear["inductor"], rest + model.capacitance(y, freq))))
+    return out
+
+
 def iterate(env, parts, design_, starts, linear, label):
     """Drive, solve and drive again until drive and solution agree."""
     pending = {k: p for k, p in enumerate(starts)}
@@ -832,18 +873,14 @@ def run(with_reference=True):
     ngspice(env, "op", op_deck(env), ["op.txt"])
     op = read_params(env["dir"], "op.txt")
     env["op"] = {n: measure._number(op[n], n) for n in BIAS_NETS + ("tp",)}
+    if env["op"]["vddc"] < CORE_POWERED * env["vdd"]:
+        raise BenchError(f"operating point with VDDC at {env['op']['vddc']:g} V: the core is not powered")
     ngspice(env, "ac", ac_deck(env, parts, design_, VTUNE_CURVE), ["ac.txt"])
     linear = linear_parts(env)
     starts = small_signal_start(env, VTUNE_CURVE)
 
-    # Ends first. The middle points start from their small-signal F0 scaled
-    # as at the ends, and from the ends' amplitude, both interpolated.
     ends = iterate(env, parts, design_, [starts[0], starts[-1]], linear, "ends")
-    middles = []
-    for p in starts[1:-1]:
-        w = (p.vtune - ends[0].vtune) / (ends[1].vtune - ends[0].vtune)
-        scale = (1 - w) * ends[0].freq / starts[0].freq + w * ends[1].freq / starts[-1].freq
-        middles.append(Point(p.vtune, (1 - w) * ends[0].amplitude + w * ends[1].amplitude, scale * p.freq))
+    middles = middle_starts(env, parts, design_, ends, starts[1:-1], linear)
     curve = [ends[0]] + iterate(env, parts, design_, middles, linear, "curve") + [ends[1]]
 
     measured = reference(env, ends) if with_reference else None
