@@ -480,3 +480,14 @@ gain (core conductance +2.8 mS) and the search stopped. The pairs' conductance
 falls about as the seventh power of the amplitude near the balance, so the
 first step now assumes the sixth, the next ones take a secant, and a core
 without gain steps down by 20%.
+
+47. Operating points of the model's bias
+----------------------------------------
+
+The model bench takes its blocks' bias from the macro's operating point. In
+the first temperature sweep that point found the bias block's ramp latch
+unset at tt, -40 C, code 8 and tt, 105 C, code 0, with VDDC at 0.65 and
+0.37 V, and the amplitude search found no gain. The latch is now tied through
+1 ohm to its running state, as in the harmonics bench, and VDDC below 0.7 VDD
+fails the run. With the tie, the point at ss, -40 C, code 15 did not converge
+until every node had 1 Tohm to ground, also as in the harmonics bench.

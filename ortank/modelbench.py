@@ -303,7 +303,9 @@ def op_deck(env):
     The bias block's ramp latch settles either way in a DC solution, and
     unset it leaves VDDC unregulated near 0.4 to 0.6 V (tt at -40 and 105 C),
     so it is tied through 1 ohm to the state that its logic holds while the
-    macro runs, as in the harmonics bench.
+    macro runs, as in the harmonics bench. With the tie the operating point
+    at ss, -40 C, code 15 did not converge until every node had 1 Tohm to
+    ground, also as in the harmonics bench.
     """
     lets = "\n".join(f"let op_{n} = v(xdut.{n}) - v(vssm)" for n in BIAS_NETS + ("tp", "tn"))
     words = " ".join(f"{n}=$&op_{n}" for n in BIAS_NETS + ("tp", "tn"))
@@ -313,6 +315,7 @@ def op_deck(env):
             + f".param code={env['code']} vtune={VTUNE_OP}\n"
             + "rlatch    xdut.xbias.done latch_s 1\n"
             + "vlatch    latch_s  0        {vdd}\n"
+            + ".option rshunt=1e12\n"
             + control(f"op\n{lets}\necho \"{words}\" > op.txt"))
 
 

@@ -147,6 +147,12 @@ the following commands and took {cpu_min:.1f} CPU-minutes.
 
 {verdict} {failed} of the {len(PROCESSES) * len(TEMPERATURES) * len(CODES)} model points gave no figure.
 
+The model reads 0.1 to 0.25% above the transistors at most points. The
+transistor reference integrates the tank with a fixed 2 ps trapezoidal step,
+which lowers an LC's frequency by (w h)^2 / 12, 0.11% at 9.3 GHz, while the
+model takes L1 from an .ac run, so about 0.1% of the offset is expected
+from the reference's step. The reference was not run with a finer step.
+
 1. Frequency
 ------------
 
