@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables test layout layout_png signoff check main crossings clean
+.PHONY: all setup tables test layout layout_png signoff check main crossings pn_crosscheck clean
 
 all: check
 
@@ -77,6 +77,20 @@ crossings: setup layout
 	signoff sim crossings/ortank_crossings.toml tuning startup wakeup buffer powerdown top loop harmonics \
 	  --samples 0 --out build/crossings
 	cat build/crossings/spec/table.md
+
+# ---- phase-noise cross-check, outside CI --------------------------------------------
+# Seeded white noise in transient against the pn bench's ISF estimate at tt,
+# code 8; the result is kept in doc/pn_crosscheck.rst. The configuration is
+# the macro's own with the cross-check bench added.
+PN_CROSS   := build/pn_crosscheck
+
+pn_crosscheck: setup layout build/extracted/ortank_core.spice
+	@mkdir -p $(PN_CROSS)
+	$(PYTHON) -c 'import tomllib; cells = tomllib.load(open("signoff/ortank.toml", "rb"))["library"]["cells"]; \
+	  print(open("signoff/ortank.toml").read() + "\n[[bench]]\nname = \"pncross\"\n" \
+	  "command = \"python3 -m ortank.pncross\"\ncell = [" + ", ".join(f"\"{c}\"" for c in cells) + "]")' \
+	  > $(PN_CROSS)/ortank_pncross.toml
+	signoff sim $(PN_CROSS)/ortank_pncross.toml pncross --corner tt --at code=8 -j 1 --out $(PN_CROSS)/sim
 
 clean:
 	rm -rf build

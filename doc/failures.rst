@@ -439,3 +439,39 @@ as before, the stacked PMOS of each bias gate was widened from 8 to 12 um in
 one harmonics run at slow. Its transient stopped at the first time point with
 the time step too small (node vdd_l), so the change was not kept and the
 stack stays at 8 um. The margin is recorded as thin in the README.
+
+43. Injection train of the pn bench left a gap in the cycle
+----------------------------------------------------------
+
+The first tt run at code 8 stopped at the ISF fit with a gap of 139 degrees
+between injection phases. The injection times were planned from the period
+of a 2 ns run, which was about 0.3% shorter than the period once VDDC had
+settled, so over the 200 cycles of the train the phases fell back by 0.35
+cycle and each node's sixteen phases spanned only 240 degrees. Each node's
+phases now step by 1.4/16 of a cycle, which covers the cycle for a drift of
+up to 0.4 cycle either way, and the planning run is 2.5 ns long. The phases
+are read from the perturbed run, so the uneven spacing only changes the
+least-squares fit's weights.
+
+44. Linearity check of the pn bench reads its neighbours' drift
+---------------------------------------------------------------
+
+The four sign-reversed injections at TP that check the linearity sat 2.4 to
+6.4% of the ISF's peak above its fit at fast, code 8, while the fit's own
+samples lay within 1.4%. Part of each charge reaches VDDC, whose slow
+recovery moves the phase on by about 0.01 mrad a cycle for 15 fC at SP1,
+so every reading carries some of its neighbours' drift, about 1% of the peak
+for a 6 fC charge at TP. The four check phases came last in the train, all
+with one sign. They are now phases 0, 5, 8 and 13, so their signs alternate.
+Three of them moved (-1.3 to 5.1%), and the first, which follows a block of
+its own sign, still read 6.4%. The figure is therefore printed as an upper
+bound of the nonlinearity, and the dc terms of the node ISFs carry the same
+error of about 1% of the peak.
+
+45. No noise spectra from the pn bench's .noise deck
+----------------------------------------------------
+
+The device noise deck stopped at its first ``wrdata`` with "no such vector
+onoise_spectrum". Each noise analysis leaves two plots, the spectra and the
+integrated noise, and the second is the current plot afterwards. The deck
+now names the spectra plot of each analysis (noise1, noise3 and so on).
