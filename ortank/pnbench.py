@@ -23,6 +23,7 @@ import re
 import resource
 import subprocess
 import sys
+import textwrap
 from typing import NamedTuple
 
 import numpy as np
@@ -72,8 +73,9 @@ HARMONICS = 5
 # alternate, because part of each charge reaches VDDC and its slow recovery
 # would otherwise add up over the train. Injections at TP with the opposite
 # sign at LINEAR_PHASES show the shift is linear in the charge; odd and even
-# phases alternate, so that these too leave no net charge. With four even
-# phases the check read 5.6% at fast, code 8, the shifts all one way.
+# phases alternate, so that these too leave no net charge. The drift of the
+# neighbouring injections adds about 1% of the peak to every reading, so the
+# check is an upper bound (failure log, entry 44).
 CHARGE = {"tp": 6e-15, "sp1": 15e-15, "sn1": 15e-15, "tn": 6e-15,
           "vddc": 30e-15, "xcore.vgp": 3e-15, "xcore.vgn": 3e-15}
 LINEAR_PHASES = (0, 5, 8, 13)
@@ -90,10 +92,15 @@ NOISE_SWEEP = (5, 1e3, 1e10)  # points a decade, from, to
 OFFSETS = (1e6, 10e6)
 CMIM_PER_AREA = 1.5e-3        # F/m^2, the kit's cap_cmim (24 fF at 4 um by 4 um)
 
-NOT_IN = ("VDDC noise through pushing (header, driver and bias), the 5 kohm on VTUNE "
-          "through the tuning gain, varactor channels, the buffer and detector loads, "
-          "the cap_cmim series resistors, the code drivers and bank lines, the couplings "
-          "between the coils' noise sources")
+NOTE = ("Phase-noise estimate: ISFs by charge injection in two transient runs, device noise "
+        "from .noise at the operating points of one cycle; not a periodic noise analysis. "
+        "Sources in: pair channels (white and flicker, cyclostationary), coil series "
+        "resistances (each as a Norton current across its own inductance), bank switches "
+        "(through their MIMs), bank and varactor feed resistors (bounded at the tank node). "
+        "Sources not in: VDDC noise through pushing (header, driver and bias), the 5 kohm "
+        "on VTUNE through the tuning gain, varactor channels, the buffer and detector "
+        "loads, the cap_cmim series resistors, the code drivers and bank lines, and the "
+        "slow phase drift while VDDC recovers from a charge at the source nodes.")
 
 
 class SimError(RuntimeError):
@@ -513,6 +520,14 @@ def at_offsets(f, psd, fm):
 # phase-noise sum
 
 
+def coupling(caps, node):
+    """(tank node, capacitance) of the MIM between node and TP or TN."""
+    for pair, value in caps.items():
+        if node in pair and pair & TANK and node not in TANK:
+            return next(iter(pair & TANK)), value
+    raise ValueError(f"no MIM couples {node} to the tank")
+
+
 def contributions(setup, found, devices, caps, coils, f, psd, f0, fm):
     """L(fm) of every source, white and flicker, by group."""
     kelvin = setup.temp + 273.15
@@ -530,14 +545,13 @@ def contributions(setup, found, devices, caps, coils, f, psd, f0, fm):
             h = node_h(found, d)(x) - node_h(found, s)(x)
             add(dev.kind, isf.white_l(h, white, fm), isf.flicker_l(h, at_offsets(f, flick, fm), fm))
         elif dev.kind == "switch":
-            # channel noise between the bit's plates, reaching the tank
-            # through the two series MIMs
+            # Channel noise between the bit's plates reaches the tank through
+            # the two series MIMs. The on resistance is taken from the noise
+            # itself, 4kT/S, as for any conductance at zero drain voltage.
             d, _, s, _ = dev.nodes
-            ca = next(c for n, c in caps.items() if d in n and n & TANK)
-            cb = next(c for n, c in caps.items() if s in n and n & TANK)
+            tank_d, ca = coupling(caps, d)
+            tank_s, cb = coupling(caps, s)
             ron = 4.0 * isf.BOLTZMANN * kelvin / white[0]
-            tank_d = next(iter(next(n for n in caps if d in n and n & TANK) & TANK))
-            tank_s = next(iter(next(n for n in caps if s in n and n & TANK) & TANK))
             h = node_h(found, tank_d)(x) - node_h(found, tank_s)(x)
 
             def share(freq, ron=ron, ca=ca, cb=cb, level=white[0]):
@@ -545,12 +559,13 @@ def contributions(setup, found, devices, caps, coils, f, psd, f0, fm):
                 return level * abs(ron / (ron + 1.0 / (1j * w * ca) + 1.0 / (1j * w * cb))) ** 2
             add("switch", isf.stationary_white_l(h, share, f0, fm), 0.0 * fm)
         else:
-            # feed resistors: bounded by taking their whole current at the
-            # tank node that their MIM couples to
-            node = next((n for n in dev.nodes if any(n in c and c & TANK for c in caps)), None)
-            if node is None:
+            # Feed resistors, bounded by taking their whole current at the
+            # tank node that their MIM couples to. The kit's rppd and rsil
+            # give 4kTR in .noise (tests/cases/poly_noise.sp).
+            linked = [n for n in dev.nodes if any(n in c and c & TANK for c in caps)]
+            if not linked:
                 raise ValueError(f"poly resistor {dev.name} couples to no tank node")
-            tank = next(iter(next(c for c in caps if node in c and c & TANK) & TANK))
+            tank, _ = coupling(caps, linked[0])
             h = node_h(found, tank)(x)
             add("poly", isf.white_l(h, np.full(x.size, white[0]), fm), 0.0 * fm)
 
@@ -650,13 +665,8 @@ def run(mirror=False):
     total = white + flicker
     at = {fo: int(np.flatnonzero(np.isclose(sweep, fo))[0]) for fo in OFFSETS}
 
-    print("# phase-noise estimate: ISFs by charge injection in two transient runs, device noise")
-    print("# from .noise at the operating points of one cycle; not a periodic noise analysis")
-    print("# sources in: pair channels (white and flicker, cyclostationary), coil series")
-    print("# resistances, bank switches (through their MIMs), bank and varactor feed resistors")
-    print("# (bounded at the tank node)")
-    print(f"# sources not in: {NOT_IN}, and the slow phase drift while VDDC recovers from a")
-    print("# charge at the source nodes")
+    for line in textwrap.wrap(NOTE, 86):
+        print("# " + line)
     emit("pn1m_dbc", isf.db(total[at[1e6]]))
     emit("pn10m_dbc", isf.db(total[at[10e6]]))
     emit("corner_khz", isf.corner(sweep, white, flicker) * 1e-3)
@@ -693,7 +703,7 @@ def main(argv):
         return 2
     try:
         run(mirror)
-    except (ValueError, SimError, OSError, StopIteration) as err:
+    except (ValueError, SimError, OSError) as err:
         print(f"pnbench: {err}", file=sys.stderr)
         return 1
     return 0
