@@ -667,6 +667,7 @@ def run(mirror=False):
 
     for line in textwrap.wrap(NOTE, 86):
         print("# " + line)
+    write_curve(os.path.join(setup.folder, "pn_curve.txt"), sweep, white, flicker, parts)
     emit("pn1m_dbc", isf.db(total[at[1e6]]))
     emit("pn10m_dbc", isf.db(total[at[10e6]]))
     emit("corner_khz", isf.corner(sweep, white, flicker) * 1e-3)
@@ -689,6 +690,17 @@ def run(mirror=False):
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# CPU {sum(u.ru_utime + u.ru_stime for u in used):.1f} s, of which ngspice "
           f"{used[1].ru_utime + used[1].ru_stime:.1f} s")
+
+
+def write_curve(path, sweep, white, flicker, parts):
+    """Estimate against offset, total, white, flicker and each group, in dBc/Hz."""
+    groups = sorted(parts)
+    columns = [sweep, isf.db(white + flicker), isf.db(white), isf.db(flicker)]
+    columns += [isf.db(parts[g][0] + parts[g][1]) for g in groups]
+    with open(path, "w", encoding="utf-8") as fh:
+        fh.write("offset_hz total white flicker " + " ".join(groups) + "\n")
+        for row in zip(*columns):
+            fh.write(" ".join(f"{value:.6g}" for value in row) + "\n")
 
 
 def emit(name, value):

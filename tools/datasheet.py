@@ -31,6 +31,14 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|i
 CORNERS = ("tt", "slow", "fast")
 PN_CODES = (0, 8, 15)
 
+# The sign-off tool labels every row of this configuration "schematic",
+# although the core is simulated as extracted, so the view follows the bench.
+VIEWS = {
+    "model": "model against transistors",
+    "tuningmodel": "model",
+    "pn": "estimate (ISF and .noise on transistors)",
+}
+
 
 # --------------------------------------------------------------------------
 # run access
@@ -146,7 +154,8 @@ def characteristics(run, label):
             bound.append(f"at most {row['max']:g}")
         if row.get("stretch"):
             bound.append("(stretch)")
-        views = sorted({e["netlist"] for e in entries})
+        bench = row.get("figure", "").split(".")[0]
+        views = [VIEWS.get(bench, "transistors, extracted core")]
         lines += [
             f"   * - {name}",
             f"     - {' '.join(bound)}",
@@ -298,15 +307,91 @@ def fom_table(run, label):
     return "\n".join(lines) + "\n"
 
 
+def pn_curve(run, corner, code):
+    folder = os.path.join(run, "spec", "pn")
+    for name in sorted(os.listdir(folder)):
+        parts = name.split("_")
+        if parts[0] == corner and "code" in parts and float(parts[parts.index("code") + 1]) == code:
+            path = os.path.join(folder, name, "pn_curve.txt")
+            if not os.path.isfile(path):
+                raise SystemExit(f"{path} is missing")
+            with open(path, encoding="utf-8") as fh:
+                names = fh.readline().split()
+                rows = [[float(v) for v in line.split()] for line in fh if line.strip()]
+            if not rows or any(len(r) != len(names) for r in rows):
+                raise SystemExit(f"{path} is garbled")
+            return {n: [r[k] for r in rows] for k, n in enumerate(names)}
+    raise SystemExit(f"no pn run at {corner}, code {code}")
+
+
+def pn_plot(run, out, label):
+    """Estimate against offset at tt, codes 0, 8 and 15, and code 8's sources."""
+    fig, axes = plt.subplots(1, 2, figsize=(9, 4), sharey=True)
+    for code in PN_CODES:
+        curve = pn_curve(run, "tt", code)
+        axes[0].semilogx(curve["offset_hz"], curve["total"], label=f"code {code}")
+    axes[0].plot([1e6], [-98], "v", color="tab:red", label="limit at 1 MHz")
+    curve = pn_curve(run, "tt", 8)
+    for name in list(curve)[1:]:
+        style = "-" if name in ("total", "white", "flicker") else ":"
+        axes[1].semilogx(curve["offset_hz"], curve[name], style, label=name)
+    axes[0].set_ylabel("L (dBc/Hz), estimate")
+    axes[0].set_title(f"tt, {label}", fontsize=9)
+    axes[1].set_title("tt, code 8, by source", fontsize=9)
+    for axis in axes:
+        axis.set_xlabel("offset (Hz)")
+        axis.set_xlim(1e4, 1e8)
+        axis.grid(alpha=0.3, which="both")
+        axis.legend(fontsize=7)
+    axes[0].set_ylim(-160, -60)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "datasheet_phase_noise.png"), dpi=90)
+    plt.close(fig)
+
+
+def pn_sources_table(run, label):
+    """Each source's share of the estimate at 1 MHz, every code and corner."""
+    runs = figures(run, "pn")
+    groups = sorted({k[6:-4] for printed in runs.values() for k in printed
+                     if k.startswith("share_") and k.endswith("_pct")})
+    lines = [
+        f"The estimate at 1 MHz and each source's share of it ({label}) are given",
+        "in the following table.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner, code",
+        "     - L(1 MHz)",
+        "     - L(10 MHz)",
+        "     - 1/f3 corner (kHz)",
+    ] + [f"     - {g} (%)" for g in groups]
+    for corner in CORNERS:
+        for code in PN_CODES:
+            printed = run_of(runs, corner, code)
+            lines += [f"   * - {corner}, {code}", f"     - {need(printed, 'pn1m_dbc'):.1f}",
+                      f"     - {need(printed, 'pn10m_dbc'):.1f}", f"     - {need(printed, 'corner_khz'):.0f}"]
+            lines += [f"     - {need(printed, f'share_{g}_pct'):.1f}" for g in groups]
+    return "\n".join(lines) + "\n"
+
+
 def main(run, out, label):
     os.makedirs(out, exist_ok=True)
     wakeup_plot(run, out, label)
-    with open(os.path.join(out, "datasheet_tables.rst"), "w", encoding="utf-8") as fh:
-        fh.write(characteristics(run, label))
-        fh.write("\n")
-        fh.write(powerdown_table(run, label))
+    tuning_plot(run, out, label)
+    pn_plot(run, out, label)
+    tables = {
+        "datasheet_characteristics.rst": characteristics(run, label),
+        "datasheet_tuning.rst": kvco_table(run, label),
+        "datasheet_phase_noise.rst": pn_sources_table(run, label) + "\n" + fom_table(run, label),
+        "datasheet_powerdown.rst": powerdown_table(run, label),
+    }
+    for name, text in tables.items():
+        with open(os.path.join(out, name), "w", encoding="utf-8") as fh:
+            if not text.startswith(".. Generated"):
+                fh.write(".. Generated by tools/datasheet.py from the sign-off run; do not edit.\n\n")
+            fh.write(text)
     print(f"datasheet tables and plots written to {out}")
-
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
