@@ -214,15 +214,27 @@ coverage.
        fingers merged and solve with KLU; faults aim at rows of three runs
        or fewer.
      - Each bench's CPU time and the ratio against the first cut, measured
-       side by side on one machine, are recorded in the README.
+       side by side on one machine, are recorded in the README. With the
+       model bench (48 runs, about 27 CPU-s each at tt) and the pn bench
+       (9 runs, about 95 to 116 CPU-s each) the whole run costs more than
+       the last budget allows; the CPU-min of each testbench and the ratio
+       side by side are in the CPU record (doc/cpu.rst), and the budget is
+       listed in the pending list.
    * - T5
      - A model built from small-signal capacitance cannot hold 1.5% of
        frequency.
      - high
      - Nonlinear parts take a large-signal capacitance from driven block
        transients.
-     - Not built yet: the model bench comes with the model, and the row
-       ``model_frequency`` stays in the pending list.
+     - Model bench (``python3 -m ortank.modelbench``), row
+       ``model_frequency`` at every code and corner. The pairs, bank,
+       varactors, buffer and detector taps are driven at the model's
+       amplitude and frequency and each part's capacitance is the
+       fundamental of its current over jwV; L1's effective inductance comes
+       from .ac with the secondaries loaded. Against the transistors at both
+       VTUNE ends the model read 0.25% or less in the runs made while it was
+       built (tt every code, slow and fast at codes 0, 8 and 15), about
+       0.1% of it from the reference's 2 ps trapezoidal step.
    * - T6
      - An amplitude limit can break start-up or wake-up at slow, and a
        regulated VDDC is a loop whose RAIL_OK must follow VDDC.
