@@ -5,7 +5,7 @@
 * last definition, so a deck or the sign-off run can override them.
 
 .param code=8 vtune=0.6 ten=1n tend=1 iref_ua=50 iref_gated=1
-.param kick_q=50e-18 guard=0 sequence=0 warm=0
+.param kick_q=50e-18 guard=0 sequence=0 warm=0 warm_q=0.6p
 
 * KLU solves the same matrix as the default sparse solver in 10 to 15% less
 * time on this netlist, with the same figures to the last printed digit
@@ -36,8 +36,9 @@ lground   vss_l    0        0.5n
 
 * ---- enable, 1 kohm and 100 ps edges ---------------------------------------------
 * EN rises at ten and falls at tend (tend = 1 keeps it high for the run).
-* A warm deck (warm=1) holds EN and IREF on from the start and sets the tank
-* near its final swing with .ic, for benches that do not judge start-up.
+* A warm deck (warm=1) holds EN and IREF on from the start and kicks the tank
+* to near its final swing (see the warm start below), for benches that do not
+* judge start-up.
 .if (warm == 0)
 ven       en_s     0        pwl(0 0 {ten} 0 {ten+100p} {vdd} {tend} {vdd} {tend+100p} 0)
 .else
@@ -95,3 +96,11 @@ bkick     xdut.tn  xdut.tp  i={(guard == 1 ? 0 : kick_q)/vdd*max(ddt(v(xdut.rail
 * guard 1 holds the core off with 20 ohm across the tank and no imbalance;
 * guard 2 leaves IREF at 0 A. READY must stay low in both.
 rdead     xdut.tp  xdut.tn  {guard == 1 ? 20 : 1e12}
+
+* ---- warm start ------------------------------------------------------------------
+* A warm deck keeps its own operating point, TP equal to TN, and warm_q of
+* differential charge is put on the tank by a 20 ps current pulse, about the
+* running swing on the tank's 410 to 580 fF. An .ic on TP and TN would be
+* imposed on a solved operating point with L1 a short, and the run would start
+* with some 0.4 A in L1.
+iwarm     xdut.tn  xdut.tp  pulse(0 {warm == 1 ? warm_q/20p : 0} 0 1p 1p 19p 1)

@@ -21,9 +21,6 @@ vcode3    c3_s     0        pwl(0 {vdd*(floor((code)/8)-2*floor((code)/16))} {t1
 +                           {t3} {vdd*(floor((code+1)/8)-2*floor((code+1)/16))} {t3+100p} {vdd*(floor((code)/8)-2*floor((code)/16))})
 vtuning   vt_s     0        pwl(0 0.2 {t2} 0.2 {t2+100p} 1.0)
 
-* ---- warm start ----------------------------------------------------------------
-.ic v(xdut.tp)=1.2 v(xdut.tn)=0
-
 .include $ROOT/benches/stress.inc
 .csparam code={code}
 .csparam t1={t1}
