@@ -439,3 +439,30 @@ as before, the stacked PMOS of each bias gate was widened from 8 to 12 um in
 one harmonics run at slow. Its transient stopped at the first time point with
 the time step too small (node vdd_l), so the change was not kept and the
 stack stays at 8 um. The margin is recorded as thin in the README.
+
+43. Tuning states not settled after a code step
+-----------------------------------------------
+
+A tuning run at slow, code 7, with every state stretched to 12 ns (14 ns for
+the VTUNE step) showed that code 8 was still 120 ppm above the frequency read
+at 12 ns when 10 ns had passed since the step from code 7, and about 2% above
+it at 4.5 ns, where the tuning bench reads it. With the bench's own state lengths the run read code 8
+at VTUNE 0.2 V as 9.4158 GHz against 9.2183 GHz after 12 ns, and the overlap
+as 7108% of a 4.7 MHz step. A VTUNE step alone, with no code step, was 200 ppm
+off after 7 ns and 20 ppm off after 13.6 ns. Entry 3 had every bit settled
+within 1.3 ns, before the later changes to the code drivers; which node now
+settles slowly was not traced. The states were not lengthened, because the
+rows at the affected codes keep a wide margin (code_overlap), and the node is
+to be traced first.
+
+44. Operating point of each tuning state in one run
+---------------------------------------------------
+
+To avoid the code and VTUNE steps of entry 43, each of the four tuning states
+was run as a warm transient from its own operating point within one ngspice
+run. With ``alter`` on the code and VTUNE sources between the runs, the
+operating point at code 8 came out with VDDC at 2.28 V and the bank lines
+below VSS (slow, code 7). With ``alterparam`` and ``reset``, the second
+operating point failed (gmin and source stepping failed, then the time step
+too small). The approach was dropped, and the tuning bench keeps its four
+states in one stepped transient.
