@@ -113,13 +113,13 @@ table (error against the frequency at the end of the stretched state).
      - about 2% at 4.5 ns
      - 9.6 ns
      - over 12 ns
-   * - code 8, VTUNE 1.0 V, after a VTUNE step alone
-     - 250 ppm at 7 ns
-     - 7.4 ns
+   * - code 7, VTUNE 1.0 V, after a VTUNE step alone
+     - 225 ppm at 7 ns
+     - 7.3 ns
      - 13.6 ns
    * - code 7, VTUNE 1.0 V, after the code step back
-     - about 0.5% at 4.5 ns
-     - 4.5 ns, then 290 ppm low
+     - 515 ppm at 4.5 ns
+     - 4.6 ns, then 290 ppm low
      - over 12 ns
 
 The states were therefore not shortened (failure log, entries 43 and 44). At
