@@ -51,6 +51,14 @@ def waves(folder, name, count):
     """Time and ``count`` vectors of a transient wrdata file."""
     data = measure.read_wrdata(os.path.join(folder, name), ncols=2 * count)
     t = data[:, 0]
+    # ngspice can end a fixed-step run with steps far below the printed
+    # precision, which writes the stop time more than once. The repeats are
+    # dropped.
+    last = t.size - 1
+    while last > 0 and t[last - 1] == t[-1]:
+        last -= 1
+    data = data[:last + 1]
+    t = data[:, 0]
     if np.any(np.diff(t) <= 0):
         raise ValueError(f"{name}: time does not increase")
     return t, [data[:, 2 * k + 1] for k in range(count)]
@@ -191,8 +199,11 @@ def wakeup(folder):
     if rise is None:
         return
     emit("ready_ns", rise - ten, 1e9)
-    f_ready = measure.average_frequency(t, vd, start=rise, cycles=CYCLES)
-    f_final = measure.average_frequency(t, vd, end=stop, cycles=CYCLES)
+    # Crossings on the spline: at a fixed step of 5 ps or more, linear
+    # crossings of the distorted swing move with the samples' phase, which
+    # moved this figure by up to 80 ppm between steps.
+    f_ready = measure.average_frequency(t, vd, start=rise, cycles=CYCLES, spline=True)
+    f_final = measure.average_frequency(t, vd, end=stop, cycles=CYCLES, spline=True)
     emit("settle_ppm", measure.settle_ppm(f_ready, f_final))
     emit("f_final_ghz", f_final, 1e-9)
 

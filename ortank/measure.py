@@ -13,6 +13,7 @@ import os
 from typing import NamedTuple, Sequence
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 __all__ = [
     "read_wrdata",
@@ -35,6 +36,10 @@ __all__ = [
 # Fewer samples than this between two rising crossings make the peak-to-peak
 # value of a cycle meaningless.
 MIN_SAMPLES_PER_CYCLE = 4
+
+# Halvings of a step that place a spline crossing, far below 1 fs for any
+# step of the benches.
+SPLINE_HALVINGS = 52
 
 
 # --------------------------------------------------------------------------
@@ -181,30 +186,46 @@ def read_wrdata(path, ncols: int | None = None, pairs: bool = True) -> np.ndarra
 # crossings and frequency
 
 
-def rising_crossings(t, v, level: float = 0.0) -> np.ndarray:
-    """Times where v crosses level upward, interpolated linearly.
+def rising_crossings(t, v, level: float = 0.0, spline: bool = False) -> np.ndarray:
+    """Times where v crosses level upward.
 
     A crossing lies between samples i and i+1 with v[i] < level <= v[i+1].
+    It is interpolated linearly, or with spline set, placed in that interval
+    on the not-a-knot cubic spline through every sample.
     """
     t, v = _pair(t, v, "t", "v")
     level = _number(level, "level")
     idx = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
     v0, v1 = v[idx], v[idx + 1]
     t0, t1 = t[idx], t[idx + 1]
-    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+    if not spline:
+        return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+    # bisection on each piece, which is below level at its start and not
+    # below it at its end
+    c = CubicSpline(t, v - level).c[:, idx]
+    low, high = np.zeros(idx.size), t1 - t0
+    for _ in range(SPLINE_HALVINGS):
+        mid = 0.5 * (low + high)
+        below = ((c[0] * mid + c[1]) * mid + c[2]) * mid + c[3] < 0
+        low = np.where(below, mid, low)
+        high = np.where(below, high, mid)
+    return t0 + 0.5 * (low + high)
 
 
-def average_frequency(t, v, start=None, end=None, cycles: int = 20, level: float = 0.0) -> float:
+def average_frequency(t, v, start=None, end=None, cycles: int = 20, level: float = 0.0,
+                      spline: bool = False) -> float:
     """Average frequency over exactly ``cycles`` periods of rising crossings.
 
     The periods follow the first crossing at or after start, or end at the
     last crossing at or before end. Exactly one of start and end is given.
+    The crossings are placed as in rising_crossings.
     """
     cycles = _count(cycles, "cycles", 1)
     if (start is None) == (end is None):
         raise ValueError("give exactly one of start or end")
 
-    crossings = rising_crossings(t, v, level)
+    crossings = rising_crossings(t, v, level, spline)
     if start is not None:
         start = _number(start, "start")
         crossings = crossings[crossings >= start]

@@ -148,6 +148,29 @@ class ReadParams(BenchCase):
                 benchpost.read_params(self.folder)
 
 
+class Waves(BenchCase):
+    def write(self, t):
+        write_waves(self.folder, "run.txt", t, 2.0 * t, -t)
+
+    def test_stop_time_repeated(self):
+        t = np.array([0.0, 1e-12, 2e-12, 3e-12, 3e-12, 3e-12, 3e-12])
+        self.write(t)
+        times, (double, negative) = benchpost.waves(self.folder, "run.txt", 2)
+        np.testing.assert_array_equal(times, t[:4])
+        np.testing.assert_array_equal(double, 2.0 * t[:4])
+        np.testing.assert_array_equal(negative, -t[:4])
+
+    def test_time_repeated_inside(self):
+        self.write(np.array([0.0, 1e-12, 1e-12, 2e-12, 3e-12]))
+        with self.assertRaises(ValueError):
+            benchpost.waves(self.folder, "run.txt", 2)
+
+    def test_time_falling_at_the_end(self):
+        self.write(np.array([0.0, 1e-12, 2e-12, 3e-12, 2.5e-12]))
+        with self.assertRaises(ValueError):
+            benchpost.waves(self.folder, "run.txt", 2)
+
+
 class MeanOver(unittest.TestCase):
     def test_linear_on_unequal_steps(self):
         # 2 + 3e9 t averages to 2 + 3e9 (start + end) / 2 over any window

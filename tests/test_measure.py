@@ -84,6 +84,55 @@ class Crossings(unittest.TestCase):
             measure.rising_crossings([0, 2, 1], [0, 1, 2])
 
 
+class SplineCrossings(unittest.TestCase):
+    """A 9 GHz sine with 30% second harmonic at 8 ps, 14 samples a cycle."""
+
+    STEP = 8e-12
+
+    @staticmethod
+    def wave(t):
+        phase = 2 * np.pi * F9 * t + 0.3
+        return np.sin(phase) + 0.3 * np.sin(2 * phase + 0.7)
+
+    def exact(self, t_end):
+        from scipy.optimize import brentq
+        fine = np.arange(0.0, t_end, 0.05e-12)
+        v = self.wave(fine)
+        found = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
+        return np.array([brentq(self.wave, fine[k], fine[k + 1], xtol=1e-22) for k in found])
+
+    def test_crossings(self):
+        t = np.arange(0.0, 5e-9, self.STEP)
+        expect = self.exact(t[-1])
+        spline = measure.rising_crossings(t, self.wave(t), spline=True)
+        linear = measure.rising_crossings(t, self.wave(t))
+        self.assertEqual(spline.size, 44)
+        np.testing.assert_allclose(spline, expect, rtol=0, atol=5e-15)
+        self.assertGreater(np.max(np.abs(linear - expect)), 100e-15)
+
+    def test_average_frequency(self):
+        t = np.arange(0.0, 5e-9, self.STEP)
+        v = self.wave(t)
+        linear = []
+        for start in np.arange(0.3e-9, 1.3e-9, 0.2e-9):
+            with self.subTest(start=start):
+                f = measure.average_frequency(t, v, start=start, cycles=20, spline=True)
+                self.assertAlmostEqual(f / F9, 1.0, delta=2e-6)
+            linear.append(measure.average_frequency(t, v, start=start, cycles=20) / F9 - 1)
+        self.assertGreater(max(np.abs(linear)), 30e-6)
+
+    def test_level(self):
+        t = np.linspace(0, 1e-9, 11)
+        c = measure.rising_crossings(t, t / 1e-9, level=0.25, spline=True)
+        np.testing.assert_allclose(c, [0.25e-9], rtol=1e-9)
+        self.assertEqual(measure.rising_crossings(t, -t / 1e-9, level=-0.25, spline=True).size, 0)
+
+    def test_garbled(self):
+        for t, v in (([], []), ([0, 1, 2], [0, 1]), ([0, 1, 2], [0, np.nan, 1]), ([0, 2, 1], [0, 1, 2])):
+            with self.subTest(t=t, v=v), self.assertRaises(ValueError):
+                measure.rising_crossings(t, v, spline=True)
+
+
 class AverageFrequency(unittest.TestCase):
     def test_sine_9ghz(self):
         t, v = sine(t_end=10e-9)
