@@ -8,9 +8,18 @@
 
 .csparam tend={tend}
 .csparam vdd={vdd}
-* The maximum step stays at 20 ps. A 1 ns limit saved CPU time, but the
-* wake-up edges of the burst then stopped with the time step too small.
-.tran 20p 1041n 0 20p
+
+* ---- time step ---------------------------------------------------------------
+* ngspice has no time-dependent maximum step, so a bench node apart from the
+* macro carries a 9 GHz sine until tpace. Its truncation error holds the step
+* near 15 ps (at most 22 ps) through the burst and its edges, where a 1 ns
+* limit once stopped with the time step too small and a bare 200 ps limit
+* started the core 19 ns late. After tpace the step may grow to 200 ps.
+.param tpace=61n
+bpace     pace     0        v={time < tpace ? sin(2*3.1415927*9e9*time) : 0}
+cpace     pace     0        1p
+.tran 20p 1041n 0 200p
+
 * every branch's current, through the supply straps of the top level
 .save i(vsupply) i(vipin) v(irefm) v(xdut.vddc)
 .save @r.xdut.rwh[i] @r.xdut.rwb[i] @r.xdut.rwl[i] @r.xdut.rwd[i]

@@ -12,10 +12,10 @@
 
 * ---- time step ---------------------------------------------------------------
 * The bench reads times and amplitudes, not a frequency, so it takes a fixed
-* 4 ps step. At slow, code 15 t90 read 22.482 ns at 2 ps and 22.528 ns at
-* 4 ps, at fast, code 0 10.773 and 10.768 ns, for 45% less CPU time.
+* 5 ps step. At slow, code 15 t90 read 22.482 ns at 2 ps, 22.528 ns at 4 ps
+* and 22.560 ns at 5 ps, at fast, code 0 10.773, 10.768 and 10.789 ns.
 .option trtol=1000
-.tran 4p 42n 0 4p
+.tran 5p 42n 0 5p
 .control
 set num_threads=1
 run
