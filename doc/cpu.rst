@@ -223,5 +223,310 @@ The changed testbenches were run at the corners in the following table
      - tt, code 0
      - band_top 10.086 GHz, stress 1.3752 V
 
-Harmonics at fast and tuning at slow and fast were not run with the pulse
-start.
+Harmonics at fast and tuning at slow and fast are given in section 9.
+
+6. Wake-up step
+---------------
+
+The wake-up bench's settle figure is the ratio of two 20-cycle frequencies of
+one run, so the truncation shift of a coarser fixed step is common to both.
+Raising the step from 5 ps showed that the figure also carried the error of
+its linearly interpolated crossings, which move with the phase of the samples
+on the distorted swing of TP - TN and moved the figure by up to 77 ppm
+between steps (failure log, entry 46). The post-processor now places the
+wake-up bench's crossings on the cubic spline through the samples
+(``spline=True`` of ``measure.average_frequency``), and the bench takes a
+fixed step of 6 ps.
+
+The settle figure in ppm of the runs in the following table (``signoff sim
+signoff/ortank.toml wakeup --corner C --at code=K``, with ``--samples 2`` at
+tt, code 15) is read on the spline except in the first column, which is the
+old testbench's figure. The guard runs of every one of these runs held READY
+low for the whole 100 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - READY, 5 and 6 ps (ns)
+     - 5 ps, linear (old)
+     - 5 ps
+     - 6 ps
+     - 7 ps
+     - 8 ps
+   * - slow, 0
+     - 32.081 and 32.089
+     - 107.6
+     - 99.7
+     - 95.9
+     - 80.0
+     - 79.0
+   * - slow, 15
+     - 32.268 and 32.269
+     - 66.1
+     - 61.2
+     - 61.1
+     - 60.7
+     - 77.5
+   * - tt, 0
+     - 25.278 and 25.280
+     - 94.8
+     - 97.8
+     - 99.0
+     - 90.3
+     - 76.4
+   * - tt, 15
+     - 25.350 and 25.351
+     - 53.6
+     - 50.8
+     - 52.7
+     - 44.1
+     - 46.6
+   * - tt, 15, sample 1
+     - 26.599 and 26.600
+     - 23.8
+     - 32.1
+     - 30.4
+     - 29.2
+     - 29.4
+   * - tt, 15, sample 2
+     - 24.607 and 24.607
+     - 78.5
+     - 62.0
+     - 62.8
+     - 65.6
+     - 82.1
+   * - fast, 0
+     - 20.340 and 20.339
+     - 64.2
+     - 81.3
+     - 81.0
+     - 86.4
+     - 74.5
+
+At 6 ps every point stayed within 4 ppm of the 5 ps figure on the spline and
+within 17 ppm of the old testbench's figure, and READY moved by at most 8 ps.
+The 7 and 8 ps runs moved the figure by up to 20 and 21 ppm at slow, code 0,
+where a 4 ps run read 102.8 ppm, and READY by up to 19 and 31 ps there. At
+8 ps the last time step also repeated the stop time (failure log, entry 45),
+which the post-processor now drops. The final frequency, which no row reads,
+falls with the step by the common truncation shift (slow, code 0: 9.7865 GHz
+at 5 ps, 9.7485 GHz at 6 ps).
+
+The main runs took 83.6 CPU-s on average at 5 ps (seven runs, 77 to 91 s),
+70.0 s at 6 ps, 58.1 s at 7 ps and 52.6 s at 8 ps.
+
+The whole wake-up testbench at 6 ps on the spline (``signoff sim
+signoff/ortank.toml wakeup -j 2``) met every row it carries, with the
+figures in the following table against the last clean-clone run (README,
+section 3). Its 16 main runs took 70.9 CPU-s on average and its 16 guard
+runs 2.4 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - This testbench
+     - Last clean-clone run
+   * - wake_time
+     - 32.269 ns (slow, code 15)
+     - 32.3 ns (slow, code 15)
+   * - wake_settling
+     - 99.0 ppm (tt, code 0), slow, code 0 95.9 ppm
+     - 108 ppm (slow, code 0)
+   * - wake_time_mismatch
+     - 27.045 ns
+     - 27.0 ns
+   * - wake_settling_mismatch
+     - 73.1 ppm
+     - 79 ppm
+   * - READY guard rows
+     - 100 ns in every run and sample
+     - 100 ns
+
+7. Power-down step
+------------------
+
+The power-down bench reads the sleep current in two 200 ns windows from
+641 ns, long after the burst, but its maximum step of 20 ps held the whole
+1041 ns run to some 57 700 points. A larger limit alone let the core start
+late or not at all (failure log, entry 47). ngspice has no maximum step that
+follows a time table, so a bench node apart from the macro (``bpace`` into
+1 pF) carries a 9 GHz sine until 61 ns, 20 ns after EN falls. Its truncation
+error holds the step near 15 ps (at most 22 ps) through the burst and its
+edges, and after 61 ns the step may grow to 200 ps. The run then has 14 000
+points and the core starts at 12.6 ns, against 12.5 ns before. The runs at
+fast, code 15 (``signoff sim signoff/ortank.toml powerdown``) are given in the
+following table, with the currents in nA except idd_ua.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 20 ps (old)
+     - Pacer, 200 ps
+     - Pacer, 1 ns
+   * - idd_ua
+     - 1.8992 uA
+     - 1.8992 uA
+     - 1.8992 uA
+   * - IREF pin
+     - 1.7132
+     - 1.7143
+     - 1.7123
+   * - header
+     - 1099.4
+     - 1099.4
+     - 1099.4
+   * - buffer
+     - 44.119
+     - 44.121
+     - 44.116
+   * - logic
+     - 458.71
+     - 458.71
+     - 458.69
+   * - detector
+     - 29.205
+     - 29.197
+     - 29.226
+   * - comparator
+     - 65.721
+     - 65.722
+     - 65.720
+   * - bias
+     - 52.234
+     - 52.235
+     - 52.233
+   * - driver
+     - 148.11
+     - 148.11
+     - 148.11
+   * - CPU (s)
+     - 185.3
+     - 62.4
+     - 55.0
+
+Every branch stayed within 0.1%. The bench takes the 200 ps limit, which
+keeps most of the saving with a smaller step than the 1 ns that once failed.
+
+8. Start-up step
+----------------
+
+The start-up bench reads times and amplitudes only, and its fixed step was
+raised from 4 to 5 ps, with the runs in the following table (``signoff sim
+signoff/ortank.toml startup``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - t90, 4 ps
+     - t90, 5 ps
+     - VDDC at RAIL_OK, 4 ps
+     - VDDC at RAIL_OK, 5 ps
+     - CPU (s), 4 and 5 ps
+   * - slow, 15
+     - 22.528 ns
+     - 22.560 ns
+     - 8.587 mV
+     - 8.594 mV
+     - 42.9 and 40.0
+   * - fast, 0
+     - 10.768 ns
+     - 10.789 ns
+     - 4.521 mV
+     - 4.290 mV
+     - 45.3 and 40.4
+
+The seed figure (largest TP - TN in the 250 ps after RAIL_OK), which no row
+reads, fell from 0.498 to 0.403 mV at fast. The kick is a current that
+follows the derivative of RAIL_OK, so its charge depends on how the step
+samples that edge, and t90 moved by 21 ps with it.
+
+9. Corner checks of the pulse start
+-----------------------------------
+
+The tuning and harmonics testbenches with the pulse start (sections 1 to 5)
+were run at the corners that had not been run, with the figures in the
+following table against the rows and the figures of the last clean-clone run
+(README, section 3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - slow, code 0
+     - slow, code 14
+     - fast, code 0
+     - fast, code 14
+     - Last clean-clone run
+   * - band_top (at least 9.6 GHz, code 0)
+     - 10.047 GHz
+     -
+     - 10.166 GHz
+     -
+     - 10.045 GHz at slow
+   * - band_bottom (at most 8.8 GHz, code 14)
+     -
+     - 8.4471 GHz
+     -
+     - 8.7966 GHz
+     - 8.797 GHz at fast
+   * - code_overlap (at least 10%)
+     - 184.43%
+     - 195.81%
+     - 171.7%
+     - 190.83%
+     - 129% at tt, code 3
+   * - device_stress (at most 1.65 V)
+     - 1.3564 V
+     - 1.3167 V
+     - 1.2822 V
+     - 1.2777 V
+     - 1.375 V at tt, code 0
+
+Every row was met. band_bottom at fast, code 14 keeps 3.4 MHz of margin, as
+in the last clean-clone run. The harmonics testbench at fast (``signoff sim
+signoff/ortank.toml harmonics --corner fast``, 320 CPU-s) read dm3 5.087%,
+cm2 4.7554% and cm4 5.191% against the rows' 6%, where the last clean-clone
+run's worst figures were 5.99%, 5.99% and 5.94%, all at slow. The tuning runs
+took 39 to 42 CPU-s each.
+
+10. CPU time after these changes
+--------------------------------
+
+The per-run CPU seconds of sections 6 to 8, with the old and new testbenches
+run on the same occasion, give the saving in the following table for the
+whole sign-off (runs times seconds).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Old (s per run)
+     - New (s per run)
+     - Saving (CPU-min)
+   * - wakeup, main and mismatch samples
+     - 16
+     - 83.6 (5 ps)
+     - 70.0 (6 ps)
+     - 3.6
+   * - powerdown
+     - 1
+     - 185.3
+     - 62.4
+     - 2.0
+   * - startup
+     - 6
+     - 44.1 (4 ps)
+     - 40.2 (5 ps)
+     - 0.4
+
+Together they take about 6 CPU-min off the 110 CPU-min of the macro's
+testbenches, to about 104 CPU-min (95%). With the two new testbenches (about
+40 CPU-min) the run would cost about 144 CPU-min, so the target of 80% of
+today's run (about 88 CPU-min) is not reached by these changes. The wake-up
+runs before RAIL_OK (10 to 17 ns of each 101 ns run) were not given a
+coarser step of their own, which would take at most a further 15% off them.

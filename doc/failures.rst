@@ -466,3 +466,40 @@ below VSS (slow, code 7). With ``alterparam`` and ``reset``, the second
 operating point failed (gmin and source stepping failed, then the time step
 too small). The approach was dropped, and the tuning bench keeps its four
 states in one stepped transient.
+
+45. Wake-up runs at 8 ps ended without a figure
+-----------------------------------------------
+
+With the wake-up bench's step raised from 5 to 8 ps, the main runs at slow,
+code 15, fast, code 0 and tt, code 0 ended with one to four time steps far
+below the printed precision, so ``wakeup.txt`` held 101 ns two to five times
+and the post-processor stopped at its check that time increases. The readers
+of the transient files now drop the repeats of the last time. A repeat or a
+fall anywhere else still stops the figure.
+
+46. Wake-up settling moved with the step
+----------------------------------------
+
+With the wake-up bench at a fixed 8 ps, the settle figure at tt, code 15 read
+130.6 ppm against 53.6 ppm at 5 ps, and at 6 and 7 ps it moved by up to 24
+and 42 ppm at other points. The swing of TP - TN is far from a pure sine, and at
+14 to 22 samples a cycle a linearly interpolated crossing moves with the
+phase of the samples, which gave each cycle's frequency an error of up to
+250 ppm at 5 ps and 950 ppm at 8 ps, and the 20-cycle windows keep part of
+it. The post-processor now places the wake-up bench's crossings on a cubic
+spline through the samples, and the figure then agreed within 4 ppm between
+5 and 6 ps at seven points. At slow, code 0 it still fell from 99.7 ppm at
+5 ps to 80.0 ppm at 7 ps and 79.0 ppm at 8 ps, which is the simulation's own
+error, so the bench takes 6 ps.
+
+47. Power-down burst with a coarse step
+---------------------------------------
+
+With the power-down bench's maximum step raised from 20 ps to 100, 200 and
+500 ps (fast, code 15), the core started oscillating at 16.1 and 31.4 ns
+instead of 12.5 ns, and at 500 ps not at all, because the truncation-error
+control takes long steps while the seed is still small. The sleep current
+read 1.8992 uA in the first two and 1.9125 uA at 500 ps, with the buffer's
+branch 32% high. A bench node apart from the macro now rings at 9 GHz until
+61 ns, which holds the step near 15 ps through the burst, and the core starts
+at 12.6 ns with a 200 ps limit after it.
