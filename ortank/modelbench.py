@@ -250,6 +250,8 @@ def ports_text(vdd):
             out.append(line)
     if keep:
         raise BenchError("ports.inc: unclosed .if")
+    # the reference sizes its own start pulse from the model's amplitude
+    out.append(".param warm_q=0")
     return "\n".join(out) + "\n"
 
 

@@ -322,7 +322,7 @@ def macro_deck(setup, title, stop, injections, scale, saves, out, first=(), extr
              f".include {setup.netlist}",
              f".include {ROOT}/cells/ortank.sp",
              ports_text(),
-             f".param code={setup.code} vtune=0.6 warm=1",
+             f".param code={setup.code} vtune=0.6 warm=1 warm_q=0",
              f".param vdd={setup.vdd}",
              "",
              "* ---- start pulse, about the running charge of the tank ----------------------",
