@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables test layout layout_png signoff check main crossings model_temperature pn_crosscheck clean
+.PHONY: all setup tables test layout layout_png signoff check main crossings model pn datasheet model_temperature pn_crosscheck clean
 
 all: check
 
@@ -77,6 +77,20 @@ crossings: setup layout
 	signoff sim crossings/ortank_crossings.toml tuning startup wakeup buffer powerdown top loop harmonics \
 	  --samples 0 --out build/crossings
 	cat build/crossings/spec/table.md
+
+# ---- model and phase-noise estimate at one corner ------------------------------------
+CORNER     ?= tt
+
+model: setup layout build/extracted/ortank_core.spice
+	signoff sim signoff/ortank.toml model --corner $(CORNER) -j 2
+
+pn: setup layout build/extracted/ortank_core.spice
+	signoff sim signoff/ortank.toml pn --corner $(CORNER) -j 2
+
+# ---- datasheet tables and plots from the last sign-off run ---------------------------
+# RUN names that run in every table and plot, for example "clean clone of 1a2b3c4".
+datasheet: setup
+	$(PYTHON) tools/datasheet.py build/signoff/ortank doc "$(RUN)"
 
 # ---- model across temperature, outside CI -------------------------------------------
 # The model at codes 0, 8 and 15 from -40 to 105 C at each process corner, the

@@ -591,3 +591,16 @@ read 1.8992 uA in the first two and 1.9125 uA at 500 ps, with the buffer's
 branch 32% high. A bench node apart from the macro now rings at 9 GHz until
 61 ns, which holds the step near 15 ps through the burst, and the core starts
 at 12.6 ns with a 200 ps limit after it.
+
+56. Transistor reference of the model bench without an operating point
+------------------------------------------------------------------------
+
+In the first clean-clone run with the model bench, three of its 48 runs
+stopped (slow, codes 2, 4 and 7): the whole macro's operating point in the
+transistor reference failed through gmin and source stepping, and the
+transient then stopped with the time step too small (node vdd_l). The same
+runs had passed while the bench was built, because the outcome depends on the
+starting guess at -40 C. The reference now takes the 1 Tohm shunt from every
+node to ground that the bias operating point and the harmonics bench already
+use, and all 48 runs then completed (model_frequency worst 0.254% at slow,
+code 0).

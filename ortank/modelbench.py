@@ -538,6 +538,9 @@ def reference_deck(env, vtune, kick_a, stop, name):
             + "* bench current pulse, about the charge of the running swing\n"
             + f"ikick xdut.tn xdut.tp pulse(0 {kick_a:.6g} {KICK_START:.3g} {KICK_EDGE:.3g} "
               f"{KICK_EDGE:.3g} {KICK_WIDTH:.3g} 1)\n"
+            + "* the operating point failed at slow, codes 2, 4 and 7, without a\n"
+            + "* path to ground from every node, as the bias operating point did\n"
+            + ".option rshunt=1e12\n"
             + ".save v(xdut.tp) v(xdut.tn) v(xdut.vddc)\n"
             + f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}\n"
             + control(f"run\nwrdata {name}.txt v(xdut.tp)-v(xdut.tn) v(xdut.vddc)"))
