@@ -530,3 +530,94 @@ testbenches, to about 104 CPU-min (95%). With the two new testbenches (about
 today's run (about 88 CPU-min) is not reached by these changes. The wake-up
 runs before RAIL_OK (10 to 17 ns of each 101 ns run) were not given a
 coarser step of their own, which would take at most a further 15% off them.
+
+11. Whole run side by side
+--------------------------
+
+The whole ``.ci/run`` of main 499eec5 and of this main with the model and pn
+testbenches (commit 99927e9) were started together on clean clones, each with
+an empty HOME, on the 8-core machine on 2026-12-24, each under ``time``. The
+two took 16 threads on 8 cores, so each ran slower than alone. The results
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (side by side)
+     - User CPU (min)
+     - Wall time (s)
+   * - main 499eec5
+     - 109.0
+     - 1806
+   * - this main at 99927e9
+     - 143.9
+     - 2010
+
+This main cost 132% of main 499eec5's CPU-min, against a budget of at most
+80%. Three of its 48 model runs stopped early in that run (failure log,
+entry 56), which left about 1 CPU-min out. The model testbench (48 runs) and
+the pn testbench (9 runs) are the difference, and the savings of sections 1
+to 10 (about 7.5 CPU-min) cover only a fifth of their cost.
+
+The wall time of each testbench's runs, summed over its runs from the same
+pair, is given in the following table. The pair shared the cores, so these
+sums are about twice the CPU time and only compare with each other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - 499eec5 (min)
+     - 99927e9 (min)
+   * - tuning
+     - 45
+     - 75.1
+     - 76.7
+   * - wakeup, with guards and samples
+     - 32
+     - 55.1
+     - 39.3
+   * - harmonics
+     - 3
+     - 44.5
+     - 44.7
+   * - pn
+     - 9
+     -
+     - 39.9
+   * - model
+     - 48
+     -
+     - 27.4
+   * - buffer
+     - 6
+     - 9.7
+     - 9.4
+   * - startup
+     - 6
+     - 9.1
+     - 5.1
+   * - top
+     - 3
+     - 5.2
+     - 2.0
+   * - powerdown
+     - 1
+     - 5.3
+     - 1.3
+   * - tuningmodel
+     - 3
+     -
+     - 0.5
+   * - loop
+     - 3
+     - 0.3
+     - 0.2
+
+Run alone on a clean clone after the model bench's fix (commit 9600792), the
+whole ``.ci/run`` took 136.3 CPU-min and 1137 s on the same machine. The
+wall time of each testbench's runs, summed over its runs, was then 43.6 min
+for tuning, 21.5 for model, 19.6 for wakeup, 18.9 for harmonics, 17.0 for
+pn, 3.9 for buffer, 3.2 for startup, 1.6 for top, 1.1 for powerdown, 0.5 for
+tuningmodel and 0.2 for loop.

@@ -232,9 +232,9 @@ coverage.
        amplitude and frequency and each part's capacitance is the
        fundamental of its current over jwV; L1's effective inductance comes
        from .ac with the secondaries loaded. Against the transistors at both
-       VTUNE ends the model read 0.25% or less in the runs made while it was
-       built (tt every code, slow and fast at codes 0, 8 and 15), about
-       0.1% of it from the reference's 2 ps trapezoidal step.
+       VTUNE ends the model read 0.254% or less at every code and corner in
+       the clean-clone run of 9600792, about 0.1% of it from the reference's
+       2 ps trapezoidal step.
    * - T6
      - An amplitude limit can break start-up or wake-up at slow, and a
        regulated VDDC is a loop whose RAIL_OK must follow VDDC.

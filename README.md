@@ -76,145 +76,69 @@ the bias restart. With IREF absent the macro stays off and READY stays low.
 ## 3 Results
 
 The results below come from one `.ci/run` on a clean clone of main (commit
-8ff56b6) with an empty HOME on 2026-12-24 on 8 cores (the run that CI
-repeats), which ran `signoff run` on both configurations and took 1132 s of
-wall time and 123.3 min of user CPU time with the machine to itself. Every
-figure is from ngspice on the extracted core (its parallel fingers merged)
-with the other blocks as schematics, junction areas and estimated wire loads;
-no figure comes from a model yet. Each row gives the limit and the worst
-figure over the corners that the row names (tt, slow and fast).
+9600792) with an empty HOME on 2026-12-24 on 8 cores, the run that CI
+repeats. It ran `signoff run` on both configurations, which ended SIGNOFF
+PASS, in 1137 s of wall time and 136.3 min of user CPU time with the machine
+to itself. Transistor figures are from ngspice on the extracted core (its
+parallel fingers merged) with the other blocks as schematics, junction areas
+and estimated wire loads. Model figures come from the Python model against
+the transistors of the same run, and the phase noise is an estimate. Each row
+gives the limit and the worst figure over the corners that the row names (tt,
+slow and fast).
 
-| Row | Limit | Worst | Where | tt |
-|---|---|---|---|---|
-| band_top, highest frequency of codes 0 and 1 | at least 9.6 GHz | 10.045 GHz | slow | 10.11 GHz |
-| core_band_top, the same in the core's own configuration | at least 9.6 GHz | 10.045 GHz | slow | |
-| band_bottom, lowest frequency of codes 14 and 15 | at most 8.8 GHz | 8.797 GHz | fast | 8.60 GHz |
-| code_overlap, adjacent codes | at least 10% of a step | 129% | tt, code 3 | |
-| dm_peak_3f0, differential source peak against 3F0 | at most 6% | 5.99% | slow | 3.28% |
-| cm_peak_2f0, PMOS common-mode peak against 2F0 | at most 6% | 5.99% | slow | 2.68% |
-| cm_peak_4f0, NMOS common-mode peak against 4F0 | at most 6% | 5.94% | slow | 3.06% |
-| output_swing, into 50 fF per side | at least 400 mVppd | 676 mVppd | slow, code 0 | 795 mVppd |
-| wake_time, EN to READY | at most 80 ns | 32.3 ns | slow, code 15 | |
-| wake_settling, frequency error at READY | at most 2000 ppm | 108 ppm | slow, code 0 | |
-| wake_time_mismatch, 10 samples at tt | at most 80 ns | 27.0 ns | | |
-| wake_settling_mismatch, 10 samples at tt | at most 2000 ppm | 79 ppm | | |
-| powerdown_current, VDD and IREF pin, EN low | at most 2 uA | 1.90 uA | fast | |
-| power, total while running | at most 14 mW | | | 7.73 mW |
-| function_typical, code 8, VTUNE 0.6 V | 8.8 to 9.6 GHz | | | 9.170 GHz |
-| function, every corner | 8.8 to 9.6 GHz | 9.073 GHz (9.299 at fast) | slow | 9.170 GHz |
-| startup, EN to 90% amplitude | at most 25 ns | 22.5 ns | slow, code 15 | |
-| device_stress (project row), peak terminal voltage | at most 1.65 V | 1.375 V | tt, code 0, pairs | 1.375 V |
-| regulator_phase_margin (project row) | at least 45 degrees | 86.5 degrees | fast | 98.5 degrees |
-| rail_ok_vddc (project row), VDDC at RAIL_OK against its oscillating level | at most 20 mV | 8.6 mV | slow, code 15 | |
-| READY guard rows (project rows), READY low with a dead core or no IREF | at least 100 ns | 100 ns | every corner and sample | |
-| phase_noise_1m, model estimate | at most -98 dBc/Hz | not built yet | | |
-| model_frequency, model against transistors | at most 1.5% | not built yet | | |
+| Row | Limit | Worst | Where | tt | View |
+|---|---|---|---|---|---|
+| band_top, highest frequency of codes 0 and 1 | at least 9.6 GHz | 10.05 GHz | slow | 10.09 GHz | transistors |
+| core_band_top, the same in the core's own configuration | at least 9.6 GHz | 10.05 GHz | slow | 10.09 GHz | transistors |
+| band_bottom, lowest frequency of codes 14 and 15 | at most 8.8 GHz | 8.797 GHz | fast | 8.601 GHz | transistors |
+| code_overlap, adjacent codes | at least 10% of a step | 132.7% | fast, code 3 | 135.9% | transistors |
+| dm_peak_3f0, differential source peak against 3F0 | at most 6% | 5.949% | slow | 3.279% | transistors |
+| cm_peak_2f0, PMOS common-mode peak against 2F0 | at most 6% | 5.997% | slow | 2.525% | transistors |
+| cm_peak_4f0, NMOS common-mode peak against 4F0 | at most 6% | 5.961% | slow | 3.060% | transistors |
+| phase_noise_1m, at codes 0, 8 and 15 | at most -98 dBc/Hz | -110.3 dBc/Hz | fast, code 0 | -112.2 dBc/Hz | estimate |
+| phase_noise_10m (stretch) | at most -122 dBc/Hz | -130.5 dBc/Hz | fast, code 0 | -132.5 dBc/Hz | estimate |
+| flicker_corner (stretch), 1/f3 corner | at most 1000 kHz | 224 kHz | slow, code 0 | 106 kHz | estimate |
+| model_frequency, model against transistors, both VTUNE ends | at most 1.5% | 0.254% | slow, code 0 | 0.213% | model |
+| model_function (project row), model alone at code 8, VTUNE 0.6 V | 8.8 to 9.6 GHz | 9.312 GHz | fast | 9.194 GHz | model |
+| output_swing, into 50 fF per side | at least 400 mVppd | 678 mVppd | slow, code 0 | 801 mVppd | transistors |
+| wake_time, EN to READY | at most 80 ns | 32.3 ns | slow, code 15 | 25.4 ns | transistors |
+| wake_settling, frequency error at READY | at most 2000 ppm | 99 ppm | tt, code 0 | 99 ppm | transistors |
+| wake_time_mismatch, 10 samples at tt | at most 80 ns | 27.0 ns | | | transistors |
+| wake_settling_mismatch, 10 samples at tt | at most 2000 ppm | 73 ppm | | | transistors |
+| powerdown_current, VDD and IREF pin, EN low | at most 2 uA | 1.899 uA | fast | | transistors |
+| power, total while running | at most 14 mW | | | 7.73 mW | transistors |
+| function_typical, code 8, VTUNE 0.6 V | 8.8 to 9.6 GHz | | | 9.170 GHz | transistors |
+| function, every corner | 8.8 to 9.6 GHz | 9.299 GHz | fast | 9.170 GHz | transistors |
+| startup, EN to 90% amplitude | at most 25 ns | 22.6 ns | slow, code 15 | 15.0 ns | transistors |
+| device_stress (project row), peak terminal voltage | at most 1.65 V | 1.375 V | tt, code 0, pairs | 1.375 V | transistors |
+| regulator_phase_margin (project row) | at least 45 degrees | 86.5 degrees | fast | 98.5 degrees | transistors |
+| rail_ok_vddc (project row), VDDC at RAIL_OK against its oscillating level | at most 20 mV | 8.6 mV | slow, code 15 | 4.5 mV | transistors |
+| READY guard rows (project rows), READY low with a dead core or no IREF | at least 100 ns | 100 ns | every corner and sample | | transistors |
+
+The phase-noise estimate takes the ISFs of the tank and source nodes from
+charge injection on the running macro and each device's noise from .noise at
+16 operating points of a cycle. It does not yet carry the regulated VDDC's
+noise through the core's pushing or the varactor feeds' noise through Kvco,
+which the pending list holds. A cross-check outside CI, seeded white noise in
+the running macro at tt, code 8, gave -131.9 dBc/Hz at 10 MHz against
+-131.3 dBc/Hz from the estimate of the same sources (`doc/pn_crosscheck.rst`).
+The model was also run from -40 to 105 C at each process corner
+(`doc/model_temperature.rst`).
 
 The alignment rows are measured on the tank with the pairs off and the bank
 lines held at their running levels, and each figure is the measured error plus
 a bound for the running pairs' capacitance (design review, section 4). They
-are met at every corner with little margin at slow, where cm_peak_2f0 read
-5.958% before the code drivers' power-down change and 5.994% after it. The
-power-down row runs at code 15, where every bank switch is on and the code
-lines' gate leakage is largest. At code 0 a single run of the same testbench
-gave 1.56 uA at fast (failure log, entry 41), and other codes were not run. VDDC is regulated at tt
-and fast and the header is fully on at slow (design review, section 5); the
-pairs' peak terminal voltage, which read 1.81 V at fast with an unregulated
-VDDC and the first source resonators, now stays below 1.38 V. The READY guard
-rows (dead core, dead core with mismatch, IREF at 0 A) held READY low for the
-whole 100 ns. The drawn core is clean in DRC and LVS, and its configuration
-ended SIGNOFF PASS. Both planted faults were caught. The verdict of the
-macro's configuration is SIGNOFF OPEN, with every open row in
-`signoff/pending`.
+are met at every corner with little margin at slow. The power-down row runs
+at code 15, where every bank switch is on. band_bottom has 3 MHz of margin at
+fast, and the tuning testbench reads its states before they have fully
+settled after a code step (failure log, entry 51), so its band and overlap
+figures carry that error, which the pending list holds. The three planted
+faults (primary coil value, code bus bit order, via space in the drawn core)
+were each caught. The drawn core is clean in DRC and LVS.
 
-The running amplitude at code 0, VTUNE 0.2 V, from the buffer and top
-benches of the same run, is given in the following table, because the phase
-noise that it buys is the next figure.
-
-| Corner | VDDC (top bench, code 8) | Peak of TP - TN (tuning bench, code 0) | Buffer output (code 0) |
-|---|---|---|---|
-| tt | 1.120 V | 1.31 V | 795 mVppd |
-| slow | 1.118 V | 1.32 V | 676 mVppd |
-| fast | 1.035 V | 1.21 V | 850 mVppd |
-
-The drawn core's extraction gave 60 fF on TP and 56 fF on TN (18.5 and
-16.1 fF of it to VSS, 4.1 fF between them). It moved the top of the band at
-tt from 10.05 GHz (schematic) to 9.83 GHz with the first source resonators,
-about 5% more tank capacitance, inside the 8% that band_top allowed.
-
-The CPU time was measured side by side: `.ci/run` on a clean clone of this
-main (commit abce805, before the start-up bench's 4 ps step and the code
-drivers' power-down level) and `.ci/run` on a clean clone of the first cut,
-whose sign-off the budget refers to, were started together on this 8-core
-machine on 2026-12-24, each under `time`. For the first 40 minutes single
-testbench runs (about 15 CPU-min) shared the machine with them. This main's
-run includes both configurations, DRC, LVS, extraction, both fault reruns,
-the tables and the tests.
-
-| Run (side by side) | User CPU (min) | Wall time (s) |
-|---|---|---|
-| first cut, `.ci/run` (its lock check failed, every testbench ran) | 295.4 | 3387 |
-| this main at abce805, `.ci/run` | 119.8 | 2108 |
-
-This main's sign-off costs 40.6% of the first cut's, against a target of
-45%. The first cut's run cost 261.9 CPU-min in the previous side-by-side
-pair, so the same run moves by about 13% between occasions, and only each
-pair's ratio compares. Earlier pairs gave 75% and then 50%. The start-up
-bench's 4 ps step, which came after this pair, takes about 5 CPU-min more
-off this main's run.
-
-Against the last landed main (commit 726c020), the two `.ci/run` on clean
-clones were started together in the same way at commit c517dfd: 155.5
-CPU-min for the last landed main (2325 s) and 138.9 CPU-min for this one
-(2262 s), 89%. Both were slower than alone, because the pair took 16 threads
-on 8 cores (this main alone: 119.7 CPU-min).
-
-Single testbench runs of the two mains side by side at tt (power-down at
-fast), ngspice alone, gave the user CPU seconds per run in the following
-table, with the run counts of each sign-off and their product in CPU-min.
-The harmonics and guard figures come from the previous pair and were not
-run again.
-
-| Testbench | Runs, first cut | Runs, this main | First cut (s per run) | This main (s per run) | First cut (CPU-min) | This main (CPU-min) |
-|---|---|---|---|---|---|---|
-| tuning | 45 | 45 (and 3 in the core's configuration) | 134 | 58 | 100.4 | 46.4 |
-| wakeup, main and mismatch samples | 16 | 16 | 206 | 95 | 54.8 | 25.3 |
-| wakeup, guard runs | 16 | 16 | 144 to 174 | 4 to 5 | 39.8 | 1.3 |
-| startup | 6 | 6 | 108 | 50 | 10.8 | 5.0 |
-| top | 3 | 6 (3 for the fault) | 133 | 50 | 6.6 | 5.0 |
-| buffer | 6 | 6 | 91 | 49 | 9.1 | 4.9 |
-| powerdown | 1 | 1 | 186 | 208 | 3.1 | 3.5 |
-| harmonics | 3 | 3 | 554 | 377 | 27.7 | 18.9 |
-| loop | | 3 | | 5 | | 0.3 |
-
-Most of the saving comes from warm starts, fixed steps where no absolute
-frequency is read (5 ps in the wake-up bench, whose settle figure is a ratio
-of two frequencies of one run, 4 ps in the start-up bench, which reads times
-and amplitudes, and 200 ps in the guard runs, which read only READY), the
-core's parallel fingers merged into one device each
-(`tools/merge_fingers.py`), which made each time step about 45% cheaper with
-the same figures, and the KLU solver in every macro testbench, which took
-10 to 15% off each run with the same figures. Each change was shown by
-running the old and the new testbench once on the same circuit, with the
-figures in the following table.
-
-| Change | Corner | Old testbench | New testbench |
-|---|---|---|---|
-| power-down, 1 ns maximum step (taken back, failure log entry 40) | fast | 1.5828 uA | 1.5827 uA |
-| top, warm start and 22 ns instead of 45 ns from EN | tt | 8.9862 GHz, 8.5644 mW, 839.97 mVppd | 8.9861 GHz, 8.5641 mW, 839.79 mVppd |
-| wake-up guards, 200 ps maximum step | tt and slow | READY low 100 ns | READY low 100 ns |
-| core fingers merged | tt, code 0 | 9.8292 GHz, overlap 177.39%, stress 1.6985 V | 9.8292 GHz, overlap 177.37%, stress 1.6985 V |
-| wake-up, fixed 4 ps step instead of at most 5 ps | tt, code 0 | READY 22.293 ns, 11.7 ppm | READY 22.292 ns, 35.5 ppm |
-| the same | slow, code 15 | READY 26.605 ns, 98.5 ppm | READY 26.610 ns, 98.1 ppm |
-| KLU instead of the default solver (47.8 and 43.2 s) | tt, code 7 | 9.4444 and 9.1035 GHz, overlap 229.97%, stress 1.3436 V | the same to the last digit |
-| KLU (112.1 and 95.4 s), then a fixed 5 ps step (81.4 s) | slow, code 15 | READY 32.258 ns, 64.7 ppm | READY 32.258 ns, 64.5 ppm; at 5 ps 32.260 ns, 65.0 ppm |
-| start-up, fixed 4 ps step instead of 2 ps (108.4 and 60.6 s) | slow, code 15 | t90 22.482 ns, VDDC at RAIL_OK 8.58 mV | t90 22.528 ns, 8.59 mV |
-| the same (109.3 and 65.4 s) | fast, code 0 | t90 10.773 ns, 4.49 mV | t90 10.768 ns, 4.52 mV |
-
-The wake-up bench's settle figure moved at tt because a 5 ps limit let the
-step wander between 2.5 and 5 ps, which spread the 20-cycle frequency by about
-55 ppm; with the fixed step the spread is about 14 ppm. The start-up, wake-up
-and KLU rows were run singly on this machine, four to six at a time.
+The CPU time of this run and of main 499eec5, side by side on one machine,
+is in the CPU record (`doc/cpu.rst`, section 11): 143.9 against 109.0 CPU-min,
+132% against a budget of at most 80%, which the pending list holds.
 
 ## 4 Use
 
