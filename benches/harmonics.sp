@@ -38,7 +38,6 @@ vcode3    c3_s     0        dc 0 pwl(0 0 32.6n 0 32.7n {vdd} 66.5n {vdd} 66.6n 0
 + 101.1n 0 101.2n {vdd})
 vtuning   vt_s     0        dc 0.2 pwl(0 0.2 66.5n 0.2 66.6n 1.0)
 
-
 * ---- ramp latch set for the enabled operating points ------------------------------
 * The bias block's ramp latch settles either way in a DC solution, and unset it
 * leaves the regulation path open with VDDC near 0.3 to 0.5 V. It is tied

@@ -136,9 +136,27 @@ figures carry that error, which the pending list holds. The three planted
 faults (primary coil value, code bus bit order, via space in the drawn core)
 were each caught. The drawn core is clean in DRC and LVS.
 
-The CPU time of this run and of main 499eec5, side by side on one machine,
-is in the CPU record (`doc/cpu.rst`, section 11): 143.9 against 109.0 CPU-min,
-132% against a budget of at most 80%, which the pending list holds.
+The whole run cost 143.9 CPU-min against 109.0 for main 499eec5, measured
+side by side on one machine (commit 99927e9, before the model bench's last
+fix; CPU record, section 11), which is 132% against a budget of at most 80%
+and is held in the pending list. The wall time of each testbench's runs in
+the run above, summed over its runs, is given in the following table. That
+run kept eight single-threaded runs on eight cores, so each sum is close to
+the testbench's CPU-min.
+
+| Testbench | Runs | Minutes |
+|---|---|---|
+| tuning | 45 | 43.6 |
+| model | 48 | 21.5 |
+| wakeup, with guards and samples | 32 | 19.6 |
+| harmonics | 3 | 18.9 |
+| pn | 9 | 17.0 |
+| buffer | 6 | 3.9 |
+| startup | 6 | 3.2 |
+| top | 3 | 1.6 |
+| powerdown | 1 | 1.1 |
+| tuningmodel | 3 | 0.5 |
+| loop | 3 | 0.2 |
 
 ## 4 Use
 
