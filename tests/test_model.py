@@ -261,8 +261,8 @@ class Tuning(unittest.TestCase):
 
 # The block and .ac cases are in ngspice's wrdata layout: a 9.2 GHz drive with
 # the current of 120 fF in parallel with 2.5 mS, and the impedance of 0.62 nH
-# in series with 2.922 ohm. They were written once for these tests, and the
-# script that wrote them is not kept; the assertions below state their values.
+# in series with 2.922 ohm. Their generator is not in the repository, so the
+# assertions below state their values.
 class Readers(unittest.TestCase):
     def test_block_file(self):
         t, cols = modelbench.read_named(case("model_block.txt"), ["p0_vd", "p0_core"])
