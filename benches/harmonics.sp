@@ -7,8 +7,10 @@
 .param sequence=1 warm=1 vtune=0.6
 * With EN low at slow and -40 C the off devices leave some nodes all but
 * floating, and the operating points failed; 1 Tohm from every node to ground
-* lets them converge.
-.option klu rshunt=1e12
+* lets them converge. Each of the 256 operating points (every ac analysis
+* solves its own) failed its first direct attempt and went on to gmin
+* stepping, so noopiter skips that attempt (CPU record, section 12).
+.option klu rshunt=1e12 noopiter
 
 * ---- 32 states in one warm transient ---------------------------------------------
 * Codes 0 to 15 at VTUNE 0.2 V, then 0 to 15 at 1.0 V. A code state lasts

@@ -621,3 +621,87 @@ wall time of each testbench's runs, summed over its runs, was then 43.6 min
 for tuning, 21.5 for model, 19.6 for wakeup, 18.9 for harmonics, 17.0 for
 pn, 3.9 for buffer, 3.2 for startup, 1.6 for top, 1.1 for powerdown, 0.5 for
 tuningmodel and 0.2 for loop.
+
+12. Where the time goes
+-----------------------
+
+One time step of the macro costs about 4 ms of CPU, whatever the testbench.
+A tuning run at tt, code 8, cut to 4 ns (``rusage everything``) solved 1326
+equations at 2022 time points with 3.3 Newton iterations a point, and the
+device load took 7.3 s of its 8.3 s of transient analysis, against 0.54 s
+for the factorisation and 0.14 s for the solve. The whole 22 ns run took 3.23
+iterations a point at reltol 1e-3 and 3.19 at reltol 2e-3, with 47.9 and
+48.4 CPU-s, so a looser tolerance buys nothing. The per-step cost is set by
+the kit's device models (PSP103, r3_cmc and the MIM subcircuit) on some 230
+transistors and 90 passives, and the benches differ only in how many steps
+they take.
+
+The harmonics testbench is the exception. Each ac analysis solves its own
+operating point, so its 32 states take 256 operating points (with the 64 of
+the op lines), and every one of them failed its first direct Newton attempt
+and went on to dynamic gmin stepping. At tt these took 98 307 iterations
+and 138 CPU-s of a run of about 430 s. With ``noopiter`` the operating
+points go straight to gmin stepping and took 72 350 iterations and 114
+CPU-s, and every operating point and every ac response came out identical
+to the last digit written. The full testbench (``signoff sim
+signoff/ortank.toml harmonics``) read dm3 5.087%, cm2 4.7554% and cm4 5.191%
+at fast, the figures of section 9, and dm3 5.9491%, cm2 5.997% and cm4
+5.9607% at slow, the figures of section 3. This saves about 1.2 CPU-min in the whole run. In the other testbenches the
+operating point is under 3% of the run, and the option was not added there.
+
+The least CPU that the rows and the measurements allow is estimated in the
+following table, at 1.9 CPU-s for each ns of macro transient at a 2 ps step
+and 2.5 CPU-s for each ngspice start and operating point. A frequency state
+is taken as 1.3 ns of settling and 20 cycles (3.5 ns), less than the
+measured settling after a code step (section 2) allows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Least transient per run
+     - CPU-min
+   * - tuning
+     - 45
+     - 4 states of 3.5 ns
+     - 21.8
+   * - model
+     - 48
+     - 2 references of 2.8 ns, blocks 8 s
+     - 18.9
+   * - pn
+     - 9
+     - 2 runs of 18.2 ns (48 injections of 3 cycles)
+     - 11.3
+   * - harmonics
+     - 3
+     - 32 states of 3.5 ns, 114 s of operating points
+     - 16.3
+   * - wakeup with guards and samples
+     - 32
+     - 100 ns at 6 ps
+     - 19.3
+   * - startup, buffer, top, powerdown, loop, tuningmodel
+     - 22
+     - as run today
+     - 11.3
+   * - core configuration and fault reruns
+     - 9
+     - as run today
+     - 4.8
+   * - tests, tables, layout and extraction
+     -
+     -
+     - 0.5
+
+The sum is about 104 CPU-min, against the budget of 87 CPU-min (80% of the
+109.0 CPU-min of main 499eec5, section 11). The run counts are fixed by the
+rows (a tuning run for each code pair, a model run for each code, ten
+mismatch samples), the reference and ISF transients by their measurements,
+and the per-step cost by the kit's models. The budget is therefore out of
+reach without coarser steps or shorter reads, which would move the band
+edges (the trapezoidal step of 2 ps already reads about 0.1% low at 9 GHz)
+and the alignments, whose worst margins are 0.03% and 0.003%. Three attempts
+are recorded (sections 1 to 5, sections 6 to 10 and this section), and the
+best whole run measured side by side stays at 132%.
