@@ -646,8 +646,9 @@ CPU-s, and every operating point and every ac response came out identical
 to the last digit written. The full testbench (``signoff sim
 signoff/ortank.toml harmonics``) read dm3 5.087%, cm2 4.7554% and cm4 5.191%
 at fast, the figures of section 9, and dm3 5.9491%, cm2 5.997% and cm4
-5.9607% at slow, the figures of section 3. This saves about 1.2 CPU-min in the whole run. In the other testbenches the
-operating point is under 3% of the run, and the option was not added there.
+5.9607% at slow, the figures of section 3. This saves about 1.2 CPU-min in
+the whole run. In the other testbenches the operating point is under 3% of
+the run, and the option was not added there.
 
 The least CPU that the rows and the measurements allow is estimated in the
 following table, at 1.9 CPU-s for each ns of macro transient at a 2 ps step
