@@ -13,32 +13,30 @@
 .option klu rshunt=1e12 noopiter
 
 * ---- 32 states in one warm transient ---------------------------------------------
-* Codes 0 to 15 at VTUNE 0.2 V, then 0 to 15 at 1.0 V. A code state lasts
-* 3.8 ns (1.3 ns to settle, then 20 cycles), the first 6 ns and the VTUNE step
-* 8 ns. VTUNE only steps up, because the varactors leave inversion slowly.
-* Codes 8 and 24 follow the step in which every bit flips, after which F0
-* settles slowly, most at slow (1.3 ns read 1.2% high there, 0.19% at tt).
-* Those states last 7.3 ns, which leaves under 0.05% at every corner.
-vcode0    c0_s     0        dc 0 pwl(0 0 6n 0 6.1n {vdd} 9.8n {vdd} 9.9n 0 13.6n 0
-+ 13.7n {vdd} 17.4n {vdd} 17.5n 0 21.2n 0 21.3n {vdd} 25n {vdd} 25.1n 0 28.8n 0
-+ 28.9n {vdd} 32.6n {vdd} 32.7n 0 39.9n 0 40n {vdd} 43.7n {vdd} 43.8n 0 47.5n 0
-+ 47.6n {vdd} 51.3n {vdd} 51.4n 0 55.1n 0 55.2n {vdd} 58.9n {vdd} 59n 0 62.7n 0
-+ 62.8n {vdd} 66.5n {vdd} 66.6n 0 74.5n 0 74.6n {vdd} 78.3n {vdd} 78.4n 0 82.1n 0
-+ 82.2n {vdd} 85.9n {vdd} 86n 0 89.7n 0 89.8n {vdd} 93.5n {vdd} 93.6n 0 97.3n 0
-+ 97.4n {vdd} 101.1n {vdd} 101.2n 0 108.4n 0 108.5n {vdd} 112.2n {vdd} 112.3n 0
-+ 116n 0 116.1n {vdd} 119.8n {vdd} 119.9n 0 123.6n 0 123.7n {vdd} 127.4n {vdd}
-+ 127.5n 0 131.2n 0 131.3n {vdd})
-vcode1    c1_s     0        dc 0 pwl(0 0 9.8n 0 9.9n {vdd} 17.4n {vdd} 17.5n 0 25n 0
-+ 25.1n {vdd} 32.6n {vdd} 32.7n 0 43.7n 0 43.8n {vdd} 51.3n {vdd} 51.4n 0 58.9n 0
-+ 59n {vdd} 66.5n {vdd} 66.6n 0 78.3n 0 78.4n {vdd} 85.9n {vdd} 86n 0 93.5n 0
-+ 93.6n {vdd} 101.1n {vdd} 101.2n 0 112.2n 0 112.3n {vdd} 119.8n {vdd} 119.9n 0
-+ 127.4n 0 127.5n {vdd})
-vcode2    c2_s     0        dc 0 pwl(0 0 17.4n 0 17.5n {vdd} 32.6n {vdd} 32.7n 0
-+ 51.3n 0 51.4n {vdd} 66.5n {vdd} 66.6n 0 85.9n 0 86n {vdd} 101.1n {vdd} 101.2n 0
-+ 119.8n 0 119.9n {vdd})
-vcode3    c3_s     0        dc 0 pwl(0 0 32.6n 0 32.7n {vdd} 66.5n {vdd} 66.6n 0
-+ 101.1n 0 101.2n {vdd})
-vtuning   vt_s     0        dc 0.2 pwl(0 0.2 66.5n 0.2 66.6n 1.0)
+* Codes 0 to 15 at VTUNE 0.2 V, then 0 to 15 at 1.0 V. A code step settles
+* slowly, most at slow, because each bank bit's channel follows its DB line
+* through the bit's feed resistor (failure log, entry 57): one step read
+* 1900 to 2900 ppm high after 3.8 ns there and about 140 ppm after 6.5 ns.
+* A code state therefore lasts 7 ns, the first 6 ns, the states after the
+* step in which every bit flips (codes 8 and 24) 11 ns and the VTUNE step
+* 12 ns. VTUNE only steps up, because the varactors leave inversion slowly.
+vcode0    c0_s     0        dc 0 pwl(0 0 6n 0 6.1n {vdd} 13n {vdd} 13.1n 0 20n 0 20.1n
++ {vdd} 27n {vdd} 27.1n 0 34n 0 34.1n {vdd} 41n {vdd} 41.1n 0 48n 0 48.1n {vdd} 55n
++ {vdd} 55.1n 0 66n 0 66.1n {vdd} 73n {vdd} 73.1n 0 80n 0 80.1n {vdd} 87n {vdd} 87.1n 0
++ 94n 0 94.1n {vdd} 101n {vdd} 101.1n 0 108n 0 108.1n {vdd} 115n {vdd} 115.1n 0 127n 0
++ 127.1n {vdd} 134n {vdd} 134.1n 0 141n 0 141.1n {vdd} 148n {vdd} 148.1n 0 155n 0 155.1n
++ {vdd} 162n {vdd} 162.1n 0 169n 0 169.1n {vdd} 176n {vdd} 176.1n 0 187n 0 187.1n {vdd}
++ 194n {vdd} 194.1n 0 201n 0 201.1n {vdd} 208n {vdd} 208.1n 0 215n 0 215.1n {vdd} 222n
++ {vdd} 222.1n 0 229n 0 229.1n {vdd})
+vcode1    c1_s     0        dc 0 pwl(0 0 13n 0 13.1n {vdd} 27n {vdd} 27.1n 0 41n 0 41.1n
++ {vdd} 55n {vdd} 55.1n 0 73n 0 73.1n {vdd} 87n {vdd} 87.1n 0 101n 0 101.1n {vdd} 115n
++ {vdd} 115.1n 0 134n 0 134.1n {vdd} 148n {vdd} 148.1n 0 162n 0 162.1n {vdd} 176n {vdd}
++ 176.1n 0 194n 0 194.1n {vdd} 208n {vdd} 208.1n 0 222n 0 222.1n {vdd})
+vcode2    c2_s     0        dc 0 pwl(0 0 27n 0 27.1n {vdd} 55n {vdd} 55.1n 0 87n 0 87.1n
++ {vdd} 115n {vdd} 115.1n 0 148n 0 148.1n {vdd} 176n {vdd} 176.1n 0 208n 0 208.1n {vdd})
+vcode3    c3_s     0        dc 0 pwl(0 0 55n 0 55.1n {vdd} 115n {vdd} 115.1n 0 176n 0
++ 176.1n {vdd})
+vtuning   vt_s     0        dc 0.2 pwl(0 0.2 115n 0.2 115.1n 1.0)
 
 * ---- ramp latch set for the enabled operating points ------------------------------
 * The bias block's ramp latch settles either way in a DC solution, and unset it
@@ -95,7 +93,7 @@ crunn2    xdut.sn2 xdut.tp  1e-21
 .csparam vdd={vdd}
 .csparam cpair_p={cpair_p}
 .csparam cpair_n={cpair_n}
-.tran 2p 135n 0 2p
+.tran 2p 236n 0 2p
 .control
 set num_threads=1
 
@@ -238,6 +236,6 @@ alter vcode3 dc = 0
 alter vtuning dc = 0.2
 run
 wrdata harmonics.txt v(xdut.tp)-v(xdut.tn)
-echo "vdd=$&vdd cpair_p=$&cpair_p cpair_n=$&cpair_n states=32 ends=6e-9,9.8e-9,13.6e-9,17.4e-9,21.2e-9,25e-9,28.8e-9,32.6e-9,39.9e-9,43.7e-9,47.5e-9,51.3e-9,55.1e-9,58.9e-9,62.7e-9,66.5e-9,74.5e-9,78.3e-9,82.1e-9,85.9e-9,89.7e-9,93.5e-9,97.3e-9,101.1e-9,108.4e-9,112.2e-9,116e-9,119.8e-9,123.6e-9,127.4e-9,131.2e-9,135e-9" > bench.txt
+echo "vdd=$&vdd cpair_p=$&cpair_p cpair_n=$&cpair_n states=32 ends=6e-9,13e-9,20e-9,27e-9,34e-9,41e-9,48e-9,55e-9,66e-9,73e-9,80e-9,87e-9,94e-9,101e-9,108e-9,115e-9,127e-9,134e-9,141e-9,148e-9,155e-9,162e-9,169e-9,176e-9,187e-9,194e-9,201e-9,208e-9,215e-9,222e-9,229e-9,236e-9" > bench.txt
 .endc
 .end

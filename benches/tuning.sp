@@ -4,13 +4,16 @@
 * ==========================================================================
 .include $ROOT/cells/ortank.sp
 .include $ROOT/benches/ports.inc
-.param code=0 sequence=1 warm=1 t1=6n t2=10.5n t3=17.5n t4=22n
+.param code=0 sequence=1 warm=1 t1=6n t2=16n t3=23n t4=32n
 
 * ---- four states in one run --------------------------------------------------
 * Code k at VTUNE 0.2 V, code k+1 from t1, VTUNE 1.0 V from t2, code k again
 * from t3 to t4. VTUNE only ever steps up, because the varactors leave
 * inversion slowly and a falling step settles to 0.1% only after some 15 ns.
-* Each state ends with its 20 cycles.
+* Each state ends with its 20 cycles. A code step settles slowly, most at
+* slow, where code 7 to 8 still read 161 ppm high after 10 ns and the step
+* back 185 ppm low after 8 ns (failure log, entry 57), so the states after a
+* code step last 10 and 9 ns.
 vcode0    c0_s     0        pwl(0 {vdd*(floor((code)/1)-2*floor((code)/2))} {t1} {vdd*(floor((code)/1)-2*floor((code)/2))} {t1+100p} {vdd*(floor((code+1)/1)-2*floor((code+1)/2))}
 +                           {t3} {vdd*(floor((code+1)/1)-2*floor((code+1)/2))} {t3+100p} {vdd*(floor((code)/1)-2*floor((code)/2))})
 vcode1    c1_s     0        pwl(0 {vdd*(floor((code)/2)-2*floor((code)/4))} {t1} {vdd*(floor((code)/2)-2*floor((code)/4))} {t1+100p} {vdd*(floor((code+1)/2)-2*floor((code+1)/4))}

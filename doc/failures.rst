@@ -604,3 +604,28 @@ starting guess at -40 C. The reference now takes the 1 Tohm shunt from every
 node to ground that the bias operating point and the harmonics bench already
 use, and all 48 runs then completed (model_frequency worst 0.254% at slow,
 code 0).
+
+57. Frequency read before a code step had settled
+--------------------------------------------------
+
+The slow node of entry 51 was traced at slow, VTUNE 0.2 V, with a code step
+held for 12 ns each way. On a step that turns bit 3 on, D3 reaches 0.98 V
+only after 3 ns, and the bit's channel (BA3, BB3) then follows DB3 down
+through the 5 kohm feeds with a time constant of about 2.3 ns. DB3 itself is
+discharged through the divider and the small bias inverter, with a time
+constant of about 4.3 ns, and the source banks' channels follow their DB
+line through 21 kohm. The frequency read over 20 cycles was still 746 ppm
+high 4.5 ns after the step from code 1 to 2, 764 ppm from 3 to 4 and 2.25%
+from 7 to 8, and 141, 102 and 1701 ppm after 6.5 ns. A trial NMOS from each
+DB line to VSS, gated by its D line, took the step from 7 to 8 to 540 ppm
+after 6.5 ns, which is not enough alone, and the circuit was left as it is.
+
+The harmonics bench read F0 3.8 ns after each step, and its F0 at slow stood
+1070 to 2883 ppm above the model bench's settled transistor reference at
+every even code (codes 2 and 12 the largest), against about 100 ppm at the
+odd codes and within 1000 ppm at tt and fast, where both benches differ by
+the reference's own drift. The alignment rows' worst states at slow are at
+code 2, so those figures carried up to 0.19% of F0. The harmonics bench's
+code states now last 7 ns (11 ns after the step in which every bit flips,
+12 ns after the VTUNE step) and the tuning bench's states after a code step
+10 and 9 ns, which cost about 10 and 15 CPU-min in the whole run.
