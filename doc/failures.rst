@@ -604,3 +604,27 @@ starting guess at -40 C. The reference now takes the 1 Tohm shunt from every
 node to ground that the bias operating point and the harmonics bench already
 use, and all 48 runs then completed (model_frequency worst 0.254% at slow,
 code 0).
+
+57. No output from the pn bench's VDDC noise deck
+--------------------------------------------------
+
+The .noise of the whole macro at its balanced operating point stopped with
+"Too many iterations without convergence", although an ``op`` in the same
+deck converged. The noise input named was the supply source, which has no AC
+value, and ngspice reported that as a failed analysis ("ac input not found"
+once the operating point was given node sets). The deck now names a separate
+1 ohm source with an AC value as the noise input, and the node sets were not
+needed.
+
+58. Gate pushing read from a single excursion
+---------------------------------------------
+
+After 10 fC at VGP (tt, code 8) the phase was still moving 8 ns later, and
+the ratio of the frequency shift to VGP's excursion rose from 80 to over
+300 MHz/V as the gate recovered. A fit of the phase against VGP's excursion
+alone gave 110 to 300 MHz/V, depending on its window. The gate charge also
+swings VTUNE through the varactors (10 mV at once, then 1.5 mV below its
+level), and the bench's 5 kohm returns that over several nanoseconds. With
+VTUNE's excursion as a further term of the fit, a 6 ns read gave 177 MHz/V
+at VGP and -399 MHz/V at VTUNE, unchanged to 11 ns. The bench fits the
+gates, VTUNE and VDDC together over its slow-node segment.

@@ -44,6 +44,13 @@ __all__ = [
     "corner",
     "nonlinearity_pct",
     "db",
+    "crossing_phase",
+    "SlowFit",
+    "slow_fit",
+    "charge_l",
+    "voltage_l",
+    "margin_db",
+    "tuning_slopes",
 ]
 
 BOLTZMANN = 1.380649e-23  # J/K
@@ -322,3 +329,144 @@ def db(x):
     if not np.all(np.isfinite(x)) or np.any(x <= 0):
         raise ValueError("L must be positive to be given in dB")
     return 10.0 * np.log10(x)
+
+
+# --------------------------------------------------------------------------
+# slow nodes
+
+
+def crossing_phase(t, ref, pert, start, end):
+    """(times, phase) at every zero crossing of ref in [start, end]: the phase
+    of pert against ref in rad, positive when pert crosses earlier."""
+    t, ref = measure._pair(t, ref, "t", "ref")
+    pert = measure._vector(pert, "pert", t.size)
+    if pert.size != t.size:
+        raise ValueError("ref and pert differ in length")
+    tr, sr = zero_crossings(t, ref)
+    tp, sp = zero_crossings(t, pert)
+    rising = tr[sr > 0]
+    if rising.size < 2:
+        raise ValueError("fewer than two rising crossings in the reference")
+    period = float(np.median(np.diff(rising)))
+    keep = (tr >= start) & (tr <= end)
+    if np.count_nonzero(keep) < 4:
+        raise ValueError(f"fewer than four reference crossings in [{start:g}, {end:g}]")
+    phase = []
+    for when, sign in zip(tr[keep], sr[keep]):
+        same = tp[sp == sign]
+        if same.size == 0:
+            raise ValueError("the perturbed run has no crossing of that direction")
+        delay = same[int(np.argmin(np.abs(same - when)))] - when
+        if abs(delay) > MAX_SHIFT_SHARE * period:
+            raise ValueError(f"crossing at {when:g} moved {delay:g} s, over {MAX_SHIFT_SHARE} of a period")
+        phase.append(-2.0 * math.pi * delay / period)
+    return tr[keep], np.array(phase)
+
+
+class SlowFit(NamedTuple):
+    pushing: dict        # rad/(V s) of each node's excursion
+    error: dict          # standard error of each, rad/(V s)
+    kicks: np.ndarray    # rad, the step of each injection not carried by the excursions
+    residual: float      # rms, rad
+
+
+def slow_fit(t, ref, pert, excursions, times, start, skip) -> SlowFit:
+    """Phase of pert against ref after charges at slow nodes, as a step at
+    each injection plus the running integral of each node's excursion
+    (pert - ref at the node, V) times its pushing:
+
+        phi(t) = c + sum_j k_j [t > t_j] + sum_n r_n integral(dV_n, start, t)
+
+    fitted at every crossing from start on, except those from a quarter of
+    ``skip`` before an injection to ``skip`` after it. A node that recovers slowly is read this way
+    without waiting for it, and a node excited by another's injection (VTUNE
+    through the varactors, the gates through the tank) takes its own part.
+    """
+    t, ref = measure._pair(t, ref, "t", "ref")
+    times = measure._vector(times, "injection times", 1)
+    if not excursions:
+        raise ValueError("no slow-node excursions to fit")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("injection times do not increase")
+    if not start < times[0]:
+        raise ValueError("the fit starts after the first injection")
+    when, phase = crossing_phase(t, ref, pert, start, t[-1])
+    keep = np.ones(when.size, dtype=bool)
+    for tj in times:
+        keep &= ~((when > tj - 0.25 * skip) & (when < tj + skip))
+    columns = [np.ones(when.size)] + [(when > tj).astype(float) for tj in times]
+    names = sorted(excursions)
+    for name in names:
+        dv = measure._vector(excursions[name], f"excursion {name}", t.size)
+        if dv.size != t.size:
+            raise ValueError(f"excursion {name} differs in length from t")
+        area = np.concatenate(([0.0], np.cumsum(0.5 * (dv[1:] + dv[:-1]) * np.diff(t))))
+        columns.append(np.interp(when, t, area) - np.interp(start, t, area))
+    x = np.array(columns).T[keep]
+    y = phase[keep]
+    if y.size < 2 * x.shape[1]:
+        raise ValueError(f"{y.size} crossings cannot fit {x.shape[1]} terms")
+    coef, _, rank, _ = np.linalg.lstsq(x, y, rcond=None)
+    if rank < x.shape[1]:
+        raise ValueError("the slow-node excursions cannot be told apart")
+    rest = y - x @ coef
+    variance = float(np.sum(rest ** 2)) / (y.size - x.shape[1])
+    cov = np.linalg.inv(x.T @ x) * variance
+    first = 1 + times.size
+    return SlowFit({n: float(coef[first + k]) for k, n in enumerate(names)},
+                   {n: float(math.sqrt(cov[first + k, first + k])) for k, n in enumerate(names)},
+                   coef[1:first].copy(), float(math.sqrt(np.mean(rest ** 2))))
+
+
+def charge_l(shift, s_current, fm):
+    """L(fm) of a stationary current noise S_i (A^2/Hz) into a node whose
+    charge shifts the phase by ``shift`` (rad/C) in total once the node has
+    recovered. For fm far below the node's corner the noise acts as a train
+    of such charges, so S_phi(fm) = G^2 S_i / (2 pi fm)^2 and L = S_phi / 2."""
+    shift = measure._number(shift, "phase shift per charge")
+    s_current = np.asarray(s_current, dtype=float)
+    fm = _offsets(fm)
+    if not np.all(np.isfinite(s_current)) or np.any(s_current < 0):
+        raise ValueError("the current noise is negative or not finite")
+    return shift ** 2 * s_current / (2.0 * (2.0 * math.pi * fm) ** 2)
+
+
+def voltage_l(pushing, s_voltage, fm):
+    """L(fm) of a voltage noise S_v (V^2/Hz) on a node whose excursion moves
+    the phase at ``pushing`` rad/(V s), 2 pi times its Hz/V: S_phi(fm) =
+    r^2 S_v / (2 pi fm)^2 and L = S_phi / 2."""
+    pushing = measure._number(pushing, "pushing")
+    s_voltage = np.asarray(s_voltage, dtype=float)
+    fm = _offsets(fm)
+    if s_voltage.shape not in ((), fm.shape) or not np.all(np.isfinite(s_voltage)) or np.any(s_voltage < 0):
+        raise ValueError("the voltage noise is negative, not finite or not one value an offset")
+    return pushing ** 2 * s_voltage / (2.0 * (2.0 * math.pi * fm) ** 2)
+
+
+def margin_db(others, term) -> float:
+    """How far a term of L lies below the rest, in dB."""
+    return float(db(others) - db(term))
+
+
+def tuning_slopes(vtune, freq, at):
+    """(slope at ``at``, steepest slope) of a tuning curve in Hz/V. The
+    slope at ``at`` is the chord between its neighbours (one-sided at an
+    end); the steepest is the largest in magnitude between adjacent points."""
+    vtune = measure._vector(vtune, "vtune", 2)
+    freq = measure._vector(freq, "freq", 2)
+    if vtune.size != freq.size:
+        raise ValueError("vtune and freq differ in length")
+    if np.any(np.diff(vtune) <= 0):
+        raise ValueError("vtune does not increase")
+    at = measure._number(at, "at")
+    k = np.flatnonzero(np.isclose(vtune, at, atol=1e-9))
+    if k.size != 1:
+        raise ValueError(f"the curve has no point at {at:g} V")
+    k = int(k[0])
+    lo, hi = max(k - 1, 0), min(k + 1, vtune.size - 1)
+    here = (freq[hi] - freq[lo]) / (vtune[hi] - vtune[lo])
+    slopes = np.diff(freq) / np.diff(vtune)
+    steep = slopes[int(np.argmax(np.abs(slopes)))]
+    if here == 0:
+        raise ValueError(f"the curve is flat at {at:g} V")
+    return float(here), float(steep)

@@ -77,8 +77,37 @@ HARMONICS = 5
 # neighbouring injections adds about 1% of the peak to every reading, so the
 # check is an upper bound (failure log, entry 49).
 CHARGE = {"tp": 6e-15, "sp1": 15e-15, "sn1": 15e-15, "tn": 6e-15,
-          "vddc": 30e-15, "xcore.vgp": 3e-15, "xcore.vgn": 3e-15}
+          "vddc": 300e-15, "xcore.vgp": 10e-15, "xcore.vgn": 10e-15}
 LINEAR_PHASES = (0, 5, 8, 13)
+
+# ---- slow nodes ---------------------------------------------------------------------
+# VDDC, VGP and VGN recover over nanoseconds (the regulator loop, the 6 kohm
+# gate feeds), and a gate charge also swings VTUNE through the varactors and
+# the bench's 5 kohm, which takes longer still: at tt, code 8 the phase was
+# still moving 8 ns after 10 fC at VGP. Waiting for that would double the
+# transient, so the slow nodes are injected after the ISF train, 8 cycles
+# apart, and read by a fit of the phase against the running integral of each
+# node's excursion (isf.slow_fit) over the segment. VGN at phase 0 stands for
+# VGP at phase pi, so the gates' fast parts average over half a cycle. VDDC
+# takes phases 0 and pi, first and with one sign, because its pushing is
+# told from its fast step only by the slow undershoot that follows (about a
+# tenth of the first excursion, over some 10 ns), and opposite charges
+# cancelled that: at tt, code 8 the pushing moved from -310 to -700 MHz/V
+# with the fit's skip. 10 fC moves a gate by 33 mV and 300 fC moves VDDC by
+# 10 mV, small against their 0.2 V and 0.1 V of tuning and regulation range.
+SLOW = (("vddc", 0.0, 1), ("vddc", 0.5, 1), ("xcore.vgp", 0.0, 1), ("xcore.vgn", 0.0, 1))
+SLOW_CYCLES = 8
+SLOW_TAIL_CYCLES = 12
+SLOW_SKIP_CYCLES = 2          # the injection's own cycles, left out of the fit
+SLOW_BEFORE_CYCLES = 4        # fit starts this early, after the last ISF read
+EXCURSIONS = ("xdut.xcore.vgp", "xdut.xcore.vgn", "xdut.vddc", "vtunem")
+GATES = ("xdut.xcore.vgp", "xdut.xcore.vgn")
+# The fit must give each gate's and VDDC's pushing within this share.
+SLOW_ERROR = 0.1
+
+# ---- supply and tuning --------------------------------------------------------------
+VTUNE = 0.6
+MODEL_VTUNES = (0.2, 0.4, 0.6, 0.8, 1.0)
 
 # Nodes injected in every run. The mirrored nodes take their partner's ISF
 # half a cycle on; further nodes are added here as more injections of the
@@ -96,11 +125,15 @@ NOTE = ("Phase-noise estimate: ISFs by charge injection in two transient runs, d
         "from .noise at the operating points of one cycle; not a periodic noise analysis. "
         "Sources in: pair channels (white and flicker, cyclostationary), coil series "
         "resistances (each as a Norton current across its own inductance), bank switches "
-        "(through their MIMs), bank and varactor feed resistors (bounded at the tank node). "
-        "Sources not in: VDDC noise through pushing (header, driver and bias), the 5 kohm "
-        "on VTUNE through the tuning gain, varactor channels, the buffer and detector "
-        "loads, the cap_cmim series resistors, the code drivers and bank lines, and the "
-        "slow phase drift while VDDC recovers from a charge at the source nodes.")
+        "(through their MIMs), bank and varactor feed resistors at the tank (bounded at the "
+        "tank node), VDDC noise through pushing (.noise of the macro with its regulator "
+        "closed, times the pushing read after a charge at VDDC), and the varactor feed "
+        "resistors through the gates at VTUNE 0.6 V (their thermal current times the "
+        "gates' total phase shift per charge). Printed beside the estimate, not in it: the "
+        "feed term at the steepest slope of the tuning curve, and the bench's 5 kohm on "
+        "VTUNE through the tuning gain. Sources not in: varactor channels, the buffer and "
+        "detector loads, the cap_cmim series resistors, the code drivers and bank lines, "
+        "and the slow phase drift while VDDC recovers from a charge at the source nodes.")
 
 
 class SimError(RuntimeError):
@@ -159,9 +192,12 @@ def ngspice(folder, deck, name):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w", encoding="utf-8") as fh:
         fh.write(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(folder, name + ".log"), "w", encoding="utf-8") as log:
         done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# {name}: {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f} s of CPU")
     text = open(os.path.join(folder, name + ".log"), encoding="utf-8", errors="replace").read()
     if done.returncode != 0:
         raise SimError(f"{name}: ngspice exited with {done.returncode}")
@@ -365,9 +401,10 @@ def grid(t):
     return round(t / STEP) * STEP
 
 
-def schedule(anchor, period, nodes, mirror):
+def schedule(anchor, period, nodes, mirror, slow=()):
     """Injection times: each SETTLE_CYCLES cycles plus the step to its target
-    phase, nodes interleaved so that each node's phases step by 1/PHASES."""
+    phase, nodes interleaved so that each node's phases step by 1/PHASES;
+    then the slow nodes, SLOW_CYCLES apart."""
     targets = []
     for p in range(PHASES):
         for m, node in enumerate(nodes):
@@ -383,6 +420,11 @@ def schedule(anchor, period, nodes, mirror):
         when += (SETTLE_CYCLES + (target - phase) % 1.0) * period
         phase = target
         out.append(Injection(node, grid(when), charge, group))
+    for k, (node, target, sign) in enumerate(slow):
+        cycles = SETTLE_CYCLES if k == 0 else SLOW_CYCLES
+        when += (cycles + (target - phase) % 1.0) * period
+        phase = target
+        out.append(Injection(node, grid(when), sign * CHARGE[node], "slow"))
     return out
 
 
@@ -400,7 +442,13 @@ class NodeIsf(NamedTuple):
 
 def measure_isfs(t, ref, pert, injections, period):
     """h of every injected node, its q_max from the injected charge over the
-    node's voltage step and its swing, and the groups' samples."""
+    node's voltage step and its swing, and the groups' samples. The slow
+    nodes' segment is cut off, so the last ISF injection reads up to it."""
+    slow = [i.time for i in injections if i.group == "slow"]
+    injections = [i for i in injections if i.group != "slow"]
+    if slow:
+        end = np.searchsorted(t, slow[0] - GUARD, side="right")
+        t, ref, pert = t[:end], {n: v[:end] for n, v in ref.items()}, {n: v[:end] for n, v in pert.items()}
     vr = ref["xdut.tp"] - ref["xdut.tn"]
     vp = pert["xdut.tp"] - pert["xdut.tn"]
     times = np.array([i.time for i in injections])
@@ -427,6 +475,45 @@ def measure_isfs(t, ref, pert, injections, period):
     linear = np.array([i.group == "linear" for i in injections])
     spread = isf.nonlinearity_pct(found["tp"].h, phases[linear], h[linear]) if linear.any() else None
     return found, spread
+
+
+class SlowNodes(NamedTuple):
+    fit: isf.SlowFit
+    fast: dict          # node: mean step per charge of its injections, rad/C
+
+
+def measure_slow(t, ref, pert, injections, period):
+    """Pushing of every slow node, rad/(V s), and the fast step per charge of
+    each injected one, from the segment after the ISF train."""
+    slow = [i for i in injections if i.group == "slow"]
+    if not slow:
+        raise ValueError("the schedule holds no slow-node injection")
+    missing = [n for n in EXCURSIONS if n not in ref or n not in pert]
+    if missing:
+        raise ValueError(f"no excursion read at {', '.join(missing)}")
+    start = slow[0].time - SLOW_BEFORE_CYCLES * period
+    excursions = {n: pert[n] - ref[n] for n in EXCURSIONS}
+    fit = isf.slow_fit(t, ref["xdut.tp"] - ref["xdut.tn"], pert["xdut.tp"] - pert["xdut.tn"],
+                       excursions, [i.time for i in slow], start, SLOW_SKIP_CYCLES * period)
+    for node in GATES + ("xdut.vddc",):
+        if not abs(fit.error[node]) < SLOW_ERROR * abs(fit.pushing[node]):
+            raise ValueError(f"slow-node fit: pushing of {node} {fit.pushing[node] / (2 * math.pi) * 1e-6:.4g} "
+                             f"MHz/V with a standard error of {fit.error[node] / (2 * math.pi) * 1e-6:.3g}")
+    fast = {}
+    for node in sorted({i.node for i in slow}):
+        fast["xdut." + node] = float(np.mean([k / i.charge for k, i in zip(fit.kicks, slow) if i.node == node]))
+    # VGN at phase 0 is VGP at phase pi: the gates share their fast part
+    both = 0.5 * (fast["xdut.xcore.vgp"] + fast["xdut.xcore.vgn"])
+    fast["xdut.xcore.vgp"] = fast["xdut.xcore.vgn"] = both
+    return SlowNodes(fit, fast)
+
+
+def gate_shift(slow, gate, resistance):
+    """Total phase shift per charge at a varactor gate once it has recovered,
+    rad/C. At dc the gate's only path is its feed resistor, and VTUNE, which
+    the varactor couples it to, returns every charge it takes, so the
+    recovered shift is the gate's pushing times R plus the fast step."""
+    return slow.fit.pushing[gate] * resistance + slow.fast[gate]
 
 
 def node_h(found, node):
@@ -514,6 +601,113 @@ def split_noise(f, psd):
 def at_offsets(f, psd, fm):
     """PSD rows interpolated in log-log at the offsets fm."""
     return np.exp(np.array([np.interp(np.log(fm), np.log(f), np.log(np.maximum(row, 1e-300))) for row in psd]))
+
+
+# --------------------------------------------------------------------------
+# VDDC noise and the tuning curve
+
+
+def supply_deck(setup):
+    """.noise at VDDC of the whole macro at its balanced operating point:
+    warm, no start charge, TP equal to TN, the regulator loop closed. The
+    bias block's ramp latch is tied set, as the running macro holds it,
+    because a DC solution may settle it either way. The noise input is a
+    separate 1 ohm source, since only the output spectrum is used."""
+    return "\n".join([
+        "* ortank pn: VDDC noise at the balanced operating point",
+        f".include {setup.header}",
+        f".include {setup.netlist}",
+        f".include {ROOT}/cells/ortank.sp",
+        ports_text(),
+        f".param code={setup.code} vtune={VTUNE} warm=1 warm_q=0",
+        f".param vdd={setup.vdd}",
+        "rlatch    xdut.xbias.done latch_s 1",
+        "vlatch    latch_s  0        {vdd}",
+        "vnin      nin      0        dc 0 ac 1",
+        "rnin      nin      0        1",
+        ".option rshunt=1e12",
+        "* KLU breaks .noise",
+        ".option sparse",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let supply_vddc = v(xdut.vddc) - v(vssm)",
+        "echo \"supply_vddc $&supply_vddc\" > supply_op.txt",
+        f"noise v(xdut.vddc) vnin dec {NOISE_SWEEP[0]} {NOISE_SWEEP[1]:g} {NOISE_SWEEP[2]:g}",
+        "wrdata supply.txt noise1.onoise_spectrum",
+        "echo supply-done",
+        ".endc",
+        ".end", ""])
+
+
+def read_supply(folder, vdd):
+    """(frequencies, S_v of VDDC in V^2/Hz); raises unless the regulator held
+    VDDC in the operating point."""
+    with open(os.path.join(folder, "supply_op.txt"), encoding="utf-8") as fh:
+        words = fh.read().split()
+    if len(words) != 2 or words[0] != "supply_vddc":
+        raise ValueError("supply_op.txt does not hold the VDDC operating point")
+    vddc = measure._number(float(words[1]), "VDDC")
+    if not 0.7 * vdd < vddc < vdd:
+        raise ValueError(f"VDDC at {vddc:g} V in the noise operating point: the regulator is not running")
+    data = measure.read_wrdata(os.path.join(folder, "supply.txt"), ncols=2, pairs=False)
+    if data.shape[0] < 2 or np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError("supply.txt holds no increasing frequency sweep")
+    return data[:, 0], data[:, 1] ** 2
+
+
+def split_supply(fm, sv):
+    """White and flicker parts of VDDC's noise at the offsets: the white
+    level W and the 1/f part F/f that S_v gives at 1 and 10 MHz, with the
+    white part no higher than S_v, where the loop's roll-off has begun."""
+    at = [int(np.flatnonzero(np.isclose(fm, fo))[0]) for fo in OFFSETS]
+    s1, s10 = sv[at[0]], sv[at[1]]
+    slope = (s1 - s10) / (1.0 / OFFSETS[0] - 1.0 / OFFSETS[1])
+    level = max(s10 - slope / OFFSETS[1], 0.0)
+    white = np.minimum(sv, level)
+    return white, sv - white
+
+
+def tuning_curve(setup):
+    """(VTUNE, F0) of the model at this code and corner, run without
+    transistors in the run folder."""
+    log = os.path.join(setup.folder, "model.log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w", encoding="utf-8") as fh:
+        done = subprocess.run([sys.executable, "-m", "ortank.modelbench", "--model-only"], cwd=ROOT,
+                              stdout=subprocess.PIPE, stderr=fh, text=True)
+        fh.write(done.stdout)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# model: {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f} s of CPU")
+    if done.returncode != 0:
+        raise SimError(f"model: ortank.modelbench --model-only exited with {done.returncode}, see {log}")
+    return read_curve(done.stdout)
+
+
+def read_curve(text):
+    """(VTUNE, F0 in Hz) from the f_curve_vtNN_ghz lines of the model's output."""
+    points = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"f_curve_vt(\d\d)_ghz = (\S+)", line.strip())
+        if match:
+            vtune = int(match.group(1)) / 10.0
+            if vtune in points:
+                raise ValueError(f"the model gives VTUNE {vtune:g} V twice")
+            points[vtune] = measure._number(float(match.group(2)), line) * 1e9
+    if len(points) < 2:
+        raise ValueError(f"the model's tuning curve has {len(points)} points")
+    vtune = np.array(sorted(points))
+    return vtune, np.array([points[v] for v in vtune])
+
+
+def bench_resistor(name):
+    """Value of a resistor of benches/ports.inc, ohm."""
+    with open(os.path.join(ROOT, "benches", "ports.inc"), encoding="utf-8") as fh:
+        for line in fh:
+            words = line.split()
+            if words and words[0].lower() == name:
+                return _si(words[3])
+    raise ValueError(f"benches/ports.inc has no {name}")
 
 
 # --------------------------------------------------------------------------
@@ -607,10 +801,13 @@ class Estimate(NamedTuple):
     t: np.ndarray        # reference run
     ref: dict
     stop: float
+    slow: SlowNodes
+    supply: tuple        # (frequencies, S_v of VDDC)
+    curve: tuple         # (VTUNE, F0) of the model
 
 
 def estimate(setup, mirror=False) -> Estimate:
-    """ISFs, operating points and device noise of one run."""
+    """ISFs, slow nodes, operating points and device noise of one run."""
     write_spiceinit(setup)
     with open(setup.netlist, encoding="utf-8") as fh:
         netlist = fh.read()
@@ -623,22 +820,24 @@ def estimate(setup, mirror=False) -> Estimate:
     if rising.size < 8:
         raise ValueError("the pre-run oscillates for fewer than 8 cycles")
     period = float(np.mean(np.diff(rising[-5:])))
-    injections = schedule(rising[-1], period, NODES, mirror)
-    stop = grid(injections[-1].time + (SETTLE_CYCLES + 1) * period)
+    injections = schedule(rising[-1], period, NODES, mirror, SLOW)
+    stop = grid(injections[-1].time + SLOW_TAIL_CYCLES * period)
 
     # reference and perturbed runs
-    saves = sorted({n for d in devices for n in d.nodes} | {"xdut." + i.node for i in injections})
+    probes = {"xdut.tp", "xdut.tn"} | {"xdut." + i.node for i in injections} | set(EXCURSIONS)
+    saves = sorted({n for d in devices for n in d.nodes} | probes)
     t, ref = run_macro(setup, "ref", stop, injections, 0.0, saves)
-    t_pert, pert = run_macro(setup, "pert", stop, injections, 1.0,
-                             sorted({"xdut.tp", "xdut.tn"} | {"xdut." + i.node for i in injections}))
+    t_pert, pert = run_macro(setup, "pert", stop, injections, 1.0, sorted(probes))
     if t.size != t_pert.size or np.any(t != t_pert):
         raise ValueError("the reference and perturbed runs differ in their time grid")
     found, spread = measure_isfs(t, ref, pert, injections, period)
+    slow = measure_slow(t, ref, pert, injections, period)
 
-    # operating points of one reference cycle in the middle of the train
+    # operating points of one reference cycle in the middle of the ISF train
+    train_end = next(i.time for i in injections if i.group == "slow")
     vd = ref["xdut.tp"] - ref["xdut.tn"]
     rising = measure.rising_crossings(t, vd)
-    middle = int(np.searchsorted(rising, 0.5 * (injections[0].time + stop)))
+    middle = int(np.searchsorted(rising, 0.5 * (injections[0].time + train_end)))
     t0, cycle = rising[middle], rising[middle + 1] - rising[middle]
     x = isf.sample_grid(NOISE_PHASES)
     sample = t0 + x / (2.0 * math.pi) * cycle
@@ -650,7 +849,54 @@ def estimate(setup, mirror=False) -> Estimate:
         blocks = NOISE_PHASES if dev.kind in ("pmos", "nmos") else 1
         f, rows = read_noise(setup.folder, k, blocks)
         spectra.append(rows)
-    return Estimate(setup, found, spread, devices, caps, coils, f, spectra, 1.0 / cycle, t, ref, stop)
+
+    # VDDC noise and the model's tuning curve
+    ngspice(setup.folder, supply_deck(setup), "supply")
+    supply = read_supply(setup.folder, setup.vdd)
+    curve = tuning_curve(setup)
+    return Estimate(setup, found, spread, devices, caps, coils, f, spectra, 1.0 / cycle, t, ref, stop,
+                    slow, supply, curve)
+
+
+class SlowTerms(NamedTuple):
+    supply: tuple        # (white, flicker) L at the offsets
+    feed: np.ndarray     # both varactor feeds at VTUNE 0.6 V
+    feed_worst: np.ndarray
+    vtune_source: np.ndarray
+    kvco: float          # Hz/V at VTUNE 0.6 V, model
+    kvco_steep: float    # Hz/V, model
+    resistances: dict    # feed resistor of each gate, ohm
+    shifts: dict         # total phase shift per charge of each gate, rad/C
+
+
+def slow_terms(est, sweep):
+    """Supply, varactor-feed and VTUNE-source terms of L at the offsets."""
+    kelvin = est.setup.temp + 273.15
+    kt4 = 4.0 * isf.BOLTZMANN * kelvin
+
+    # VDDC: its noise as a voltage times the pushing
+    f, sv = est.supply
+    sv = at_offsets(f, sv[None, :], sweep)[0]
+    white, flicker = split_supply(sweep, sv)
+    pushing = est.slow.fit.pushing["xdut.vddc"]
+    supply = (isf.voltage_l(pushing, white, sweep), isf.voltage_l(pushing, flicker, sweep))
+
+    # varactor feeds: each resistor's current noise into its gate
+    resistances, shifts = {}, {}
+    feed = 0.0 * sweep
+    for gate in GATES:
+        feeds = [k for k, d in enumerate(est.devices) if d.kind == "poly" and gate in d.nodes]
+        if len(feeds) != 1:
+            raise ValueError(f"{len(feeds)} feed resistors at {gate}, expected one")
+        current, _ = split_noise(est.f, est.spectra[feeds[0]])
+        resistances[gate] = kt4 / current[0]
+        shifts[gate] = gate_shift(est.slow, gate, resistances[gate])
+        feed = feed + isf.charge_l(shifts[gate], current[0], sweep)
+
+    # tuning slope from the model; the worst case scales with its square
+    kvco, steep = isf.tuning_slopes(*est.curve, VTUNE)
+    source = isf.voltage_l(2.0 * math.pi * kvco, kt4 * bench_resistor("rtune"), sweep)
+    return SlowTerms(supply, feed, feed * (steep / kvco) ** 2, source, kvco, steep, resistances, shifts)
 
 
 def run(mirror=False):
@@ -660,35 +906,67 @@ def run(mirror=False):
     fm = f[f <= 1e8]
     sweep = np.unique(np.concatenate((fm, OFFSETS)))
     parts = contributions(setup, found, est.devices, est.caps, est.coils, f, est.spectra, f0, sweep)
+    terms = slow_terms(est, sweep)
+    core_white = sum(w for w, _ in parts.values())
+    core_flicker = sum(fl for _, fl in parts.values())
+    parts["supply"] = terms.supply
+    parts["varactor_feed"] = (terms.feed, 0.0 * sweep)
     white = sum(w for w, _ in parts.values())
     flicker = sum(fl for _, fl in parts.values())
     total = white + flicker
+    core = core_white + core_flicker
+    supply = terms.supply[0] + terms.supply[1]
     at = {fo: int(np.flatnonzero(np.isclose(sweep, fo))[0]) for fo in OFFSETS}
+    one = at[1e6]
 
-    for line in textwrap.wrap(NOTE, 86):
-        print("# " + line)
-    write_curve(os.path.join(setup.folder, "pn_curve.txt"), sweep, white, flicker, parts)
-    emit("pn1m_dbc", isf.db(total[at[1e6]]))
-    emit("pn10m_dbc", isf.db(total[at[10e6]]))
-    emit("corner_khz", isf.corner(sweep, white, flicker) * 1e-3)
+    figures = [("pn1m_dbc", isf.db(total[one])), ("pn10m_dbc", isf.db(total[at[10e6]])),
+               ("corner_khz", isf.corner(sweep, white, flicker) * 1e-3)]
     for group in sorted(parts):
         w, fl = parts[group]
-        emit(f"share_{group}_pct", 100.0 * (w[at[1e6]] + fl[at[1e6]]) / total[at[1e6]])
-    emit("f0_ghz", f0 * 1e-9)
+        figures.append((f"share_{group}_pct", 100.0 * (w[one] + fl[one]) / total[one]))
+    for label, values in (("supply", supply), ("varactor_feed", terms.feed),
+                          ("varactor_feed_worst", terms.feed_worst), ("vtune_source", terms.vtune_source),
+                          ("tank_device", core)):
+        for fo, tag in ((1e6, "1m"), (10e6, "10m")):
+            figures.append((f"{label}_{tag}_dbc", isf.db(values[at[fo]])))
+    figures += [("share_varactor_feed_worst_pct", 100.0 * terms.feed_worst[one] / (total[one] - terms.feed[one]
+                                                                                  + terms.feed_worst[one])),
+                ("supply_margin_db", isf.margin_db(total[one] - supply[one], supply[one])),
+                ("varactor_margin_db", isf.margin_db(core[one], terms.feed_worst[one])),
+                ("kvco_mhz_per_v", terms.kvco * 1e-6),
+                ("kvco_steep_mhz_per_v", terms.kvco_steep * 1e-6),
+                ("pushing_mhz_per_v", est.slow.fit.pushing["xdut.vddc"] / (2.0 * math.pi) * 1e-6),
+                ("pushing_error_mhz_per_v", est.slow.fit.error["xdut.vddc"] / (2.0 * math.pi) * 1e-6),
+                ("vtune_gain_injected_mhz_per_v", est.slow.fit.pushing["vtunem"] / (2.0 * math.pi) * 1e-6)]
+    for gate in GATES:
+        name = gate.split(".")[-1]
+        figures += [(f"{name}_gain_mhz_per_v", est.slow.fit.pushing[gate] / (2.0 * math.pi) * 1e-6),
+                    (f"{name}_gain_error_mhz_per_v", est.slow.fit.error[gate] / (2.0 * math.pi) * 1e-6),
+                    (f"{name}_feed_kohm", terms.resistances[gate] * 1e-3),
+                    (f"{name}_shift_rad_per_pc", terms.shifts[gate] * 1e-12)]
+    figures += [("slow_fit_residual_mrad", est.slow.fit.residual * 1e3), ("f0_ghz", f0 * 1e-9)]
     for node, item in sorted(found.items()):
-        emit(f"qmax_{node.replace('xcore.', '')}_fc", item.qmax * 1e15)
+        figures.append((f"qmax_{node.replace('xcore.', '')}_fc", item.qmax * 1e15))
         gamma = isf.Isf(item.h.a * item.qmax, item.h.b * item.qmax)
-        emit(f"isf_rms_{node.replace('xcore.', '')}", gamma.rms)
-        emit(f"isf_dc_{node.replace('xcore.', '')}", gamma.dc)
+        figures.append((f"isf_rms_{node.replace('xcore.', '')}", gamma.rms))
+        figures.append((f"isf_dc_{node.replace('xcore.', '')}", gamma.dc))
     if spread is not None:
-        emit("isf_nonlinearity_pct", spread)
+        figures.append(("isf_nonlinearity_pct", spread))
     if mirror:
         ref_h = found["tp"].h.shifted(math.pi)
         grid_x = np.linspace(0.0, 2.0 * math.pi, 361)
         peak = np.max(np.abs(ref_h(grid_x)))
-        emit("mirror_err_pct", 100.0 * np.max(np.abs(found["tn"].h(grid_x) - ref_h(grid_x))) / peak)
+        figures.append(("mirror_err_pct", 100.0 * np.max(np.abs(found["tn"].h(grid_x) - ref_h(grid_x))) / peak))
+    for name, value in figures:
+        measure._number(value, name)
+
+    for line in textwrap.wrap(NOTE, 86):
+        print("# " + line)
+    write_curve(os.path.join(setup.folder, "pn_curve.txt"), sweep, white, flicker, parts)
+    for name, value in figures:
+        emit(name, value)
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# CPU {sum(u.ru_utime + u.ru_stime for u in used):.1f} s, of which ngspice "
+    print(f"# CPU {sum(u.ru_utime + u.ru_stime for u in used):.1f} s, of which children "
           f"{used[1].ru_utime + used[1].ru_stime:.1f} s")
 
 
