@@ -628,3 +628,17 @@ level), and the bench's 5 kohm returns that over several nanoseconds. With
 VTUNE's excursion as a further term of the fit, a 6 ns read gave 177 MHz/V
 at VGP and -399 MHz/V at VTUNE, unchanged to 11 ns. The bench fits the
 gates, VTUNE and VDDC together over its slow-node segment.
+
+59. VDDC pushing lost between opposite charges
+----------------------------------------------
+
+With the pn bench's two VDDC charges of opposite sign, half a cycle and
+8 cycles apart, the pushing that the slow-node fit gave at tt, code 8 moved
+from -310 to -700 MHz/V as the cycles left out after each injection went
+from 2 to 5. A charge at VDDC gives a fast excursion, which the fit cannot
+tell from the injection's own phase step, and then an undershoot of about a
+tenth of it that the loop returns over some 10 ns. Only the undershoot
+carries the pushing, and the second charge cancelled the first one's. Both
+charges now have one sign and follow the gate injections. The fit then gave
+-341 MHz/V with a standard error of 19 MHz/V, the gates 176 and 172 MHz/V,
+and VTUNE -400 MHz/V against the model's -369 MHz/V at 0.6 V.

@@ -89,13 +89,14 @@ LINEAR_PHASES = (0, 5, 8, 13)
 # apart, and read by a fit of the phase against the running integral of each
 # node's excursion (isf.slow_fit) over the segment. VGN at phase 0 stands for
 # VGP at phase pi, so the gates' fast parts average over half a cycle. VDDC
-# takes phases 0 and pi, first and with one sign, because its pushing is
-# told from its fast step only by the slow undershoot that follows (about a
-# tenth of the first excursion, over some 10 ns), and opposite charges
-# cancelled that: at tt, code 8 the pushing moved from -310 to -700 MHz/V
-# with the fit's skip. 10 fC moves a gate by 33 mV and 300 fC moves VDDC by
+# takes phases 0 and pi with one sign, because its pushing is told from its
+# fast step only by the slow undershoot that follows (about a tenth of the
+# first excursion, over some 10 ns), and opposite charges cancelled that: at
+# tt, code 8 the pushing moved from -310 to -700 MHz/V with the fit's skip.
+# The gates go first, because their pushing and VTUNE's are told apart only
+# once VTUNE swings back (failure log, entry 58). 10 fC moves a gate by 33 mV and 300 fC moves VDDC by
 # 10 mV, small against their 0.2 V and 0.1 V of tuning and regulation range.
-SLOW = (("vddc", 0.0, 1), ("vddc", 0.5, 1), ("xcore.vgp", 0.0, 1), ("xcore.vgn", 0.0, 1))
+SLOW = (("xcore.vgp", 0.0, 1), ("xcore.vgn", 0.0, 1), ("vddc", 0.0, 1), ("vddc", 0.5, 1))
 SLOW_CYCLES = 8
 SLOW_TAIL_CYCLES = 12
 SLOW_SKIP_CYCLES = 2          # the injection's own cycles, left out of the fit
