@@ -629,3 +629,40 @@ code 2, so those figures carried up to 0.19% of F0. The harmonics bench's
 code states now last 7 ns (11 ns after the step in which every bit flips,
 12 ns after the VTUNE step) and the tuning bench's states after a code step
 10 and 9 ns, which cost about 10 and 15 CPU-min in the whole run.
+58. No output from the pn bench's VDDC noise deck
+--------------------------------------------------
+
+The .noise of the whole macro at its balanced operating point stopped with
+"Too many iterations without convergence", although an ``op`` in the same
+deck converged. The noise input named was the supply source, which has no AC
+value, and ngspice reported that as a failed analysis ("ac input not found"
+once the operating point was given node sets). The deck now names a separate
+1 ohm source with an AC value as the noise input, and the node sets were not
+needed.
+
+59. Gate pushing read from a single excursion
+---------------------------------------------
+
+After 10 fC at VGP (tt, code 8) the phase was still moving 8 ns later, and
+the ratio of the frequency shift to VGP's excursion rose from 80 to over
+300 MHz/V as the gate recovered. A fit of the phase against VGP's excursion
+alone gave 110 to 300 MHz/V, depending on its window. The gate charge also
+swings VTUNE through the varactors (10 mV at once, then 1.5 mV below its
+level), and the bench's 5 kohm returns that over several nanoseconds. With
+VTUNE's excursion as a further term of the fit, a 6 ns read gave 177 MHz/V
+at VGP and -399 MHz/V at VTUNE, unchanged to 11 ns. The bench fits the
+gates, VTUNE and VDDC together over its slow-node segment.
+
+60. VDDC pushing lost between opposite charges
+----------------------------------------------
+
+With the pn bench's two VDDC charges of opposite sign, half a cycle and
+8 cycles apart, the pushing that the slow-node fit gave at tt, code 8 moved
+from -310 to -700 MHz/V as the cycles left out after each injection went
+from 2 to 5. A charge at VDDC gives a fast excursion, which the fit cannot
+tell from the injection's own phase step, and then an undershoot of about a
+tenth of it that the loop returns over some 10 ns. Only the undershoot
+carries the pushing, and the second charge cancelled the first one's. Both
+charges now have one sign and follow the gate injections. The fit then gave
+-341 MHz/V with a standard error of 19 MHz/V, the gates 176 and 172 MHz/V,
+and VTUNE -400 MHz/V against the model's -369 MHz/V at 0.6 V.
