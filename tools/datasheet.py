@@ -244,21 +244,27 @@ def tuning_plot(run, out, label):
 
 
 def kvco_table(run, label):
-    """Kvco of the model over the VTUNE range at every code and corner."""
+    """Kvco of the model at every code and corner: over the whole VTUNE
+    range and on the steepest step of its curve."""
     runs = figures(run, "model")
     lines = [
-        f"The model's Kvco over 0.2 to 1.0 V ({label}), in MHz/V, is given in",
-        "the following table for every code and corner.",
+        f"The model's Kvco ({label}), in MHz/V, is given in the following table",
+        "for every code and corner, as the average over 0.2 to 1.0 V and on the",
+        "steepest 0.2 V step of the curve.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
         "   * - Code",
-    ] + [f"     - {corner}" for corner in CORNERS]
+    ] + [f"     - {corner}, average and steepest" for corner in CORNERS]
     for code in range(16):
         lines.append(f"   * - {code}")
         for corner in CORNERS:
-            lines.append(f"     - {need(run_of(runs, corner, code), 'kvco_mhz_per_v'):.0f}")
+            printed = run_of(runs, corner, code)
+            curve = [need(printed, f"f_curve_vt{round(v * 10):02d}_ghz") for v in VTUNES]
+            slopes = [(b - a) * 1e3 / (vb - va) for a, b, va, vb in zip(curve, curve[1:], VTUNES, VTUNES[1:])]
+            steepest = max(slopes, key=abs)
+            lines.append(f"     - {need(printed, 'kvco_mhz_per_v'):.0f} and {steepest:.0f}")
     return "\n".join(lines) + "\n"
 
 
