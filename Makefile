@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables test layout layout_png signoff check main crossings model pn datasheet model_temperature pn_crosscheck clean
+.PHONY: all setup tables test layout layout_png signoff check main crossings model pn datasheet model_temperature pn_crosscheck vddc_noise pushing clean
 
 all: check
 
@@ -111,6 +111,33 @@ pn_crosscheck: setup layout build/extracted/ortank_core.spice
 	  "command = \"python3 -m ortank.pncross\"\ncell = [" + ", ".join(f"\"{c}\"" for c in cells) + "]")' \
 	  > $(PN_CROSS)/ortank_pncross.toml
 	signoff sim $(PN_CROSS)/ortank_pncross.toml pncross --corner tt --at code=8 -j 1 --out $(PN_CROSS)/sim
+
+# ---- VDDC noise and the core's pushing, outside CI --------------------------------
+# Each runs on the macro's own configuration with its bench added. vddc_noise
+# first shows that the kit's poly resistors make thermal noise in .noise, then
+# runs .noise on VDDC at the balanced operating point and prints the density at
+# 1 and 10 MHz with the largest sources. pushing forces VDDC 40 mV apart in two
+# warm runs and gives the supply's share of the phase noise.
+VDDC_NOISE := build/vddc_noise
+PUSHING    := build/pushing
+BENCH_CONFIG = cat signoff/ortank.toml > $(1); printf '%s\n' "" "[[bench]]" $(2) >> $(1)
+CELL_LIST   = $$($(PYTHON) -c 'import tomllib; print(", ".join(f"\"{c}\"" for c in tomllib.load(open("signoff/ortank.toml", "rb"))["library"]["cells"]))')
+
+vddc_noise: setup layout build/extracted/ortank_core.spice
+	$(PYTHON) -m unittest tests.test_isf.PolyNoise
+	@mkdir -p $(VDDC_NOISE)
+	@$(call BENCH_CONFIG,$(VDDC_NOISE)/ortank_vddc_noise.toml,'name = "vddc_noise"' \
+	  'deck = "benches/vddc_noise.sp"' 'post = "python3 -m ortank.benchpost vddc_noise"')
+	signoff sim $(VDDC_NOISE)/ortank_vddc_noise.toml vddc_noise --corner tt,slow,fast --at code=0,8 \
+	  -j 2 --out $(VDDC_NOISE)/sim
+	@for run in $(VDDC_NOISE)/sim/spec/vddc_noise/*/; do echo "== $$(basename $$run)"; cat $$run/post.log; done
+
+pushing: setup layout build/extracted/ortank_core.spice
+	@mkdir -p $(PUSHING)
+	@$(call BENCH_CONFIG,$(PUSHING)/ortank_pushing.toml,'name = "pushing"' \
+	  'command = "python3 -m ortank.pushing"' "cell = [$(CELL_LIST)]")
+	signoff sim $(PUSHING)/ortank_pushing.toml pushing --corner tt,fast --at code=0,8,15 \
+	  -j 2 --out $(PUSHING)/sim
 
 clean:
 	rm -rf build

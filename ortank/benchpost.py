@@ -19,7 +19,7 @@ import sys
 
 import numpy as np
 
-from ortank import measure, stress
+from ortank import measure, stress, vddcnoise
 
 CYCLES = 20
 
@@ -415,8 +415,27 @@ def harmonics(folder):
             emit(f"{key}_op_err_pct", measure.worst_max(op_errors[key])[0])
 
 
+def check_noise_point(params):
+    """The VDDC noise deck's operating point: ramp latch set (reset, it leaves
+    the header off and VDDC unregulated), and the same VDDC when solved again
+    after the noise analysis."""
+    if params["done"] < params["vdd"] / 2:
+        raise ValueError("the operating point has the ramp latch reset")
+    if abs(params["vddc_again"] - params["vddc"]) > 1e-4:
+        raise ValueError(f"VDDC {params['vddc']} V at the operating point but {params['vddc_again']} V "
+                         "after the noise analysis")
+
+
+def vddc_noise(folder):
+    params = read_params(folder)
+    check_noise_point(params)
+    emit("vddc_v", params["vddc"])
+    vddcnoise.post(folder, emit)
+
+
 BENCHES = {
     "loop": loop,
+    "vddc_noise": vddc_noise,
     "harmonics": harmonics,
     "tuning": tuning,
     "top": top,
