@@ -100,12 +100,16 @@ vpa       nbrk     vddc_a   dc 0 ac 0
 vpb       nbrk     vddc_b   dc 0
 iinj      0        nbrk     dc 0 ac 0
 
-* At slow the operating point does not converge from the DC guess alone, and
-* the bias block's ramp latch can settle either way; it starts set, as in a
-* running macro. 1 Tohm from every node to ground helps the nodes that the
+* At slow the operating point does not converge from the DC guess alone. The
+* bias block's ramp latch can settle either way. A nodeset alone left it reset
+* at slow (VDDC 0.33 V) with a reference filter tried in the driver, so it is
+* tied through 1 ohm to the state that it holds in a running macro, as in the
+* harmonics bench. 1 Tohm from every node to ground helps the nodes that the
 * off devices leave all but floating at -40 C.
+rlatch    xdut.xbias.done latch_s 1
+vlatch    latch_s  0        {vdd}
 .option rshunt=1e12
-.nodeset v(vddc_a)=1.1 v(vddc_b)=1.1 v(xdut.hg)=0.1 v(xdut.xbias.done)={vdd} v(xdut.xbias.done_b)=0
+.nodeset v(vddc_a)=1.1 v(vddc_b)=1.1 v(xdut.hg)=0.1
 .csparam vdd={vdd}
 .save v(vddc_a) v(vddc_b) i(vpa) i(vpb) v(xdut.hg)
 .control

@@ -11,30 +11,28 @@
 
 * ---- operating point -----------------------------------------------------------
 * The balanced point of a warm deck, TP equal to TN and no kick, with the
-* regulation loop closed. As in the loop bench, the ramp latch starts set and
-* 1 Tohm to ground holds the nodes that the off devices leave all but floating
-* at -40 C.
+* regulation loop closed. The bias block's ramp latch settles either way in a
+* DC solution, and reset it leaves the header off (VDDC 0.27 V at fast, code
+* 8), so it is tied through 1 ohm to the state that its logic holds while the
+* macro runs, as in the harmonics and model benches. 1 Tohm to ground holds
+* the nodes that the off devices leave all but floating at -40 C.
+rlatch    xdut.xbias.done latch_s 1
+vlatch    latch_s  0        {vdd}
 .option rshunt=1e12
-.nodeset v(xdut.vddc)=1.1 v(xdut.hg)=0.1 v(xdut.xbias.done)={vdd} v(xdut.xbias.done_b)=0
 
 .csparam vdd={vdd}
 .control
 set num_threads=1
 
-* ---- operating point, with the ramp latch set ----
-* At fast, code 8, gmin stepping dropped the latch's nodeset and found the
-* header off (VDDC 0.27 V), while source stepping failed at slow and at fast,
-* code 0. Source stepping is taken only where gmin stepping lost the latch.
+* ---- operating point ----
 op
-if v(xdut.xbias.done) < 0.5*$&vdd
-  option gminsteps=0
-  op
-end
 echo "vdd=$&vdd vddc=$&v(xdut.vddc) hg=$&v(xdut.hg) nbias=$&v(xdut.nbias) done=$&v(xdut.xbias.done)" > bench.txt
 
 * ---- noise analysis ----
 * It needs an AC magnitude on its input source, and without one it also
-* stopped with no convergence. The input noise is not read.
+* stopped with no convergence. The input noise is not read. A summary count
+* of 1 keeps each device's part in the spectra plot, the one before the
+* integrated noise.
 alter @vsupply[acmag]=1
 noise v(xdut.vddc) vsupply dec 10 1k 10g 1
 setplot previous

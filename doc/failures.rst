@@ -604,3 +604,86 @@ starting guess at -40 C. The reference now takes the 1 Tohm shunt from every
 node to ground that the bias operating point and the harmonics bench already
 use, and all 48 runs then completed (model_frequency worst 0.254% at slow,
 code 0).
+
+57. VDDC noise deck with the header off
+---------------------------------------
+
+The first VDDC noise runs held the ramp latch with a nodeset, as the loop
+bench does. At fast, code 8, gmin stepping dropped it and the operating point
+had the header off (VDDC 0.27 V, HG 1.25 V), so the bench read 14.5 nV/rtHz
+of an unregulated rail. Source stepping, taken only where the latch was lost,
+found the right point there but failed at slow and at fast, code 0, and once
+the noise analysis failed its own operating point after ``op`` had passed.
+The latch is now tied through 1 ohm to its running state, as in the harmonics
+and model benches, and the post-processor fails a run whose latch is reset or
+whose VDDC differs after the noise analysis.
+
+58. Reference filter on XFB's gate alone
+----------------------------------------
+
+With an ideal filter (a noiseless 1 Mohm and 1 nF) on XFB's gate, VDDC noise
+at 1 MHz fell only from 19.3 to 15.2 nV/rtHz (vddc_noise bench, tt, code 8).
+The ramp copy XCOPY takes NBIAS as well, and the ramp current sets XFB's Vsg,
+so NBIAS reaches VDDC twice: 5.0 nV directly and 11.2 nV through the copy,
+whose gm (8.6 mS) is 1.8 times XFB's. With the copy's gate filtered the same
+way, 10.4 nV remained, mostly XFB's flicker noise (9.7 nV from 4.2 um2 of
+gate), then XCOPY's own 3.1 nV and XFS's 1.7 nV.
+
+59. Noise floor of the one-device regulator
+-------------------------------------------
+
+VDDC is NBIAS plus XFB's Vsg, so at 0.65 mA a Vsg of 0.68 V holds XFB's gm/Id
+near 7 at any size (gm 4.7 mS). That leaves about 1.5 nV/rtHz of XFB's own
+channel noise at VDDC, and the copy's current noise arrives divided by the
+same gm. With both gates filtered ideally, XFB at 1024/1 um and an ideal
+0.145 V shift in its gate to hold VDDC at 1.10 V, 2.29 nV remained at tt,
+code 0 (XCOPY 1.63, XFB 1.29, XFS 0.75 nV), and a copy twice as wide made it
+2.54 nV. The 1.5 nV/rtHz set for code 0 needs a regulator input device with
+several times this gm and a quieter ramp current, which a filter cannot give.
+
+60. Filter capacitor on NBIAS stopped the start-up
+--------------------------------------------------
+
+A real filter was built in the driver: rppd of 2 Mohm (0.5 by 3850 um) from
+NBIAS to NBF, an NMOS capacitor of 1350/2 um (26.8 pF) on NBF, a 10/0.13 um
+NMOS bypass gated by RAIL_PRE, XFB at 120/1 um and XFS at 240/0.2 um, with
+XFB, XFBS and the ramp copy on NBF. VDDC noise at 1 MHz was 5.72 nV/rtHz at
+tt and 5.20 nV/rtHz at fast (code 0), and the loop kept 91.6 and 89.1
+degrees. The startup bench at tt never raised RAIL_OK (codes 0 and 15).
+Through the bypass, NBIAS charged the filter and was at 0.36 V after 12 ns
+against 0.369 V at 6 ns without it, so the IREF detect's 11 ns timer ended the
+precharge before NBIAS stood 22 mV above REF, and the ramp never started. The
+same happened with 10 pF and with 3 pF. The capacitor's gate leakage (4.3 nA)
+also put NBF 8.4 mV below NBIAS through the resistor, and VDDC 18 mV low. The
+filter was withdrawn and the cells are unchanged.
+
+61. Filter resistor noise at a capacitance that start-up allows
+---------------------------------------------------------------
+
+With 3 pF, the 2 Mohm rppd alone gave 10.5 nV/rtHz at VDDC and the total was
+12.8 nV/rtHz (tt, code 0): at 1 MHz it leaves sqrt(4kT/R)/(2 pi f C), 4.8 nV,
+on NBF, close to NBIAS's own 5.8 nV. Holding NBF to 0.7 nV takes R C^2 of
+about 9e-16 ohm F^2, for example 20 pF with 2.1 Mohm. Joined to NBIAS through
+the bypass, such a capacitor settles through the 50 uA diode's 0.6 mS with a
+time constant of about 33 ns, so NBF cannot have settled at RAIL_OK, some
+8 ns after the ramp starts, and the error would stay on VDDC for the filter's
+tens of microseconds.
+
+62. XFB sized for flicker alone
+-------------------------------
+
+XFB at 120/1 um (120 um2 of gate) with XFS at 240 um, both still on NBIAS,
+gave 19.4 nV/rtHz at VDDC (tt, code 0), no better than before. XFB's own part
+fell from 9.7 to 3.0 nV, but its gm at L 1 um is lower, so NBIAS's path
+through the copy grew (XDIO's part from 16.2 to 18.8 nV). VDDC also rose by
+21 mV at tt and 48 mV at fast. The change was not kept.
+
+63. Loop bench operating point with the ramp latch reset
+--------------------------------------------------------
+
+With the filter of entry 60 in the driver, the loop bench's operating point
+at slow had the ramp latch reset (VDDC 0.33 V), and the row read 180 degrees
+for an unregulated rail. The latch is now tied through 1 ohm to its running
+state in place of the nodeset. On the present cells the bench gives the
+figures it gave before (98.5, 180 and 86.5 degrees at tt, slow and fast, VDDC
+1.1318 V at slow).
