@@ -117,7 +117,8 @@ pn_crosscheck: setup layout build/extracted/ortank_core.spice
 # first shows that the kit's poly resistors make thermal noise in .noise, then
 # runs .noise on VDDC at the balanced operating point and prints the density at
 # 1 and 10 MHz with the largest sources. pushing forces VDDC 40 mV apart in two
-# warm runs and gives the supply's share of the phase noise.
+# warm runs and gives the supply's share of the phase noise. The results are
+# kept in doc/vddc_noise.rst.
 VDDC_NOISE := build/vddc_noise
 PUSHING    := build/pushing
 BENCH_CONFIG = cat signoff/ortank.toml > $(1); printf '%s\n' "" "[[bench]]" $(2) >> $(1)
