@@ -638,8 +638,11 @@ channel noise at VDDC, and the copy's current noise arrives divided by the
 same gm. With both gates filtered ideally, XFB at 1024/1 um and an ideal
 0.145 V shift in its gate to hold VDDC at 1.10 V, 2.29 nV remained at tt,
 code 0 (XCOPY 1.63, XFB 1.29, XFS 0.75 nV), and a copy twice as wide made it
-2.54 nV. The 1.5 nV/rtHz set for code 0 needs a regulator input device with
-several times this gm and a quieter ramp current, which a filter cannot give.
+2.54 nV. Three times the ramp current (1.96 mA, with the copy, XRSW, XRAMP,
+XFB and XFS three times as wide) and both gates filtered ideally also left
+2.54 nV (XCOPY 1.92, XFB 1.56 nV). The 1.5 nV/rtHz set for code 0 needs a
+regulator input stage with far more gm than one device at the ramp current,
+and a quieter ramp current, which a filter cannot give.
 
 60. Filter capacitor on NBIAS stopped the start-up
 --------------------------------------------------

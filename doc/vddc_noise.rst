@@ -139,6 +139,7 @@ enough to hold the filter resistor's own noise under NBIAS's (some 20 pF with
 and even 3 pF did. With both gates filtered ideally, the regulator's own
 devices still left 10.4 nV/rtHz, and 2.3 nV/rtHz with XFB resized and its
 gate level shifted, because XFB's gm at 0.65 mA and a Vsg of 0.68 V is 4.7 mS.
-The target needs a regulator input device with several times this gm, a
-quieter ramp current, and a filter whose capacitor is charged at start-up
-without loading NBIAS.
+Three times the ramp current left 2.5 nV/rtHz. The target needs a regulator
+input stage with far more gm than one device at the ramp current, a quieter
+ramp current, and a filter whose capacitor is charged at start-up without
+loading NBIAS.
