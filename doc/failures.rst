@@ -637,7 +637,7 @@ near 7 at any size (gm 4.7 mS). That leaves about 1.5 nV/rtHz of XFB's own
 channel noise at VDDC, and the copy's current noise arrives divided by the
 same gm. With both gates filtered ideally, XFB at 1024/1 um and an ideal
 0.145 V shift in its gate to hold VDDC at 1.10 V, 2.29 nV remained at tt,
-code 0 (XCOPY 1.63, XFB 1.29, XFS 0.75 nV), and a copy twice as wide made it
+code 8 (XCOPY 1.63, XFB 1.29, XFS 0.75 nV), and a copy twice as wide made it
 2.54 nV. Three times the ramp current (1.96 mA, with the copy, XRSW, XRAMP,
 XFB and XFS three times as wide) and both gates filtered ideally also left
 2.54 nV (XCOPY 1.92, XFB 1.56 nV). The 1.5 nV/rtHz set for code 0 needs a
@@ -653,10 +653,11 @@ NMOS bypass gated by RAIL_PRE, XFB at 120/1 um and XFS at 240/0.2 um, with
 XFB, XFBS and the ramp copy on NBF. VDDC noise at 1 MHz was 5.72 nV/rtHz at
 tt and 5.20 nV/rtHz at fast (code 0), and the loop kept 91.6 and 89.1
 degrees. The startup bench at tt never raised RAIL_OK (codes 0 and 15).
-Through the bypass, NBIAS charged the filter and was at 0.36 V after 12 ns
-against 0.369 V at 6 ns without it, so the IREF detect's 11 ns timer ended the
-precharge before NBIAS stood 22 mV above REF, and the ramp never started. The
-same happened with 10 pF and with 3 pF. The capacitor's gate leakage (4.3 nA)
+Through the bypass, NBIAS charged the filter and was at 0.27 V after 12 ns,
+against 0.369 V at 6 ns without the filter, so the IREF detect's 11 ns timer
+ended the precharge before NBIAS stood 22 mV above REF, and the ramp never
+started. The same happened with 10 pF and with 3 pF (NBIAS at 0.36 V after
+12 ns). The capacitor's gate leakage (4.3 nA)
 also put NBF 8.4 mV below NBIAS through the resistor, and VDDC 18 mV low. The
 filter was withdrawn and the cells are unchanged.
 
