@@ -4,8 +4,8 @@
 .subckt ortank VDD VSS EN CODE0 CODE1 CODE2 CODE3 VTUNE IREF OUTP OUTN READY
 
 * ---- bias and power switch ----------------------------------------------------
-xbias     IREF NBIAS IRAMP RAMPB ENI VDDS VSS                  ortank_bias
-xdriver   EN ENI ENB HG RAIL_OK IRAMP RAMPB NBIAS VDDC VDDR VSS ortank_driver
+xbias     IREF NBIAS IRAMP ENI VDDS VSS                        ortank_bias
+xdriver   EN ENI ENB HG RAIL_OK IRAMP NBIAS VDDC VDDR VSS       ortank_driver
 xheader   VDDH VDDC HG ENB VSS                                 ortank_header
 xdecap    VDDC VSS cap_cmim w=81.6u l=81.6u                    ; 10 pF, holds VDDC through 2F0 current pulses
 

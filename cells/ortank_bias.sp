@@ -2,7 +2,7 @@
 * ortank_bias.sp   IREF diode, ramp copy and restart precharge
 * ==========================================================================
 
-.subckt ortank_bias IREF NBIAS IRAMP RAMPB ENI VDD VSS
+.subckt ortank_bias IREF NBIAS IRAMP ENI VDD VSS
 
 * ---- reference diode ----
 XSTRAP  IREF       NBIAS    VSS            rsil         w=2u   l=0.5u                                                ; pin strap, 2 ohm
@@ -54,8 +54,6 @@ XPba    DONEB_MID  CMP_B    VDD        VDD sg13_lv_pmos w=1u   l=0.13u ng=1  as=
 XPbb    DONE_B     DONE     DONEB_MID  VDD sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; nor
 XNren   RAMP_EN    DONE_B   VSS        VSS sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; drives XRSW gate
 XPren   RAMP_EN    DONE_B   VDD        VDD sg13_lv_pmos w=1u   l=0.2u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; drives XRSW gate
-XNrb    RAMPB      RAMP_EN  VSS        VSS sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; low while the ramp runs
-XPrb    RAMPB      RAMP_EN  VDD        VDD sg13_lv_pmos w=2u   l=0.2u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  ; drives the regulation switches
 XNenib  ENI_B      ENI      VSS        VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  ; local inverse
 XPenib  ENI_B      ENI      VDD        VDD sg13_lv_pmos w=0.5u l=0.2u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  ; local inverse
 

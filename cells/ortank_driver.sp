@@ -1,8 +1,8 @@
 * ==========================================================================
-* ortank_driver.sp   header gate driver, VDDC regulation and RAIL_OK
+* ortank_driver.sp   header gate driver and RAIL_OK
 * ==========================================================================
 
-.subckt ortank_driver EN ENI ENB HG RAIL_OK IRAMP RAMPB NBIAS VDDC VDD VSS
+.subckt ortank_driver EN ENI ENB HG RAIL_OK IRAMP NBIAS VDDC VDD VSS
 
 * ---- enable buffers ----
 XNin   EN_INV   EN       VSS      VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u  pd=1.88u  ; input stage
@@ -21,25 +21,18 @@ XKEEP  HG       FULL     VDD      VDD sg13_lv_pmos w=0.5u l=2u    ng=1  as=0.17p
 * ---- ramp path ----
 XRAMP  IRAMP    PU_GATE  HG       VSS sg13_lv_nmos w=12u  l=0.13u ng=6  as=2.88p  ad=2.28p  ps=18.88u pd=14.28u ; passes IRAMP, stacks off-leakage
 
-* ---- VDDC regulation ----
-* Once VDDC reaches about NBIAS plus one PMOS Vsg, XFB takes the ramp current
-* from HG and the header stops at the current that holds VDDC there. The level
-* falls with the thresholds, which keeps the pairs within their gate rating at
-* tt and fast, while at slow it lies above VDD and the header stays fully on.
-* XFB conducts backwards while HG is above VDDC, so the path opens only with
-* the ramp current. Otherwise it would turn the header on at EN without IREF.
-XFS    FB_S     RAMPB    VDDC     VDD sg13_lv_pmos w=60u  l=0.2u  ng=12 as=12.9p  ad=11.4p  ps=75.16u pd=64.56u ; 25 mV at 0.7 mA, L 0.2 for leakage
-XFB    HG       NBIAS    FB_S     VDD sg13_lv_pmos w=32u  l=0.13u ng=4  as=8.48p  ad=6.08p  ps=50.12u pd=33.52u ; VDDC 1.12 V at tt, 1.04 V at fast
-XCC    HG       VDDC                  cap_cmim     w=31.6u l=31.6u                                                ; 1.5 pF, loop compensation
+* ---- gate slope ----
+* The header is a switch at every corner: the ramp takes HG to VSS and VDDC
+* follows VDD. A regulator on VDDC put the noise of its reference and of its
+* sense device on the core's supply (19 nV/rtHz at 1 MHz at tt), about 4 dB
+* above the tank's own phase noise through the core's pushing. Across the
+* header's gate and drain this capacitor sets the slope of VDDC with IRAMP.
+XCC    HG       VDDC                  cap_cmim     w=31.6u l=31.6u                                                ; 1.5 pF, with IRAMP sets the slope of VDDC
 
 * ---- settled detect ----
-* HG_LOW rises when HG is below about 0.3 V, which only a fully-on header
-* reaches (the slow case), or when a copy of XFB carries 65% of its share of
-* the ramp current (VDDC at its level). The sink is an IREF copy, so both
-* thresholds hold at every corner.
+* HG_LOW rises when HG is below about 0.3 V, where the header is fully on.
+* The sink is an IREF copy, so the threshold holds at every corner.
 XSENSE HG_LOW   HG       VDD      VDD sg13_lv_pmos w=1.5u l=0.5u  ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u  ; long L, so only a fully-on header trips it
-XFBS   HG_LOW   NBIAS    FBS_S    VDD sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; XFB/32
-XFSS   FBS_S    RAMPB    VDDC     VDD sg13_lv_pmos w=1.5u l=0.2u  ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u  ; XFS/40
 XSINK  HG_LOW   NBIAS    SINK_MID VSS sg13_lv_nmos w=2.8u l=0.5u  ng=1  as=0.952p ad=0.952p ps=6.28u  pd=6.28u  ; 14 uA, IREF x0.28
 XSOFF  SINK_MID FULL_B   VSS      VSS sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; sink off once set
 XNfa   FULL_B   HG_LOW   FULL_MID VSS sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; nand
