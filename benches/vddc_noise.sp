@@ -1,4 +1,4 @@
-* ortank vddc_noise: closed-loop noise of the regulated core supply
+* ortank vddc_noise: noise of the core supply VDDC
 * ==========================================================================
 * vddc_noise.sp   VDDC noise spectrum and its device sources
 * ==========================================================================
@@ -11,7 +11,7 @@
 
 * ---- operating point -----------------------------------------------------------
 * The balanced point of a warm deck, TP equal to TN and no kick, with the
-* regulation loop closed. The bias block's ramp latch settles either way in a
+* header on. The bias block's ramp latch settles either way in a
 * DC solution, and reset it leaves the header off (VDDC 0.27 V at fast, code
 * 8), so it is tied through 1 ohm to the state that its logic holds while the
 * macro runs, as in the harmonics and model benches. 1 Tohm to ground holds

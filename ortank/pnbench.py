@@ -77,26 +77,29 @@ HARMONICS = 5
 # neighbouring injections adds about 1% of the peak to every reading, so the
 # check is an upper bound (failure log, entry 49).
 CHARGE = {"tp": 6e-15, "sp1": 15e-15, "sn1": 15e-15, "tn": 6e-15,
-          "vddc": 300e-15, "xcore.vgp": 10e-15, "xcore.vgn": 10e-15}
+          "vddc": 2.4e-12, "xcore.vgp": 10e-15, "xcore.vgn": 10e-15}
+
+# VDDC sits on the header switch, a few ohms, and a charge there is gone
+# within a cycle or two, too soon for its pushing to be told from its fast
+# step (at tt, code 8 two 300 fC charges gave -222 MHz/V with a standard
+# error of 158). It takes a 2 mA current for 1.2 ns instead, which holds it
+# some 10 mV off for about 11 cycles.
+VDDC_PULSE = 1.2e-9
 LINEAR_PHASES = (0, 5, 8, 13)
 
 # ---- slow nodes ---------------------------------------------------------------------
-# VDDC, VGP and VGN recover over nanoseconds (the regulator loop, the 6 kohm
-# gate feeds), and a gate charge also swings VTUNE through the varactors and
-# the bench's 5 kohm, which takes longer still: at tt, code 8 the phase was
-# still moving 8 ns after 10 fC at VGP. Waiting for that would double the
-# transient, so the slow nodes are injected after the ISF train, 8 cycles
-# apart, and read by a fit of the phase against the running integral of each
-# node's excursion (isf.slow_fit) over the segment. VGN at phase 0 stands for
-# VGP at phase pi, so the gates' fast parts average over half a cycle. VDDC
-# takes phases 0 and pi with one sign, because its pushing is told from its
-# fast step only by the slow undershoot that follows (about a tenth of the
-# first excursion, over some 10 ns), and opposite charges cancelled that: at
-# tt, code 8 the pushing moved from -310 to -700 MHz/V with the fit's skip.
-# The gates go first, because their pushing and VTUNE's are told apart only
-# once VTUNE swings back (failure log, entry 59). 10 fC moves a gate by 33 mV and 300 fC moves VDDC by
-# 10 mV, small against their 0.2 V and 0.1 V of tuning and regulation range.
-SLOW = (("xcore.vgp", 0.0, 1), ("xcore.vgn", 0.0, 1), ("vddc", 0.0, 1), ("vddc", 0.5, 1))
+# VGP and VGN recover over nanoseconds through their feeds, and a gate charge
+# also swings VTUNE through the varactors and the bench's 5 kohm, which takes
+# longer still: at tt, code 8 the phase was still moving 8 ns after 10 fC at
+# VGP. Waiting for that would double the transient, so the slow nodes are
+# injected after the ISF train, 8 cycles apart, and read by a fit of the
+# phase against the running integral of each node's excursion (isf.slow_fit)
+# over the segment. VGN at phase 0 stands for VGP at phase pi, so the gates'
+# fast parts average over half a cycle. The gates go first, because their
+# pushing and VTUNE's are told apart only once VTUNE swings back (failure
+# log, entry 59). 10 fC moves a gate by 33 mV, small against the 0.2 V of
+# the tuning range, and VDDC's pulse comes last.
+SLOW = (("xcore.vgp", 0.0, 1), ("xcore.vgn", 0.0, 1), ("vddc", 0.0, 1))
 SLOW_CYCLES = 8
 SLOW_TAIL_CYCLES = 12
 SLOW_SKIP_CYCLES = 2          # the injection's own cycles, left out of the fit
@@ -127,8 +130,8 @@ NOTE = ("Phase-noise estimate: ISFs by charge injection in two transient runs, d
         "Sources in: pair channels (white and flicker, cyclostationary), coil series "
         "resistances (each as a Norton current across its own inductance), bank switches "
         "(through their MIMs), bank and varactor feed resistors at the tank (bounded at the "
-        "tank node), VDDC noise through pushing (.noise of the macro with its regulator "
-        "closed, times the pushing read after a charge at VDDC), and the varactor feed "
+        "tank node), VDDC noise through pushing (.noise of the macro with the header on and "
+        "an ideal supply, times the pushing read after a charge at VDDC), and the varactor feed "
         "resistors through the gates at VTUNE 0.6 V (their thermal current times the "
         "gates' total phase shift per charge). Printed beside the estimate, not in it: the "
         "feed term at the steepest slope of the tuning curve, and the bench's 5 kohm on "
@@ -369,6 +372,11 @@ def macro_deck(setup, title, stop, injections, scale, saves, out, first=(), extr
     for node in sorted({inj.node for inj in injections}):
         points = [(0.0, 0.0)]
         for inj in sorted((i for i in injections if i.node == node), key=lambda i: i.time):
+            if node == "vddc":
+                level = scale * inj.charge / VDDC_PULSE
+                points += [(inj.time, 0.0), (inj.time + STEP, level), (inj.time + VDDC_PULSE, level),
+                           (inj.time + VDDC_PULSE + STEP, 0.0)]
+                continue
             peak = scale * inj.charge / PULSE_HALF
             points += [(inj.time - PULSE_HALF, 0.0), (inj.time, peak), (inj.time + PULSE_HALF, 0.0)]
         lines.append(f"iinj_{node.replace('.', '_')} 0 xdut.{node} {pwl(points)}")
@@ -610,7 +618,7 @@ def at_offsets(f, psd, fm):
 
 def supply_deck(setup):
     """.noise at VDDC of the whole macro at its balanced operating point:
-    warm, no start charge, TP equal to TN, the regulator loop closed. The
+    warm, no start charge, TP equal to TN, the header on. The
     bias block's ramp latch is tied set, as the running macro holds it,
     because a DC solution may settle it either way. The noise input is a
     separate 1 ohm source, since only the output spectrum is used."""
@@ -642,15 +650,15 @@ def supply_deck(setup):
 
 
 def read_supply(folder, vdd):
-    """(frequencies, S_v of VDDC in V^2/Hz); raises unless the regulator held
-    VDDC in the operating point."""
+    """(frequencies, S_v of VDDC in V^2/Hz); raises unless the header held
+    VDDC up in the operating point."""
     with open(os.path.join(folder, "supply_op.txt"), encoding="utf-8") as fh:
         words = fh.read().split()
     if len(words) != 2 or words[0] != "supply_vddc":
         raise ValueError("supply_op.txt does not hold the VDDC operating point")
     vddc = measure._number(float(words[1]), "VDDC")
     if not 0.7 * vdd < vddc < vdd:
-        raise ValueError(f"VDDC at {vddc:g} V in the noise operating point: the regulator is not running")
+        raise ValueError(f"VDDC at {vddc:g} V in the noise operating point: the header is not on")
     data = measure.read_wrdata(os.path.join(folder, "supply.txt"), ncols=2, pairs=False)
     if data.shape[0] < 2 or np.any(np.diff(data[:, 0]) <= 0):
         raise ValueError("supply.txt holds no increasing frequency sweep")
@@ -822,7 +830,7 @@ def estimate(setup, mirror=False) -> Estimate:
         raise ValueError("the pre-run oscillates for fewer than 8 cycles")
     period = float(np.mean(np.diff(rising[-5:])))
     injections = schedule(rising[-1], period, NODES, mirror, SLOW)
-    stop = grid(injections[-1].time + SLOW_TAIL_CYCLES * period)
+    stop = grid(injections[-1].time + VDDC_PULSE + SLOW_TAIL_CYCLES * period)
 
     # reference and perturbed runs
     probes = {"xdut.tp", "xdut.tn"} | {"xdut." + i.node for i in injections} | set(EXCURSIONS)

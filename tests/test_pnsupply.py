@@ -106,7 +106,7 @@ class RcNode(unittest.TestCase):
 
 # pn_supply.txt is in ngspice's wrdata layout: VDDC's noise in V/rtHz at 0.1
 # to 100 MHz, sqrt(9e-17 + 2.8e-10 / f). The supply_op cases hold VDDC's
-# operating point as the deck echoes it: 1.1235 V, 0.4512 V (regulator not
+# operating point as the deck echoes it: 1.1235 V, 0.4512 V (header not
 # running) and a line with no value.
 class Supply(unittest.TestCase):
     def test_pushing_closed_form(self):
@@ -133,7 +133,7 @@ class Supply(unittest.TestCase):
             f, sv = pnbench.read_supply(folder, 1.2)
             self.assertAlmostEqual(sv[1] / (9e-17 + 2.8e-16), 1.0, places=6)
 
-    def test_read_supply_missing_or_unregulated(self):
+    def test_read_supply_missing_or_header_off(self):
         with tempfile.TemporaryDirectory() as folder:
             shutil.copy(os.path.join(CASES, "pn_supply_op.txt"), os.path.join(folder, "supply_op.txt"))
             with self.assertRaises((OSError, ValueError)):
