@@ -180,7 +180,7 @@ def startup(folder):
 
 def wakeup(folder):
     params = read_params(folder)
-    t, (vd, ready, hg, rail_ok, detref) = waves(folder, "wakeup.txt", 5)
+    t, (vd, ready, hg, rail_ok, detref, vddc, nbf, nbias) = waves(folder, "wakeup.txt", 8)
     vdd, ten = params["vdd"], params["ten"]
     stop = t[-1]
     rise = crossing_time(t, ready, vdd / 2, ten)
@@ -206,6 +206,19 @@ def wakeup(folder):
     f_final = measure.average_frequency(t, vd, end=stop, cycles=CYCLES, spline=True)
     emit("settle_ppm", measure.settle_ppm(f_ready, f_final))
     emit("f_final_ghz", f_final, 1e-9)
+
+    # The filtered reference NBF settles over microseconds once its bypass
+    # opens, so its steady value is NBIAS, and VDDC's is its level at the
+    # end less what NBF still lacks there.
+    at_ready = (rise, rise + CYCLES / f_ready)
+    at_end = (stop - CYCLES / f_final, stop)
+    nbias_end = mean_over(t, nbias, *at_end)
+    filter_dev = mean_over(t, nbf, *at_ready) - nbias_end
+    vddc_steady = mean_over(t, vddc, *at_end) - (mean_over(t, nbf, *at_end) - nbias_end)
+    vddc_dev = mean_over(t, vddc, *at_ready) - vddc_steady
+    emit("vddc_dev_mv", vddc_dev, 1e3)
+    emit("filter_dev_mv", filter_dev, 1e3)
+    emit("supply_dev_mv", max(abs(vddc_dev), abs(filter_dev)), 1e3)
 
 
 def loop(folder):
