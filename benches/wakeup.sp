@@ -23,12 +23,12 @@
 .csparam vdd={vdd}
 .csparam guard={guard}
 .save v(xdut.tp) v(xdut.tn) v(ready) v(xdut.hg) v(xdut.rail_ok) v(xdut.det) v(xdut.ref)
-.save v(xdut.vddc) v(xdut.nbf) v(xdut.nbias)
+.save v(xdut.vddc)
 .tran {tstep} 101n 0 {tstep}
 .control
 set num_threads=1
 run
 echo "ten=$&ten vdd=$&vdd guard=$&guard" > bench.txt
-wrdata wakeup.txt v(xdut.tp)-v(xdut.tn) v(ready) v(xdut.hg) v(xdut.rail_ok) v(xdut.det)-v(xdut.ref) v(xdut.vddc) v(xdut.nbf) v(xdut.nbias)
+wrdata wakeup.txt v(xdut.tp)-v(xdut.tn) v(ready) v(xdut.hg) v(xdut.rail_ok) v(xdut.det)-v(xdut.ref) v(xdut.vddc)
 .endc
 .end

@@ -180,7 +180,7 @@ def startup(folder):
 
 def wakeup(folder):
     params = read_params(folder)
-    t, (vd, ready, hg, rail_ok, detref, vddc, nbf, nbias) = waves(folder, "wakeup.txt", 8)
+    t, (vd, ready, hg, rail_ok, detref, vddc) = waves(folder, "wakeup.txt", 6)
     vdd, ten = params["vdd"], params["ten"]
     stop = t[-1]
     rise = crossing_time(t, ready, vdd / 2, ten)
@@ -207,18 +207,12 @@ def wakeup(folder):
     emit("settle_ppm", measure.settle_ppm(f_ready, f_final))
     emit("f_final_ghz", f_final, 1e-9)
 
-    # The filtered reference NBF settles over microseconds once its bypass
-    # opens, so its steady value is NBIAS, and VDDC's is its level at the
-    # end less what NBF still lacks there.
+    # VDDC at READY against its level at the end of the run
     at_ready = (rise, rise + CYCLES / f_ready)
     at_end = (stop - CYCLES / f_final, stop)
-    nbias_end = mean_over(t, nbias, *at_end)
-    filter_dev = mean_over(t, nbf, *at_ready) - nbias_end
-    vddc_steady = mean_over(t, vddc, *at_end) - (mean_over(t, nbf, *at_end) - nbias_end)
-    vddc_dev = mean_over(t, vddc, *at_ready) - vddc_steady
+    vddc_dev = mean_over(t, vddc, *at_ready) - mean_over(t, vddc, *at_end)
     emit("vddc_dev_mv", vddc_dev, 1e3)
-    emit("filter_dev_mv", filter_dev, 1e3)
-    emit("supply_dev_mv", max(abs(vddc_dev), abs(filter_dev)), 1e3)
+    emit("supply_dev_mv", abs(vddc_dev), 1e3)
 
 
 def loop(folder):

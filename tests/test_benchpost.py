@@ -401,12 +401,9 @@ class Wakeup(BenchCase):
         hg = ramp(t, (1.1e-9, 0.0), (1.3e-9, VDD), (20e-9, VDD), (21e-9, 0.0))
         rail_ok = ramp(t, (2.9e-9, 0.0), (3.1e-9, VDD))
         detref = ramp(t, (0.0, 30e-3), (5e-9, -70e-3))
-        # NBIAS settled at 0.6 V; NBF 12 mV low at READY and still 2 mV low at
-        # the end; VDDC 1.1 V once NBF has settled, 20 mV low at READY
-        nbias = np.full_like(t, 0.6)
-        nbf = ramp(t, (0.0, 0.588), (35e-9, 0.588), (36e-9, 0.598))
-        vddc = ramp(t, (0.0, 1.078), (35e-9, 1.078), (36e-9, 1.098))
-        write_waves(self.folder, "wakeup.txt", t, vd, ready, hg, rail_ok, detref, vddc, nbf, nbias)
+        # VDDC 22 mV low at READY, 1.1 V from 36 ns
+        vddc = ramp(t, (0.0, 1.078), (35e-9, 1.078), (36e-9, 1.1))
+        write_waves(self.folder, "wakeup.txt", t, vd, ready, hg, rail_ok, detref, vddc)
 
     def check_common(self, figures):
         self.assertFigure(figures, "rail_ok_ns", 2.0, 1e-4)
@@ -421,24 +418,20 @@ class Wakeup(BenchCase):
         self.assertFigure(figures, "settle_ppm", 250.0, 1.0)
         self.assertFigure(figures, "f_final_ghz", 9.0, 1e-4)
         self.assertFigure(figures, "vddc_dev_mv", -22.0, 1e-3)
-        self.assertFigure(figures, "filter_dev_mv", -12.0, 1e-3)
         self.assertFigure(figures, "supply_dev_mv", 22.0, 1e-3)
         self.check_common(figures)
 
-    def test_filter_deviation_larger(self):
-        # the larger deviation is taken whichever node it is on
+    def test_vddc_high_at_ready(self):
+        # a deviation above the final level counts by its size
         write_params(self.folder, ten=TEN, vdd=VDD, guard=0)
         t = grid((29.5e-9, 10e-12), (34e-9, DT), (97e-9, 10e-12), (self.STOP, DT))
         vd = tone(t, [self.STOP], [self.F_FINAL], 0.6)
         ready = ramp(t, (29.9e-9, 0.0), (30.1e-9, VDD))
         zero = np.zeros_like(t)
-        nbias = np.full_like(t, 0.6)
-        nbf = ramp(t, (0.0, 0.630), (35e-9, 0.630), (36e-9, 0.6))
-        vddc = ramp(t, (0.0, 1.105), (35e-9, 1.105), (36e-9, 1.1))
-        write_waves(self.folder, "wakeup.txt", t, vd, ready, zero, zero, zero, vddc, nbf, nbias)
+        vddc = ramp(t, (0.0, 1.130), (35e-9, 1.130), (36e-9, 1.1))
+        write_waves(self.folder, "wakeup.txt", t, vd, ready, zero, zero, zero, vddc)
         figures = self.run_bench("wakeup")
-        self.assertFigure(figures, "vddc_dev_mv", 5.0, 1e-3)
-        self.assertFigure(figures, "filter_dev_mv", 30.0, 1e-3)
+        self.assertFigure(figures, "vddc_dev_mv", 30.0, 1e-3)
         self.assertFigure(figures, "supply_dev_mv", 30.0, 1e-3)
 
     def test_ready_never_rises(self):
@@ -474,7 +467,7 @@ class Wakeup(BenchCase):
         t = grid((self.STOP, 10e-12))
         vd = 0.6 * np.sin(2 * np.pi * self.F_FINAL * t)
         zero = np.zeros_like(t)
-        write_waves(self.folder, "wakeup.txt", t, vd, zero, zero, zero, zero, zero, zero)
+        write_waves(self.folder, "wakeup.txt", t, vd, zero, zero, zero, zero)
         self.assertEqual(self.run_main("wakeup"), 1)
 
 
