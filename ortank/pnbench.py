@@ -82,8 +82,8 @@ CHARGE = {"tp": 6e-15, "sp1": 15e-15, "sn1": 15e-15, "tn": 6e-15,
 # VDDC sits on the header switch, a few ohms, and a charge there is gone
 # within a cycle or two, too soon for its pushing to be told from its fast
 # step (at tt, code 8 two 300 fC charges gave -222 MHz/V with a standard
-# error of 158). It takes a 2 mA current for 1.2 ns instead, which holds it
-# some 10 mV off for about 11 cycles.
+# error of 158). It takes a 2 mA current for 1.2 ns instead, about 11 cycles,
+# and the fit reads its pushing from VDDC's excursion as it is.
 VDDC_PULSE = 1.2e-9
 LINEAR_PHASES = (0, 5, 8, 13)
 
