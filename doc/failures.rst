@@ -752,3 +752,33 @@ for an unregulated rail. The latch is now tied through 1 ohm to its running
 state in place of the nodeset. On the present cells the bench gives the
 figures it gave before (98.5, 180 and 86.5 degrees at tt, slow and fast, VDDC
 1.1318 V at slow).
+
+68. Regulated VDDC set the phase noise
+--------------------------------------
+
+With the supply term in the estimate, the pn bench read -105.2 dBc/Hz at
+1 MHz at tt, code 8, of which the VDDC term was 71.5% (-106.7 dBc/Hz)
+against -112.6 dBc/Hz for the tank and devices, and the 1/f3 corner rose to
+1283 kHz. VDDC carried 19.3 nV/rtHz at 1 MHz at tt, 71% of its power from the
+IREF diode through the ramp copy and XFB's gate and 26% from XFB (entries 61
+to 67 and the VDDC noise record). A filter on XFB's reference stopped the
+start-up and still left 5.7 nV/rtHz, and the one-device regulator's floor
+lay near 2.3 nV/rtHz, against about 3.3 nV/rtHz for the term to sit 10 dB
+under the rest at tt. The regulation devices (XFB, XFS and their sense copy)
+were removed, and the header is a switch at every corner, as it already was
+at slow. VDDC then follows VDD. At fast, code 0 the pairs' stress read
+1.565 V against 1.65 V (1.28 V regulated), and the power at tt read 7.39 mW
+(7.73 mW), because the ramp current no longer flows once the header is on.
+The supply term read -136.1 dBc/Hz at tt, code 8, 24.8 dB under the rest.
+VDD's own noise now reaches the core through the pushing, about -330 MHz/V
+at tt, code 8, which the datasheet gives for the supply's designer.
+
+69. VDDC pushing not read on the header switch
+----------------------------------------------
+
+With the header as a switch, the pn bench's two 300 fC charges at VDDC gave
+a pushing of -222 MHz/V with a standard error of 158 MHz/V, and the bench
+stopped, because VDDC recovers through a few ohms within a cycle or two.
+VDDC now takes a 2 mA current for 1.2 ns, and the fit read -329.5 MHz/V with
+a standard error of 6.4 MHz/V at tt, code 8, against -342 MHz/V from the
+pushing bench's forced VDDC on the regulated macro.
