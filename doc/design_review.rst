@@ -459,8 +459,7 @@ coverage are listed in the following table.
        at VDDC from .noise with the loop closed, times dF/dVDDC from the
        transistors). A filtered NBIAS for XFB is the fix if the term is
        large.
-     - Not built yet: comes with the phase-noise estimate (row
-       ``phase_noise_1m`` in the pending list).
+     - Third round, U1 (section 6).
    * - R2
      - The level rises in the cold, so at ss, 1.26 V and -40 C the header
        can reach it and the pairs' stress may pass 1.65 V.
@@ -501,3 +500,104 @@ coverage are listed in the following table.
      - Row ``powerdown_current``: 1.68 uA at fast with the first source
        banks, 1.91 uA with the resized ones, whose three times wider switches
        add gate leakage on the code lines (driver 148 nA in both).
+
+6. Third round
+--------------
+
+The drawn core's netlists and its tuning and wake-up waveforms were read at
+a third review, with the supply's noise and the core's pushing measured on
+the schematic, and the revised plan was read against the whole plan by one
+reviewer who had no part in it. The table lists each finding with its
+severity, its fix and its coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - The regulated VDDC carried 19 nV/rtHz at 1 MHz at tt from NBIAS and
+       XFB, which through the core's pushing set the phase noise about
+       7 dB above the tank's own.
+     - high
+     - The regulation devices are removed and the header is a switch at
+       every corner, as it was at slow (failure log, entries 61 to 68). A
+       filter on XFB's reference stopped the start-up, and the one-device
+       regulator's floor lay near 2.3 nV/rtHz against about 3.3 needed.
+       VDD's own noise reaches the core through the pushing, which the
+       datasheet gives.
+     - The pn bench injects at VDDC in its ISF transients and takes VDDC's
+       noise from .noise of the macro at the balanced operating point; row
+       ``pn_supply_margin`` (at least 10 dB) at codes 0, 8 and 15 at every
+       corner. ``make vddc_noise`` and ``make pushing`` cross-check the term
+       outside CI (VDDC noise record; README, section 3).
+   * - U2
+     - The band sits off centre: band_bottom has 0.03% of margin at fast and
+       misses at its worst crossing, while band_top keeps 4.6%.
+     - high
+     - The bank's step grows so that the bottom moves down about 2%, with
+       the source banks re-trimmed.
+     - Not built yet: it follows this round (pending list,
+       ``crossing_slow_passives_fast``).
+   * - U3
+     - A warm start imposed TP at 1.2 V and TN at 0 V on an operating point
+       in which L1 is a short, so each run began with 0.41 A in L1.
+     - medium
+     - Every warm testbench keeps its own operating point with TP equal to
+       TN and puts the running charge on the tank with a 20 ps bench current
+       pulse.
+     - Every warm testbench (``warm_q`` in ``benches/ports.inc``, the model
+       and pn benches' own pulses); the old and new figures at tt are in the
+       CPU record, section 3.
+   * - U4
+     - A reference filter with a time constant of microseconds would hold a
+       wake-up error that the 100 ns bench cannot see.
+     - high
+     - No filtered reference is left once the header is a switch (U1).
+     - Rows ``wake_supply_deviation`` and
+       ``wake_supply_deviation_mismatch``: VDDC at READY within 35 mV of its
+       level at the end of the run, codes 0 and 15 at every corner and ten
+       mismatch samples.
+   * - U5
+     - A warm start with uic would leave slow nodes at a guess during a 3 ns
+       frequency read.
+     - high
+     - No frequency run uses uic.
+     - Covered with U3; no testbench or command bench passes uic.
+   * - U6
+     - The sign-off with the model and pn benches would not finish on two
+       cores of a slower machine.
+     - high
+     - The supply and varactor terms add no run (further injections in the
+       pn bench's two transients), and the cross-checks are make targets.
+     - The CPU-min of every testbench is in the README. The budget of 80% of
+       main 499eec5's CPU-min stays unmet after three recorded attempts
+       (CPU record, sections 11 and 12; pending list, ``cpu_budget``).
+   * - U7
+     - At the measured pushing 2000 ppm is about 40 mV of VDDC, not 90 mV.
+     - medium
+     - VDDC must be within 35 mV of its final level at READY.
+     - Rows ``wake_supply_deviation`` and
+       ``wake_supply_deviation_mismatch`` (U4).
+   * - U8
+     - A move of the whole band by a larger L1 has a window of 1.5% to 2.7%
+       only.
+     - medium
+     - The bottom-only move of U2 is preferred.
+     - Not built yet: with U2.
+   * - U9
+     - Each varactor gate held through 6 kohm of rppd put the resistor's
+       whole noise on the gate, about -115 dBc/Hz at 1 MHz at code 0, which
+       injection at TP, TN, SP and SN does not see.
+     - high
+     - The gate feeds are 1.5 kohm; the estimate injects at VGP and VGN and
+       takes the worst case at the steepest Kvco of the model's curve; the
+       5 kohm VTUNE source's term is printed beside the estimate; the
+       datasheet gives Kvco at every code and corner.
+     - Row ``pn_varactor_margin`` (at least 3 dB) at codes 0, 8 and 15 at
+       every corner; ``tests/test_pnsupply.py`` holds the known-answer
+       tests of the terms.
