@@ -521,8 +521,8 @@ severity, its fix and its coverage.
      - Test or run
    * - U1
      - The regulated VDDC carried 19 nV/rtHz at 1 MHz at tt from NBIAS and
-       XFB, which through the core's pushing set the phase noise about
-       7 dB above the tank's own.
+       XFB, which through the core's pushing put the supply term about
+       6 dB above the tank's own at tt, code 8.
      - high
      - The regulation devices are removed and the header is a switch at
        every corner, as it was at slow (failure log, entries 61 to 68). A
