@@ -1,14 +1,16 @@
 .. ==========================================================================
-.. vddc_noise.rst   regulated core supply noise and core pushing
+.. vddc_noise.rst   core supply noise and core pushing
 .. ==========================================================================
 
 VDDC noise and pushing
 ======================
 
-The driver regulates the core supply VDDC at NBIAS plus XFB's Vsg plus the
-drop of XFS. Up to the loop's crossover (100 to 270 MHz) VDDC follows the
-noise of NBIAS and of the regulation devices, and the core turns it into
-phase noise through its pushing K, as L(fm) = K^2 Sv / (2 fm^2). Two benches
+The core supply VDDC is VDD through the header switch, and the core turns
+its noise into phase noise through its pushing K, as L(fm) = K^2 Sv /
+(2 fm^2). Until the change of section 5 the driver regulated VDDC at NBIAS
+plus XFB's Vsg plus the drop of XFS, and up to the loop's crossover (100 to
+270 MHz) VDDC followed the noise of NBIAS and of the regulation devices.
+Sections 2 and 3 give that regulated macro's figures. Two benches
 outside CI measure both parts: ``make vddc_noise`` (``benches/vddc_noise.sp``,
 read by ``ortank/vddcnoise.py``) and ``make pushing`` (``ortank/pushing.py``).
 The design target is at most 1.5 nV/rtHz at 1 MHz at code 0 and 1.8 nV/rtHz
@@ -128,18 +130,88 @@ are given in the following table.
 A run of the noise bench costs 5.5 CPU-seconds and a run of the pushing bench
 48 CPU-seconds (tt, code 8).
 
-4. Status
----------
+4. Regulator attempts
+---------------------
 
-The target is not met. A low-pass filter on XFB's gate was tried and
-withdrawn (failure log, entries 62 to 66). NBIAS reaches VDDC mostly through
-the ramp copy, so the copy's gate must be filtered as well. A capacitor large
-enough to hold the filter resistor's own noise under NBIAS's (some 20 pF with
-2 Mohm of rppd) stopped the start-up when joined to NBIAS through the bypass,
-and even 3 pF did. With both gates filtered ideally, the regulator's own
-devices still left 10.4 nV/rtHz, and 2.3 nV/rtHz with XFB resized and its
-gate level shifted, because XFB's gm at 0.65 mA and a Vsg of 0.68 V is 4.7 mS.
-Three times the ramp current left 2.5 nV/rtHz. The target needs a regulator
-input stage with far more gm than one device at the ramp current, a quieter
-ramp current, and a filter whose capacitor is charged at start-up without
-loading NBIAS.
+A low-pass filter on XFB's gate was tried and withdrawn (failure log,
+entries 62 to 66). NBIAS reaches VDDC mostly through the ramp copy, so the
+copy's gate must be filtered as well. A capacitor large enough to hold the
+filter resistor's own noise under NBIAS's (some 20 pF with 2 Mohm of rppd)
+stopped the start-up when joined to NBIAS through the bypass, and even 3 pF
+did. With both gates filtered ideally, the regulator's own devices still left
+10.4 nV/rtHz, and 2.3 nV/rtHz with XFB resized and its gate level shifted,
+because XFB's gm at 0.65 mA and a Vsg of 0.68 V is 4.7 mS. Three times the
+ramp current left 2.5 nV/rtHz, against about 3.3 nV/rtHz for the supply term
+to sit 10 dB under the rest of the estimate at tt.
+
+5. Header as a switch
+---------------------
+
+The regulation devices were then removed, and the header is a switch at
+every corner, as it was at slow (failure log, entry 68). VDDC follows VDD
+through the header's few ohms, and the macro adds only the header's and its
+neighbours' own noise. The runs of ``make vddc_noise`` and ``make pushing``
+on that circuit gave the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - VDDC (V)
+     - 1 MHz (nV/rtHz)
+     - 10 MHz (nV/rtHz)
+     - K (MHz/V)
+     - Supply's L at 1 MHz (dBc/Hz)
+   * - tt, 0
+     - 1.1830
+     - 0.672
+     - 0.485
+     - -356.8
+     - -135.4
+   * - tt, 8
+     - 1.1832
+     - 0.672
+     - 0.485
+     - -327.0
+     - -136.2
+   * - tt, 15
+     - 1.1836
+     - 0.673
+     - 0.485
+     - -300.0
+     - -136.9
+   * - slow, 0 and 8
+     - 1.1339
+     - 0.529
+     - 0.424
+     -
+     -
+   * - fast, 0
+     - 1.2279
+     - 0.881
+     - 0.571
+     - -219.3
+     - -137.3
+   * - fast, 8
+     - 1.2281
+     - 0.881
+     - 0.571
+     - -216.2
+     - -137.4
+   * - fast, 15
+     - 1.2286
+     - 0.882
+     - 0.572
+     - -205.9
+     - -137.8
+
+The largest sources at 1 MHz are the header switch (26 to 38% of the power),
+the buffer's bias diode and the core's pairs. The pn bench read the pushing
+from a current pulse at VDDC in its own transient as -329.5 MHz/V with a
+standard error of 6.4 MHz/V at tt, code 8, and its supply term as -136.1
+dBc/Hz, 0.06 dB from the figure above.
+
+VDD's noise now reaches the core with this pushing. For the supply term to
+stay 10 dB under the tank's own noise at 1 MHz (about -113 dBc/Hz at tt,
+code 8), VDD must carry at most about 3 nV/rtHz at 1 MHz at the macro's
+pin.
