@@ -29,14 +29,14 @@ The macro's blocks and signals are shown below. Each block is one
 hand-written SPICE subcircuit in `cells/`, and the core also has a layout.
 
 ```
- EN ──[driver]──┬── HG ──[header]── VDD to VDDC (regulated near NBIAS plus one PMOS Vsg)
+ EN ──[driver]──┬── HG ──[header]── VDD to VDDC (a switch, fully on while running)
                 └── RAIL_OK ──────────────────────────────────┐
  VDDC ── CT2 ─[ L2 ]─ SP1, SP2 ── PMOS pair ──┐               │
                                               ├── TP, TN ──┬─[buffer]──────────────── OUTP, OUTN
  L1, bank (D, DB), varactors (VTUNE) ────────┤            └─[detector]─[comparator]─ READY
  CODE ──[code drivers]── D, DB (DB divided to 0.55 VDD while EN is high)
  VSS ── CT3 ─[ L3 ]─ SN1, SN2 ── NMOS pair ───┘
- IREF ──[bias]── NBIAS to buffer, detector, comparator, driver; ramp current and RAMPB to driver
+ IREF ──[bias]── NBIAS to buffer, detector, comparator, driver; ramp current to driver
 ```
 
 The cells are listed in the following table.
@@ -48,11 +48,11 @@ The cells are listed in the following table.
 | ortank_srcbank | fixed capacitors and a 4-bit bank of single-ended and differential pairs at one pair of source nodes (two instances, each with its own split) |
 | ortank_coils | L1, the halves of L2 and L3, their couplings and series resistances (lumped) |
 | ortank_header | PMOS pass device of VDDC and the VDDC discharge device |
-| ortank_driver | slew-limited header gate driver, VDDC regulation (fully on at slow) and RAIL_OK |
+| ortank_driver | slew-limited header gate driver and RAIL_OK |
 | ortank_buffer | AC-coupled CML pair with rsil loads |
 | ortank_detector | rectifier, replica and reset timer (ARM) |
 | ortank_comparator | continuous-time comparator with a resistor threshold, READY gate |
-| ortank_bias | IREF diode, ramp copy, ramp latch (RAMPB) and restart precharge |
+| ortank_bias | IREF diode, ramp copy, ramp latch and restart precharge |
 | ortank | top level, VDDC decoupling, supply straps and estimated wire loads outside the core |
 
 ## 2 Ports
@@ -181,6 +181,8 @@ first.
 | `make crossings` | runs each block's shortest testbench once at the crossings of the supply, temperature and passive ranges (outside CI; results in `doc/crossings.rst`) |
 | `make model_temperature` | runs the model from -40 to 105 C at each process corner with one transistor point at 27 C (outside CI; results in `doc/model_temperature.rst`) |
 | `make pn_crosscheck` | puts seeded white noise into the running macro at tt, code 8, and compares the phase diffusion with the estimate (outside CI; results in `doc/pn_crosscheck.rst`) |
+| `make vddc_noise` | runs .noise of VDDC at the balanced operating point at codes 0 and 8 at every corner and prints its density at 1 and 10 MHz with the largest sources (outside CI; results in `doc/vddc_noise.rst`) |
+| `make pushing` | measures the core's pushing with VDDC forced 40 mV apart at codes 0, 8 and 15 at tt and fast, and the supply's phase noise from it and VDDC's noise (outside CI; results in `doc/vddc_noise.rst`) |
 
 `.ci/run` installs the system packages it needs and calls `make check`.
 
@@ -198,10 +200,10 @@ The repository's folders are listed in the following table.
 |---|---|
 | cells | the macro's subcircuits |
 | benches | ngspice testbenches, their shared port sources (`ports.inc`) and the nodes read for device stress (`stress.inc`) |
-| ortank | measurements (`measure.py`), testbench post-processing (`benchpost.py`), device stress (`stress.py`), the model (`model.py`) and its testbench (`modelbench.py`), the phase-noise estimate (`isf.py`) and its testbench (`pnbench.py`), the phase-noise cross-check (`pncross.py`), tank and gm/ID routines |
+| ortank | measurements (`measure.py`), testbench post-processing (`benchpost.py`), device stress (`stress.py`), the model (`model.py`) and its testbench (`modelbench.py`), the phase-noise estimate (`isf.py`) and its testbench (`pnbench.py`), the phase-noise cross-check (`pncross.py`), VDDC noise (`vddcnoise.py`) and pushing (`pushing.py`), tank and gm/ID routines |
 | tools | core layout script, table generator, datasheet generator, the model's temperature sweep and the waveform plot of the main job |
 | tables | generated gm/ID and off-current tables |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | crossings | configuration of the crossings run |
 | tests | unit tests; inputs written here are in `tests/cases`, planted faults in `tests/faults` |
-| doc | datasheet, design review, failure log, CPU record, crossings, the model across temperature, the phase-noise cross-check and the plots |
+| doc | datasheet, design review, failure log, CPU record, crossings, the model across temperature, the phase-noise cross-check, VDDC noise and the plots |
