@@ -20,9 +20,9 @@ and cut flicker upconversion. Two source banks on the main bank's code keep
 these resonances aligned with F0.
 
 The macro powers down fully between chirp bursts. At EN's rising edge a
-slew-limited driver turns on the header and regulates the core supply VDDC,
-the core starts, and READY rises once a detector has seen the amplitude
-settle. A CML buffer drives OUTP and OUTN.
+slew-limited driver turns the header switch fully on, so the core supply
+VDDC follows VDD, the core starts, and READY rises once a detector has seen
+the amplitude settle. A CML buffer drives OUTP and OUTN.
 
 Every figure in this datasheet names its view. Transistor figures come from
 ngspice on the extracted core (pairs, bank and varactors) with the other
@@ -114,9 +114,10 @@ The corners at which every row is judged are given in the following table.
 The sign-off run judges every row at the three corners. Transistor rows are
 simulated on the extracted core, the model rows compare the Python model
 with the transistors of the same run, and the phase-noise rows are
-estimates. The READY guard rows, device stress, the regulator's phase
-margin, VDDC at RAIL_OK and the model's function point are rows of the
-project's own.
+estimates. The READY guard rows, device stress, the phase margin of any
+loop through the header, VDDC at RAIL_OK and at READY, the phase-noise
+estimate's supply and varactor-feed margins and the model's function point
+are rows of the project's own.
 
 .. include:: datasheet_characteristics.rst
 
@@ -155,9 +156,19 @@ and SN2 take their partner's ISF half a cycle later. Each pair device's
 white and flicker current noise comes from .noise at 16 operating points of
 the cycle, which gives its noise-modulating function. The coils' series
 resistances, the bank switches and the kit's poly feed resistors are
-included. The regulated supply's noise through the core's pushing, the
-varactor feeds' noise through Kvco, the VTUNE source, the varactor
-channels and the buffer and detector are not included yet.
+included. Two slow paths are read in the same transients: a current pulse
+at VDDC gives the core's pushing, which carries VDDC's noise from .noise of
+the macro at its balanced operating point, and charges at the varactor
+gates VGP and VGN give each gate's total phase shift once its feed has
+returned it, which carries the feed resistors' thermal noise. The varactor
+feeds are also given at the steepest Kvco of the code's tuning curve from
+the model, as a worst case. The estimate is stated with a quiet VTUNE and a
+noiseless VDD. The 5 kohm VTUNE source of the testbench is printed beside it
+through the tuning gain, and VDD's noise adds K^2 Sv / (2 fm^2) with the
+pushing K of about -330 MHz/V at tt, code 8 (-357 at code 0), so VDD must
+carry at most about 3 nV/rtHz at 1 MHz for that term to stay 10 dB under the
+estimate (``doc/vddc_noise.rst``). The varactor channels and the buffer and
+detector are not included.
 
 .. image:: datasheet_phase_noise.png
 
@@ -207,8 +218,6 @@ schematics.
 -------------
 
 The items not yet met are listed in the pending list (``signoff/pending``),
-which CI prints. The phase-noise estimate does not yet carry the supply and
-varactor-feed terms of section 6, the band's bottom edge has little margin
-at fast and is missed at one crossing of the ranges, the tuning testbench's
-states are not fully settled after a code step, and the sign-off's CPU time
-is over its budget.
+which CI prints. The band's bottom edge has little margin at fast and is
+missed at one crossing of the ranges, and the sign-off's CPU time is over its
+budget.
