@@ -381,6 +381,42 @@ def pn_sources_table(run, label):
     return "\n".join(lines) + "\n"
 
 
+def pn_terms_table(run, label):
+    """The slow paths of the estimate at 1 MHz, every code and corner."""
+    runs = figures(run, "pn")
+    lines = [
+        f"The supply and varactor-feed terms at 1 MHz and their margins ({label})",
+        "are given in the following table, in dBc/Hz and dB, with the pushing read",
+        "in the same run and the testbench's VTUNE source, which is not in the",
+        "estimate.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner, code",
+        "     - Supply",
+        "     - Varactor feeds, at 0.6 V and worst",
+        "     - Tank and devices",
+        "     - VTUNE source",
+        "     - Supply margin",
+        "     - Varactor margin",
+        "     - Pushing (MHz/V)",
+    ]
+    for corner in CORNERS:
+        for code in PN_CODES:
+            printed = run_of(runs, corner, code)
+            lines += [f"   * - {corner}, {code}",
+                      f"     - {need(printed, 'supply_1m_dbc'):.1f}",
+                      f"     - {need(printed, 'varactor_feed_1m_dbc'):.1f} and "
+                      f"{need(printed, 'varactor_feed_worst_1m_dbc'):.1f}",
+                      f"     - {need(printed, 'tank_device_1m_dbc'):.1f}",
+                      f"     - {need(printed, 'vtune_source_1m_dbc'):.1f}",
+                      f"     - {need(printed, 'supply_margin_db'):.1f}",
+                      f"     - {need(printed, 'varactor_margin_db'):.1f}",
+                      f"     - {need(printed, 'pushing_mhz_per_v'):.0f}"]
+    return "\n".join(lines) + "\n"
+
+
 def main(run, out, label):
     os.makedirs(out, exist_ok=True)
     wakeup_plot(run, out, label)
@@ -389,7 +425,8 @@ def main(run, out, label):
     tables = {
         "datasheet_characteristics.rst": characteristics(run, label),
         "datasheet_tuning.rst": kvco_table(run, label),
-        "datasheet_phase_noise.rst": pn_sources_table(run, label) + "\n" + fom_table(run, label),
+        "datasheet_phase_noise.rst": pn_sources_table(run, label) + "\n" + pn_terms_table(run, label)
+                                     + "\n" + fom_table(run, label),
         "datasheet_powerdown.rst": powerdown_table(run, label),
     }
     for name, text in tables.items():
