@@ -250,9 +250,11 @@ coverage.
 3. Loops and self-biased blocks
 -------------------------------
 
-The macro has one linear loop, the regulation of VDDC in the driver. The
-blocks that bias themselves or hold a loop, and the runs that show their
-stability, start-up or behaviour, are listed in the following table.
+The header is a switch at every corner (section 6, U1), so the macro holds
+no linear loop; the loop bench still takes the loop gain through the
+header's Miller capacitor at the driver's VDDC pin. The blocks that bias
+themselves or hold a loop, and the runs that show their stability, start-up
+or behaviour, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -271,9 +273,8 @@ stability, start-up or behaviour, are listed in the following table.
      - Every wake-up run starts with IREF off (rows ``wake_time``,
        ``wake_time_mismatch``); row ``ready_guard_no_iref`` with IREF at 0 A
    * - Driver (ortank_driver)
-     - VDDC regulation (XFB common-gate stage into HG, the header as pass
-       device, 1.5 pF Miller compensation), and the settled detect that
-       raises RAIL_OK
+     - Header gate ramp with the 1.5 pF Miller capacitor, and the settled
+       detect that raises RAIL_OK once the header is fully on
      - Loop bench at every corner, loop gain by double injection at the
        driver's VDDC pin (row ``regulator_phase_margin``); startup bench
        prints ``rail_ok_ns`` and ``rail_ok_vddc_mv`` (row ``rail_ok_vddc``);
@@ -388,6 +389,12 @@ are given in the following table.
 
 5. Regulated VDDC
 -----------------
+
+The regulation of this section was removed in the third round (section 6,
+U1), and the header is a switch at every corner. With the resized source
+resonators the pairs read 1.565 V at fast, code 0, with VDDC at VDD (tuning
+bench on the changed circuit). The section is kept as the record of the
+second round.
 
 With VDDC taken from VDD through a fully-on header, the pairs' peak |Vgs| at
 code 0 was 1.59 V at slow, 1.70 V at tt and 1.81 V at fast, and it falls by
