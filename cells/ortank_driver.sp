@@ -31,8 +31,12 @@ XCC    HG       VDDC                  cap_cmim     w=31.6u l=31.6u              
 
 * ---- settled detect ----
 * HG_LOW rises when HG is below about 0.3 V, where the header is fully on.
-* The sink is an IREF copy, so the threshold holds at every corner.
+* XSENSE against the IREF sink trips there at slow, but with fast's low
+* thresholds and 1.26 V it trips near 0.7 V, where VDDC was still 26 mV short
+* of its running level. XHGN holds HG_LOW low until HG is within about an
+* NMOS threshold of VSS, which is the later of the two at fast and tt.
 XSENSE HG_LOW   HG       VDD      VDD sg13_lv_pmos w=1.5u l=0.5u  ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u  ; long L, so only a fully-on header trips it
+XHGN   HG_LOW   HG       VSS      VSS sg13_lv_nmos w=4u   l=0.2u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  ; outsinks XSENSE down to HG of about 0.35 V at fast
 XSINK  HG_LOW   NBIAS    SINK_MID VSS sg13_lv_nmos w=2.8u l=0.5u  ng=1  as=0.952p ad=0.952p ps=6.28u  pd=6.28u  ; 14 uA, IREF x0.28
 XSOFF  SINK_MID FULL_B   VSS      VSS sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; sink off once set
 XNfa   FULL_B   HG_LOW   FULL_MID VSS sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; nand

@@ -782,3 +782,17 @@ stopped, because VDDC recovers through a few ohms within a cycle or two.
 VDDC now takes a 2 mA current for 1.2 ns, and the fit read -329.5 MHz/V with
 a standard error of 6.4 MHz/V at tt, code 8, against -342 MHz/V from the
 pushing bench's forced VDDC on the regulated macro.
+
+70. RAIL_OK early at fast on the header switch
+----------------------------------------------
+
+With the header as a switch, the settled detect's PMOS against the IREF sink
+tripped near 0.7 V on HG at fast, where VDDC was still 26 mV short of its
+running level at RAIL_OK (code 15), and at fast, code 0 the core started by
+itself while VDDC rose, 1.5 ns before RAIL_OK, so the start-up bench's
+post-processor, which sought the rise after RAIL_OK, found none. An NMOS on
+HG now holds HG_LOW low until HG is within about a threshold of VSS, which
+moved RAIL_OK from 11.3 to 12.5 ns at fast and left VDDC within 4.5 mV there
+(9.9 mV at slow, code 15, unchanged), and the start-up figure is sought from
+EN on. The core starts by itself at fast and at tt, code 0, before the kick,
+which the seed figure shows (1.49 V at fast, code 0).

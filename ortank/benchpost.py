@@ -158,7 +158,9 @@ def startup(folder):
     t_rail = crossing_time(t, rail_ok, vdd / 2, ten)
     if t_rail is None:
         raise ValueError("RAIL_OK never rises")
-    keep = t >= t_rail
+    # at fast the core can start by itself while VDDC rises, before RAIL_OK's
+    # kick, so the rise is sought from EN on
+    keep = t >= ten
     emit("t90_ns", measure.t90(t[keep], vd[keep], ten), 1e9)
     emit("rail_ok_ns", t_rail - ten, 1e9)
     t_hg = crossing_time(t, hg, vdd / 2, ten, falling=True)

@@ -362,6 +362,20 @@ class Startup(BenchCase):
         self.assertGreaterEqual(figures["seed_mv"], low)
         self.assertLessEqual(figures["seed_mv"], high * 1.0001)
 
+    def test_start_before_rail_ok(self):
+        # the core starts by itself 1 ns before RAIL_OK: t90 still counts from EN
+        write_params(self.folder, ten=TEN, vdd=VDD)
+        t = grid((2.4e-9, 10e-12), (50e-9, DT))
+        early = 1e-9
+        vd = np.where(t >= self.T_RAIL - early,
+                      self.envelope(t + early) * np.sin(2 * np.pi * self.F * (t - self.T_RAIL + early)), 0.0)
+        hg = ramp(t, (1.1e-9, 0.0), (1.3e-9, VDD), (11.9e-9, VDD), (12.1e-9, 0.0))
+        vddc = ramp(t, (1.2e-9, 0.0), (3.2e-9, VDD))
+        rail_ok = ramp(t, (2.4e-9, 0.0), (2.6e-9, VDD))
+        write_waves(self.folder, "startup.txt", t, vd, hg, vddc, rail_ok)
+        figures = self.run_bench("startup")
+        self.assertFigure(figures, "t90_ns", (self.t90() - early - TEN) / NS, 0.01)
+
     def test_rail_ok_vddc_above_final(self):
         # VDDC overshoots to 1.1 VDD at RAIL_OK and settles to VDD
         write_params(self.folder, ten=TEN, vdd=VDD)
