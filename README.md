@@ -117,11 +117,22 @@ slow and fast).
 
 The phase-noise estimate takes the ISFs of the tank and source nodes from
 charge injection on the running macro and each device's noise from .noise at
-16 operating points of a cycle. It does not yet carry the regulated VDDC's
-noise through the core's pushing or the varactor feeds' noise through Kvco,
-which the pending list holds. A cross-check outside CI, seeded white noise in
-the running macro at tt, code 8, gave -131.9 dBc/Hz at 10 MHz against
--131.3 dBc/Hz from the estimate of the same sources (`doc/pn_crosscheck.rst`).
+16 operating points of a cycle. In the same two transients a current pulse at
+VDDC gives the core's pushing, which carries VDDC's noise from .noise, and
+charges at the varactor gates give the feeds' term, which is also taken at
+the steepest Kvco of the model's curve as a worst case. The estimate assumes a
+noiseless VDD and a quiet VTUNE; the testbench's 5 kohm VTUNE source is
+printed beside it. The supply term was cross-checked outside CI by `make
+pushing`, which forces VDDC 40 mV apart and multiplies the pushing by VDDC's
+noise from `make vddc_noise`. At tt, code 8 it gave -136.2 dBc/Hz at 1 MHz
+against the pn bench's -136.1 dBc/Hz (-327.0 against -329.5 MHz/V), and on
+the regulated macro before the header became a switch -106.6 against
+-106.7 dBc/Hz, both within the 2 dB asked of it (`doc/vddc_noise.rst`). VDD's
+own noise reaches the core with that pushing, so VDD must carry at most about
+3 nV/rtHz at 1 MHz for its term to stay 10 dB under the estimate. A
+cross-check with seeded white noise in the running macro at tt, code 8, gave
+-131.9 dBc/Hz at 10 MHz against -131.3 dBc/Hz from the estimate of the same
+sources (`doc/pn_crosscheck.rst`).
 The model was also run from -40 to 105 C at each process corner
 (`doc/model_temperature.rst`).
 
