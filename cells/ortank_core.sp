@@ -58,16 +58,17 @@ xrbb3     BB3   DB3   VSS   rppd w=0.5u l=10u                   ; matched to xrb
 * ---- varactors --------------------------------------------------------------
 * Inversion-mode PMOS with source and drain on VTUNE and the well on VDD. The
 * gates are AC coupled and held at VGB, so the full 0.2 to 1.0 V of VTUNE
-* reaches the channel whatever the tank's common mode. The gate feed is kept
-* near 2 ns, because the gates' DC level moves as the core starts and must
-* settle to about 2 fF of tank capacitance before READY.
+* reaches the channel whatever the tank's common mode. Below the gate feed's
+* corner the feed's whole thermal noise sits on the gate and moves F0 through
+* Kvco, so the feed is kept at 1.5 kohm, at the cost of about 6% more tank
+* loss. The gates' DC level moves as the core starts and settles in 0.5 ns.
 xccp      TP    VGP   cap_cmim w=11.5u l=11.5u                  ; 198 fF series capacitor
 xccn      TN    VGN   cap_cmim w=11.5u l=11.5u                  ; matched to xccp
 xvarp     VTUNE VGP   VTUNE VDD  sg13_lv_pmos w=30u l=0.5u ng=10
 + as=6.6p ad=5.7p ps=40.4u pd=33.8u                            ; fine range about 2 steps at tt
 xvarn     VTUNE VGN   VTUNE VDD  sg13_lv_pmos w=30u l=0.5u ng=10
 + as=6.6p ad=5.7p ps=40.4u pd=33.8u                            ; matched to xvarp
-xrvp      VGP   VGB   VSS   rppd w=0.5u l=12u                   ; 6 kohm, 2.1 ns with 340 fF
-xrvn      VGN   VGB   VSS   rppd w=0.5u l=12u                   ; matched to xrvp
+xrvp      VGP   VGB   VSS   rppd w=0.5u l=2.68u                 ; 1.5 kohm from 260 ohm/sq on 0.512 um and 70 ohm an end, 0.5 ns with 340 fF
+xrvn      VGN   VGB   VSS   rppd w=0.5u l=2.68u                 ; matched to xrvp
 
 .ends ortank_core
