@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -14,6 +15,7 @@ import numpy as np
 from ortank import isf, measure, pncross, pnbench
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KT = isf.BOLTZMANN * 300.15
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
@@ -263,6 +265,30 @@ class PolyNoise(unittest.TestCase):
         self.assertEqual(sorted(ratios), ["ideal", "rppd", "rsil"])
         for name, ratio in ratios.items():
             self.assertAlmostEqual(ratio, 1.0, delta=0.01, msg=name)
+
+    def test_varactor_feed(self):
+        """tests/cases/feed_noise.sp: the varactor gate feed of the core into
+        340 fF gives 4kTR well below its corner and 2kTR at it."""
+        size = re.compile(r"rppd\s+(w=\S+\s+l=\S+)")
+        with open(os.path.join(CASES, "feed_noise.sp")) as fh:
+            deck = size.findall(fh.read())
+        with open(os.path.join(ROOT, "cells", "ortank_core.sp")) as fh:
+            core = [size.search(line).group(1) for line in fh if line.startswith("xrvp ")]
+        self.assertEqual(len(core), 1)
+        self.assertEqual(deck, core)
+
+        with tempfile.TemporaryDirectory() as folder:
+            code, log = ngspice_in(folder, "feed_noise.sp", header=True)
+            self.assertEqual(code, 0, log[-2000:])
+            found = {}
+            for line in log.splitlines():
+                words = line.split()
+                if len(words) == 3 and words[1] == "=":
+                    found[words[0]] = float(words[2])
+        for name in ("r_feed", "low_ratio", "corner_ratio"):
+            self.assertIn(name, found, log[-2000:])
+        self.assertAlmostEqual(found["low_ratio"], 1.0, delta=0.1)
+        self.assertAlmostEqual(found["corner_ratio"], 1.0, delta=0.1)
 
 
 # --------------------------------------------------------------------------
