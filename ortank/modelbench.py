@@ -39,7 +39,7 @@ STEP = 2e-12              # fixed step, as the transistor reference
 SETTLE_PERIODS = 4        # drive periods before the read, the ramp included
 RAMP_PERIODS = 2          # raised-cosine start of the drive
 READ_PERIODS = 2          # periods of the fundamental
-VARACTOR_PERIODS = 30     # varactors alone, past their gate feed's 2 ns
+VARACTOR_PERIODS = 30     # varactors alone, past their gate feed's 0.5 ns
 MAX_ITERATIONS = 5
 # The parts' capacitance hardly follows the drive frequency (0.007% for a
 # 0.25% step at code 8, tt), so a drive within 0.3% of the solved F0 agrees.
@@ -668,7 +668,7 @@ def small_signal_start(env, vtunes):
 def evaluate(env, parts, design_, points, linear, tag):
     """Drive every point once; the parts' large-signal admittances.
 
-    The varactor gates' feed (6 kohm, about 2 ns) is far slower than the
+    The varactor gates' feed (1.5 kohm, about 0.5 ns) is slower than the
     read, so the varactors are also driven alone for VARACTOR_PERIODS, and
     the change of their admittance from the block's read window to the end
     of that run is added to the core's and to their own share.
@@ -910,6 +910,8 @@ def run(with_reference=True):
         figures += [(f"g_pairs_{tag}_ms", s.conductances["pairs"] * 1e3, 4),
                     (f"g_loss_{tag}_ms", (s.conductances["inductor"] + s.conductances["buffer"]
                                           + s.conductances["detector"]) * 1e3, 4),
+                    (f"g_bank_{tag}_ms", s.conductances["bank"] * 1e3, 4),
+                    (f"g_varactors_{tag}_ms", s.conductances["varactors"] * 1e3, 4),
                     (f"iterations_{tag}", s.iterations, 2)]
     figures += [(f"f_curve_vt{int(round(s.vtune * 10)):02d}_ghz", s.freq * 1e-9, 6) for s in curve]
     figures.append(("kvco_mhz_per_v", model.kvco([s.vtune for s in curve], [s.freq for s in curve]) * 1e-6, 4))
