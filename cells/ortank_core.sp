@@ -22,7 +22,7 @@ xpn2      TN    TP    SN2   VSS  sg13_lv_nmos w=40u l=0.2u ng=10
 * ---- fixed tank capacitor ---------------------------------------------------
 * MIM share in the tank, so that F0 follows the cap corner as the source
 * resonators do.
-xcfix     TP    TN    cap_cmim w=6.3u l=6.3u                    ; 60 fF differential
+xcfix     TP    TN    cap_cmim w=6.34u l=6.34u                  ; 61 fF differential, F0 0.1% lower at code 0 for the alignment rows
 
 * ---- switched bank, binary --------------------------------------------------
 * Each bit is two series MIMs with an NMOS between them. The code inverters
@@ -68,7 +68,7 @@ xvarp     VTUNE VGP   VTUNE VDD  sg13_lv_pmos w=30u l=0.5u ng=10
 + as=6.6p ad=5.7p ps=40.4u pd=33.8u                            ; fine range about 2 steps at tt
 xvarn     VTUNE VGN   VTUNE VDD  sg13_lv_pmos w=30u l=0.5u ng=10
 + as=6.6p ad=5.7p ps=40.4u pd=33.8u                            ; matched to xvarp
-xrvp      VGP   VGB   VSS   rppd w=0.5u l=2.68u                 ; 1.5 kohm from 260 ohm/sq on 0.512 um and 70 ohm an end, 0.5 ns with 340 fF
-xrvn      VGN   VGB   VSS   rppd w=0.5u l=2.68u                 ; matched to xrvp
+xrvp      VGP   VGB   VSS   rppd w=0.5u l=2.65u                 ; 1.5 kohm from 260 ohm/sq on 0.512 um and 70 ohm an end, 0.5 ns with 340 fF
+xrvn      VGN   VGB   VSS   rppd w=0.5u l=2.65u                 ; matched to xrvp
 
 .ends ortank_core

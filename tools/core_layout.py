@@ -38,8 +38,8 @@ BITS = [  # MIM side, switch finger width and count, feed length
     dict(mim=8.000, ws=6.0, ng=8, feed=10.0),
     dict(mim=11.315, ws=8.0, ng=12, feed=10.0),
 ]
-VARACTOR = dict(ws=3.0, l=0.5, ng=10, mim=11.5, feed=2.68)
-FIXED_MIM = 6.3
+VARACTOR = dict(ws=3.0, l=0.5, ng=10, mim=11.5, feed=2.65)
+FIXED_MIM = 6.34
 FEED_W = 0.5
 
 # ---- floorplan -------------------------------------------------------------------

@@ -8,7 +8,7 @@
 * ---- feed and gate -----------------------------------------------------------
 * The DC current reads the feed's resistance, because the capacitor is open at DC.
 idc       0        gate     dc 1u
-xfeed     gate     0        0    rppd w=0.5u l=2.68u
+xfeed     gate     0        0    rppd w=0.5u l=2.65u
 cgate     gate     0        340f
 
 * ---- noise input ---------------------------------------------------------------
