@@ -604,3 +604,34 @@ starting guess at -40 C. The reference now takes the 1 Tohm shunt from every
 node to ground that the bias operating point and the harmonics bench already
 use, and all 48 runs then completed (model_frequency worst 0.254% at slow,
 code 0).
+
+57. Harmonics operating points lost at slow with a re-extracted core
+--------------------------------------------------------------------
+
+With the varactor feeds cut from 12 to 2.68 um of rppd, the harmonics bench
+at slow stopped at the enabled operating point of code 4 at VTUNE 1.0 V (gmin
+and source stepping failed, then the time step too small at node vdd_l), and
+every later state of the run failed with it. Each of the 32 operating points
+was then solved on its own at slow for eleven re-extracted cores. The original
+core solved all of them, two only through gmin stepping. Of the cores with
+feeds of 2.6 to 2.75 um and a fixed MIM of 6.3 to 6.34 um, six lost one or two
+points, each at other codes, and the 12 um feeds with a 6.33 um MIM lost two.
+The outcome at -40 C turns on small changes of the matrix, not on the feed.
+The core takes the variant that solved every point (feeds 2.65 um, fixed MIM
+6.34 um), and the bench's enabled operating points at slow stay fragile.
+
+58. Alignment rows missed at slow after the varactor feed change
+----------------------------------------------------------------
+
+With 1.5 kohm varactor feeds (2.65 um) the harmonics bench at slow read
+cm_peak_2f0 at 6.023% and cm_peak_4f0 at 6.010%, against 5.997% and 5.961%
+with the 6 kohm feeds. Every source peak lies below its harmonic, and F0 at
+code 0, VTUNE 0.2 V rose from 10.0475 to 10.0532 GHz, which raised each error
+by about 0.05%. The feed's own small-signal share (its resistance and the
+rppd's end capacitance behind the 198 fF coupling MIM) is below 0.02% of F0,
+and the rest was not traced. The gates' DC level, which follows the amplitude,
+now settles within each state, and it is a likely cause. The fixed MIM is now
+6.34 um instead of 6.3 um, which lowers F0 at code 0 by 0.1%, and the slow run
+reads 5.951%, 5.957% and 5.918% (dm_peak_3f0, cm_peak_2f0, cm_peak_4f0). At
+fast, where the peaks lie above their harmonics, the worst rose from 5.195% to
+5.278% (cm_peak_4f0).
