@@ -121,7 +121,7 @@ charge injection on the running macro and each device's noise from .noise at
 VDDC gives the core's pushing, which carries VDDC's noise from .noise, and
 charges at the varactor gates give the feeds' term, which is also taken at
 the steepest Kvco of the model's curve as a worst case. The estimate assumes a
-noiseless VDD and a quiet VTUNE; the testbench's 5 kohm VTUNE source is
+noiseless VDD and a quiet VTUNE, and the testbench's 5 kohm VTUNE source is
 printed beside it. The supply term was cross-checked outside CI by `make
 pushing`, which forces VDDC 40 mV apart and multiplies the pushing by VDDC's
 noise from `make vddc_noise`. At tt, code 8 it gave -136.2 dBc/Hz at 1 MHz
