@@ -706,3 +706,36 @@ edges (the trapezoidal step of 2 ps already reads about 0.1% low at 9 GHz)
 and the alignments, whose worst margins are 0.03% and 0.003%. Three attempts
 are recorded (sections 1 to 5, sections 6 to 10 and this section), and the
 best whole run measured side by side stays at 132%.
+
+13. Whole run after the settled reads and the supply terms
+----------------------------------------------------------
+
+The settled code states (failure log, entry 57), the pn bench's slow-node
+segment, its VDDC .noise and its model run, and the header switch changed the
+whole run's cost. The whole ``.ci/run`` of main 499eec5 and of commit
+cd933e9 were started together on clean clones, each with an empty HOME, on
+the 8-core machine, each under ``time``, with the results in the following
+table. The run of 499eec5 ended first, and the other ran alone for its last
+8 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (side by side)
+     - User CPU (min)
+     - Wall time (s)
+   * - main 499eec5
+     - 140.0
+     - 2337
+   * - commit cd933e9
+     - 217.0
+     - 2846
+
+The new main cost 155% of main 499eec5's CPU-min, against a budget of at
+most 80% and 132% in section 11. The run of 499eec5 cost 109.0 CPU-min in
+section 11 and 140.0 here, so the figures of one machine moved by 28% between
+the two occasions, and only the ratio of each pair compares. The run of
+cd933e9 ended with SIGNOFF FAIL on the wake-up settling of one mismatch
+sample (1.8 ppm, which the sign-off tool took for a figure in the wrong
+unit), and it was repeated alone on commit 8c9e5dc with that figure taken as
+printed (README, section 3).

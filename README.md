@@ -76,44 +76,56 @@ the bias restart. With IREF absent the macro stays off and READY stays low.
 ## 3 Results
 
 The results below come from one `.ci/run` on a clean clone of main (commit
-9600792) with an empty HOME on 2026-12-24 on 8 cores, the run that CI
+RUNCOMMIT) with an empty HOME on 2026-12-24 on 8 cores, the run that CI
 repeats. It ran `signoff run` on both configurations, which ended SIGNOFF
-PASS, in 1137 s of wall time and 136.3 min of user CPU time with the machine
-to itself. Transistor figures are from ngspice on the extracted core (its
-parallel fingers merged) with the other blocks as schematics, junction areas
-and estimated wire loads. Model figures come from the Python model against
-the transistors of the same run, and the phase noise is an estimate. Each row
-gives the limit and the worst figure over the corners that the row names (tt,
-slow and fast).
+PASS, in RUNWALL s of wall time and RUNCPU min of user CPU time with the
+machine to itself. Transistor figures are from ngspice on the extracted core
+(its parallel fingers merged) with the other blocks as schematics, junction
+areas and estimated wire loads. Model figures come from the Python model
+against the transistors of the same run, and the phase noise is an estimate.
+Each row gives the limit and the worst figure over the corners that the row
+names (tt, slow and fast).
 
 | Row | Limit | Worst | Where | tt | View |
 |---|---|---|---|---|---|
-| band_top, highest frequency of codes 0 and 1 | at least 9.6 GHz | 10.05 GHz | slow | 10.09 GHz | transistors |
-| core_band_top, the same in the core's own configuration | at least 9.6 GHz | 10.05 GHz | slow | 10.09 GHz | transistors |
-| band_bottom, lowest frequency of codes 14 and 15 | at most 8.8 GHz | 8.797 GHz | fast | 8.601 GHz | transistors |
-| code_overlap, adjacent codes | at least 10% of a step | 132.7% | fast, code 3 | 135.9% | transistors |
-| dm_peak_3f0, differential source peak against 3F0 | at most 6% | 5.949% | slow | 3.279% | transistors |
-| cm_peak_2f0, PMOS common-mode peak against 2F0 | at most 6% | 5.997% | slow | 2.525% | transistors |
-| cm_peak_4f0, NMOS common-mode peak against 4F0 | at most 6% | 5.961% | slow | 3.060% | transistors |
-| phase_noise_1m, at codes 0, 8 and 15 | at most -98 dBc/Hz | -110.3 dBc/Hz | fast, code 0 | -112.2 dBc/Hz | estimate |
-| phase_noise_10m (stretch) | at most -122 dBc/Hz | -130.5 dBc/Hz | fast, code 0 | -132.5 dBc/Hz | estimate |
-| flicker_corner (stretch), 1/f3 corner | at most 1000 kHz | 224 kHz | slow, code 0 | 106 kHz | estimate |
-| model_frequency, model against transistors, both VTUNE ends | at most 1.5% | 0.254% | slow, code 0 | 0.213% | model |
-| model_function (project row), model alone at code 8, VTUNE 0.6 V | 8.8 to 9.6 GHz | 9.312 GHz | fast | 9.194 GHz | model |
-| output_swing, into 50 fF per side | at least 400 mVppd | 678 mVppd | slow, code 0 | 801 mVppd | transistors |
-| wake_time, EN to READY | at most 80 ns | 32.3 ns | slow, code 15 | 25.4 ns | transistors |
-| wake_settling, frequency error at READY | at most 2000 ppm | 99 ppm | tt, code 0 | 99 ppm | transistors |
-| wake_time_mismatch, 10 samples at tt | at most 80 ns | 27.0 ns | | | transistors |
-| wake_settling_mismatch, 10 samples at tt | at most 2000 ppm | 73 ppm | | | transistors |
-| powerdown_current, VDD and IREF pin, EN low | at most 2 uA | 1.899 uA | fast | | transistors |
-| power, total while running | at most 14 mW | | | 7.73 mW | transistors |
-| function_typical, code 8, VTUNE 0.6 V | 8.8 to 9.6 GHz | | | 9.170 GHz | transistors |
-| function, every corner | 8.8 to 9.6 GHz | 9.299 GHz | fast | 9.170 GHz | transistors |
-| startup, EN to 90% amplitude | at most 25 ns | 22.6 ns | slow, code 15 | 15.0 ns | transistors |
-| device_stress (project row), peak terminal voltage | at most 1.65 V | 1.375 V | tt, code 0, pairs | 1.375 V | transistors |
-| regulator_phase_margin (project row) | at least 45 degrees | 86.5 degrees | fast | 98.5 degrees | transistors |
-| rail_ok_vddc (project row), VDDC at RAIL_OK against its oscillating level | at most 20 mV | 8.6 mV | slow, code 15 | 4.5 mV | transistors |
+| band_top, highest frequency of codes 0 and 1 | at least 9.6 GHz | 10.04 GHz | slow | 10.04 GHz | transistors |
+| core_band_top, the same in the core's own configuration | at least 9.6 GHz | 10.04 GHz | slow | 10.04 GHz | transistors |
+| band_bottom, lowest frequency of codes 14 and 15 | at most 8.8 GHz | 8.732 GHz | fast | 8.575 GHz | transistors |
+| code_overlap, adjacent codes | at least 10% of a step | 110.7% | fast, code 3 | 127.7% | transistors |
+| dm_peak_3f0, differential source peak against 3F0 | at most 6% | 5.851% | fast | 2.939% | transistors |
+| cm_peak_2f0, PMOS common-mode peak against 2F0 | at most 6% | 5.774% | slow | 2.012% | transistors |
+| cm_peak_4f0, NMOS common-mode peak against 4F0 | at most 6% | 5.988% | fast | 2.689% | transistors |
+| phase_noise_1m, at codes 0, 8 and 15 | at most -98 dBc/Hz | -111.4 dBc/Hz | fast, code 0 | -112.2 dBc/Hz | estimate |
+| phase_noise_10m (stretch) | at most -122 dBc/Hz | -131.7 dBc/Hz | fast, code 0 | -132.6 dBc/Hz | estimate |
+| flicker_corner (stretch), 1/f3 corner | at most 1000 kHz | 205 kHz | slow, code 0 | 137 kHz | estimate |
+| pn_supply_margin (project row), VDDC term under the rest at 1 MHz | at least 10 dB | 21.9 dB | slow, code 0 | 23.5 dB | estimate |
+| pn_varactor_margin (project row), tank and devices over the feeds at the steepest Kvco | at least 3 dB | 6.97 dB | fast, code 8 | 7.62 dB | estimate |
+| model_frequency, model against transistors, both VTUNE ends | at most 1.5% | 0.283% | tt, code 1 | 0.283% | model |
+| model_function (project row), model alone at code 8, VTUNE 0.6 V | 8.8 to 9.6 GHz | 9.258 GHz | fast | 9.168 GHz | model |
+| output_swing, into 50 fF per side | at least 400 mVppd | 678 mVppd | slow, code 0 | 808 mVppd | transistors |
+| wake_time, EN to READY | at most 80 ns | 32.3 ns | slow, code 15 | 27.2 ns | transistors |
+| wake_settling, frequency error at READY | at most 2000 ppm | 81 ppm | fast, code 0 | 37 ppm | transistors |
+| wake_time_mismatch, 10 samples at tt | at most 80 ns | 28.9 ns | | | transistors |
+| wake_settling_mismatch, 10 samples at tt | at most 2000 ppm | 1.8 ppm | | | transistors |
+| wake_supply_deviation (project row), VDDC at READY against its level at the end | at most 35 mV | 0.04 mV | fast, code 15 | 0.02 mV | transistors |
+| wake_supply_deviation_mismatch (project row), 10 samples at tt | at most 35 mV | 0.02 mV | | | transistors |
+| powerdown_current, VDD and IREF pin, EN low | at most 2 uA | 1.794 uA | fast | | transistors |
+| power, total while running | at most 14 mW | | | 7.48 mW | transistors |
+| function_typical, code 8, VTUNE 0.6 V | 8.8 to 9.6 GHz | | | 9.141 GHz | transistors |
+| function, every corner | 8.8 to 9.6 GHz | 9.238 GHz | fast | 9.141 GHz | transistors |
+| startup, EN to 90% amplitude | at most 25 ns | 22.5 ns | slow, code 15 | 15.7 ns | transistors |
+| device_stress (project row), peak terminal voltage | at most 1.65 V | 1.559 V | fast, code 0, pairs | 1.457 V | transistors |
+| regulator_phase_margin (project row), any loop through the header | at least 45 degrees | 180 degrees | every corner | 180 degrees | transistors |
+| rail_ok_vddc (project row), VDDC at RAIL_OK against its oscillating level | at most 20 mV | 12.9 mV | fast, code 15 | 4.4 mV | transistors |
 | READY guard rows (project rows), READY low with a dead core or no IREF | at least 100 ns | 100 ns | every corner and sample | | transistors |
+
+The header is a switch at every corner, so VDDC follows VDD through a few
+ohms. A regulator on VDDC had put its reference's and its sense device's
+noise on the core's supply, about 6 dB above the tank's own phase noise, and
+no filter or sizing reached the budget (`doc/vddc_noise.rst`; design review,
+section 6). At code 15 the wake-up runs read 1 to 5 ppm at READY, against
+35 ppm at tt before the varactor feeds were cut from 6 to 1.5 kohm, with
+nothing else changed between the two runs.
 
 The phase-noise estimate takes the ISFs of the tank and source nodes from
 charge injection on the running macro and each device's noise from .noise at
@@ -139,13 +151,12 @@ The model was also run from -40 to 105 C at each process corner
 The alignment rows are measured on the tank with the pairs off and the bank
 lines held at their running levels, and each figure is the measured error plus
 a bound for the running pairs' capacitance (design review, section 4). They
-are met at every corner with little margin at slow. The power-down row runs
-at code 15, where every bank switch is on. band_bottom has 3 MHz of margin at
-fast, and the tuning testbench reads its states before they have fully
-settled after a code step (failure log, entry 51), so its band and overlap
-figures carry that error, which the pending list holds. The three planted
-faults (primary coil value, code bus bit order, via space in the drawn core)
-were each caught. The drawn core is clean in DRC and LVS.
+are met at every corner with little margin at slow and fast. The tuning and
+harmonics testbenches read each state after its code step has settled
+(failure log, entry 57). The power-down row runs at code 15, where every bank
+switch is on. The three planted faults (primary coil value, code bus bit
+order, via space in the drawn core) were each caught. The drawn core is clean
+in DRC and LVS.
 
 The whole run cost 143.9 CPU-min against 109.0 for main 499eec5, measured
 side by side on one machine (commit 99927e9, before the model bench's last
