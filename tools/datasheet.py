@@ -178,7 +178,7 @@ def wakeup_plot(run, out, label):
     if name is None:
         raise SystemExit("no wake-up run at tt, code 15")
     params = benchpost.read_params(os.path.join(folder, name))
-    t, (vd, ready, hg, rail_ok, _) = benchpost.waves(os.path.join(folder, name), "wakeup.txt", 5)
+    t, (vd, ready, hg, rail_ok, _, _) = benchpost.waves(os.path.join(folder, name), "wakeup.txt", 6)
     ns = (t - params["ten"]) * 1e9
     fig, axes = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True)
     axes[0].plot(ns, vd, linewidth=0.2)
