@@ -76,9 +76,9 @@ the bias restart. With IREF absent the macro stays off and READY stays low.
 ## 3 Results
 
 The results below come from one `.ci/run` on a clean clone of main (commit
-RUNCOMMIT) with an empty HOME on 2026-12-24 on 8 cores, the run that CI
+8c9e5dc) with an empty HOME on 2026-12-24 on 8 cores, the run that CI
 repeats. It ran `signoff run` on both configurations, which ended SIGNOFF
-PASS, in RUNWALL s of wall time and RUNCPU min of user CPU time with the
+PASS, in 1674 s of wall time and 203.2 min of user CPU time with the
 machine to itself. Transistor figures are from ngspice on the extracted core
 (its parallel fingers merged) with the other blocks as schematics, junction
 areas and estimated wire loads. Model figures come from the Python model
@@ -158,27 +158,27 @@ switch is on. The three planted faults (primary coil value, code bus bit
 order, via space in the drawn core) were each caught. The drawn core is clean
 in DRC and LVS.
 
-The whole run cost 143.9 CPU-min against 109.0 for main 499eec5, measured
-side by side on one machine (commit 99927e9, before the model bench's last
-fix; CPU record, section 11), which is 132% against a budget of at most 80%
-and is held in the pending list. The wall time of each testbench's runs in
-the run above, summed over its runs, is given in the following table. That
-run kept eight single-threaded runs on eight cores, so each sum is close to
-the testbench's CPU-min.
+The whole run of commit cd933e9, the same circuit and benches, cost 217.0
+CPU-min against 140.0 for main 499eec5, measured side by side on one machine
+(CPU record, section 13), which is 155% against a budget of at most 80% and
+is held in the pending list. The wall time of each testbench's runs in the
+run above, summed over its runs, is given in the following table. That run
+kept eight single-threaded runs on eight cores, so each sum is close to the
+testbench's CPU-min.
 
 | Testbench | Runs | Minutes |
 |---|---|---|
-| tuning | 45 | 43.6 |
-| model | 48 | 21.5 |
-| wakeup, with guards and samples | 32 | 19.6 |
-| harmonics | 3 | 18.9 |
-| pn | 9 | 17.0 |
-| buffer | 6 | 3.9 |
-| startup | 6 | 3.2 |
-| top | 3 | 1.6 |
-| powerdown | 1 | 1.1 |
-| tuningmodel | 3 | 0.5 |
-| loop | 3 | 0.2 |
+| tuning | 45 | 65.2 |
+| harmonics | 3 | 33.1 |
+| model | 48 | 31.5 |
+| pn | 9 | 26.9 |
+| wakeup, with guards and samples | 32 | 25.5 |
+| buffer | 6 | 5.3 |
+| startup | 6 | 4.7 |
+| top | 3 | 2.0 |
+| powerdown | 1 | 1.3 |
+| tuningmodel | 3 | 0.7 |
+| loop | 3 | 0.1 |
 
 ## 4 Use
 
