@@ -25,7 +25,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from ortank import benchpost  # noqa: E402
+from ortank import benchpost, isf  # noqa: E402
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 CORNERS = ("tt", "slow", "fast")
@@ -261,10 +261,9 @@ def kvco_table(run, label):
         lines.append(f"   * - {code}")
         for corner in CORNERS:
             printed = run_of(runs, corner, code)
-            curve = [need(printed, f"f_curve_vt{round(v * 10):02d}_ghz") for v in VTUNES]
-            slopes = [(b - a) * 1e3 / (vb - va) for a, b, va, vb in zip(curve, curve[1:], VTUNES, VTUNES[1:])]
-            steepest = max(slopes, key=abs)
-            lines.append(f"     - {need(printed, 'kvco_mhz_per_v'):.0f} and {steepest:.0f}")
+            curve = [need(printed, f"f_curve_vt{round(v * 10):02d}_ghz") * 1e9 for v in VTUNES]
+            _, steepest = isf.tuning_slopes(VTUNES, curve, 0.6)
+            lines.append(f"     - {need(printed, 'kvco_mhz_per_v'):.0f} and {steepest * 1e-6:.0f}")
     return "\n".join(lines) + "\n"
 
 
