@@ -609,8 +609,10 @@ severity, its fix and its coverage.
        every corner; ``tests/test_pnsupply.py`` holds the known-answer
        tests of the terms, and ``tests/test_isf.py`` shows that the feed's
        rppd gives 4kTR in .noise. The tuning bench at tt read Kvco as 332.5,
-       275.1 and 233.3 MHz/V at codes 0, 8 and 15 with the 6 kohm feeds and
-       335.8, 276.9 and 235.6 MHz/V with 1.5 kohm (average over 0.2 to
-       1.0 V), and the model's tank loss rose by 2.6 to 7.8%. The pn bench
-       read the margin as 0.79 dB at tt, code 0 with 6 kohm and 7.62 dB with
-       1.5 kohm.
+       275.1 and 233.3 MHz/V at codes 0, 8 and 15 with the 6 kohm feeds
+       (commit 87f1cdd) and 335.8, 276.9 and 235.6 MHz/V with 1.5 kohm
+       (commit 1869ab1), as averages over 0.2 to 1.0 V, and the model's tank
+       loss rose by 2.6 to 7.8%. The pn bench read the margin as 0.79 dB at
+       tt, code 0 with 6 kohm (full sign-off run at commit e4f176b) and
+       7.62 dB with 1.5 kohm (commit cd933e9), and 6.97 dB at worst in the
+       clean-clone run of 8c9e5dc.

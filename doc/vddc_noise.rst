@@ -151,7 +151,9 @@ The regulation devices were then removed, and the header is a switch at
 every corner, as it was at slow (failure log, entry 68). VDDC follows VDD
 through the header's few ohms, and the macro adds only the header's and its
 neighbours' own noise. The runs of ``make vddc_noise`` and ``make pushing``
-on that circuit gave the figures in the following table.
+at commit 0256d13 (the header switch with the 6 kohm varactor feeds, before
+the settled detect's change of entry 70) gave the figures in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -206,10 +208,12 @@ on that circuit gave the figures in the following table.
      - -137.8
 
 The largest sources at 1 MHz are the header switch (26 to 38% of the power),
-the buffer's bias diode and the core's pairs. The pn bench read the pushing
-from a current pulse at VDDC in its own transient as -329.5 MHz/V with a
-standard error of 6.4 MHz/V at tt, code 8, and its supply term as -136.1
-dBc/Hz, 0.06 dB from the figure above.
+the buffer's bias diode and the core's pairs. The pn bench at commit b22e7b1,
+the same circuit, read the pushing from a current pulse at VDDC in its own
+transient as -329.5 MHz/V with a standard error of 6.4 MHz/V at tt, code 8,
+and its supply term as -136.1 dBc/Hz, 0.06 dB from the figure above. In the
+clean-clone run of 8c9e5dc, with the 1.5 kohm feeds, it read -319 MHz/V and
+-136.4 dBc/Hz there (datasheet, section 6).
 
 VDD's noise now reaches the core with this pushing. For the supply term to
 stay 10 dB under the tank's own noise at 1 MHz (about -113 dBc/Hz at tt,

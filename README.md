@@ -137,9 +137,10 @@ noiseless VDD and a quiet VTUNE, and the testbench's 5 kohm VTUNE source is
 printed beside it. The supply term was cross-checked outside CI by `make
 pushing`, which forces VDDC 40 mV apart and multiplies the pushing by VDDC's
 noise from `make vddc_noise`. At tt, code 8 it gave -136.2 dBc/Hz at 1 MHz
-against the pn bench's -136.1 dBc/Hz (-327.0 against -329.5 MHz/V), and on
-the regulated macro before the header became a switch -106.6 against
--106.7 dBc/Hz, both within the 2 dB asked of it (`doc/vddc_noise.rst`). VDD's
+against the pn bench's -136.1 dBc/Hz (-327.0 against -329.5 MHz/V, runs at
+commits 0256d13 and b22e7b1), and on the regulated macro before the header
+became a switch -106.6 against -106.7 dBc/Hz (commits a19cb47 and 238f858),
+both within the 2 dB asked of it (`doc/vddc_noise.rst`). VDD's
 own noise reaches the core with that pushing, so VDD must carry at most about
 3 nV/rtHz at 1 MHz for its term to stay 10 dB under the estimate. A
 cross-check with seeded white noise in the running macro at tt, code 8, gave
