@@ -613,6 +613,6 @@ severity, its fix and its coverage.
        (commit 87f1cdd) and 335.8, 276.9 and 235.6 MHz/V with 1.5 kohm
        (commit 1869ab1), as averages over 0.2 to 1.0 V, and the model's tank
        loss rose by 2.6 to 7.8%. The pn bench read the margin as 0.79 dB at
-       tt, code 0 with 6 kohm (full sign-off run at commit e4f176b) and
+       tt, code 0 with 6 kohm (full sign-off run at commit e654d1e) and
        7.62 dB with 1.5 kohm (commit cd933e9), and 6.97 dB at worst in the
        clean-clone run of 8c9e5dc.
