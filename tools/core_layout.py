@@ -33,12 +33,12 @@ NMOS_PAIR = dict(ws=4.0, l=0.20, islands=5)       # 40u each, 10 fingers
 # The two odd MIM sides are rounded to the 5 nm grid, which keeps the areas within
 # 0.1% of the schematic's.
 BITS = [  # MIM side, switch finger width and count, feed length
-    dict(mim=4.000, ws=3.0, ng=4, feed=40.0),
-    dict(mim=5.655, ws=4.0, ng=6, feed=40.0),
-    dict(mim=8.000, ws=6.0, ng=8, feed=10.0),
-    dict(mim=11.315, ws=8.0, ng=12, feed=10.0),
+    dict(mim=4.290, ws=3.45, ng=4, feed=40.0),
+    dict(mim=6.065, ws=4.6, ng=6, feed=40.0),
+    dict(mim=8.580, ws=6.9, ng=8, feed=10.0),
+    dict(mim=12.135, ws=9.2, ng=12, feed=10.0),
 ]
-VARACTOR = dict(ws=3.0, l=0.5, ng=10, mim=11.5, feed=2.65)
+VARACTOR = dict(ws=2.3, l=0.5, ng=10, mim=10.05, feed=2.65)
 FIXED_MIM = 6.34
 FEED_W = 0.5
 
