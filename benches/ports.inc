@@ -4,7 +4,7 @@
 * Parameters are used only inside element values, where ngspice reads their
 * last definition, so a deck or the sign-off run can override them.
 
-.param code=8 vtune=0.6 ten=1n tend=1 iref_ua=50 iref_gated=1
+.param code=8 vtune=0.6 ten=1n tend=1 tglitch=0 iref_ua=50 iref_gated=1
 .param kick_q=50e-18 guard=0 sequence=0 warm=0 warm_q=0.6p
 
 * KLU solves the same matrix as the default sparse solver in 10 to 15% less
@@ -40,7 +40,14 @@ lground   vss_l    0        0.5n
 * to near its final swing (see the warm start below), for benches that do not
 * judge start-up.
 .if (warm == 0)
+.if (tglitch == 0)
 ven       en_s     0        pwl(0 0 {ten} 0 {ten+100p} {vdd} {tend} {vdd} {tend+100p} 0)
+.else
+* With tglitch set, EN first goes high at ten-2*tglitch for tglitch and low
+* for tglitch, and the gated IREF follows it.
+ven       en_s     0        pwl(0 0 {ten-2*tglitch} 0 {ten-2*tglitch+100p} {vdd} {ten-tglitch} {vdd}
++                           {ten-tglitch+100p} 0 {ten} 0 {ten+100p} {vdd} {tend} {vdd} {tend+100p} 0)
+.endif
 .else
 ven       en_s     0        {vdd}
 .endif
@@ -67,9 +74,19 @@ rtune     vt_s     vtunem   5k
 * With iref_gated the chip's reference sleeps with the macro and starts at the
 * EN edge, so wake-up includes the bias restart.
 .if (warm == 0)
+.if (tglitch == 0)
 iref      0        iref_n   pwl(0 {(1-iref_gated)*(guard == 2 ? 0 : iref_ua*1u)} {ten} {(1-iref_gated)*(guard == 2 ? 0 : iref_ua*1u)}
 +                           {ten+100p} {(guard == 2 ? 0 : iref_ua*1u)} {tend} {(guard == 2 ? 0 : iref_ua*1u)}
 +                           {tend+100p} {(1-iref_gated)*(guard == 2 ? 0 : iref_ua*1u)})
+.else
+iref      0        iref_n   pwl(0 {(1-iref_gated)*(guard == 2 ? 0 : iref_ua*1u)}
++                           {ten-2*tglitch} {(1-iref_gated)*(guard == 2 ? 0 : iref_ua*1u)}
++                           {ten-2*tglitch+100p} {(guard == 2 ? 0 : iref_ua*1u)} {ten-tglitch} {(guard == 2 ? 0 : iref_ua*1u)}
++                           {ten-tglitch+100p} {(1-iref_gated)*(guard == 2 ? 0 : iref_ua*1u)}
++                           {ten} {(1-iref_gated)*(guard == 2 ? 0 : iref_ua*1u)}
++                           {ten+100p} {(guard == 2 ? 0 : iref_ua*1u)} {tend} {(guard == 2 ? 0 : iref_ua*1u)}
++                           {tend+100p} {(1-iref_gated)*(guard == 2 ? 0 : iref_ua*1u)})
+.endif
 .else
 iref      0        iref_n   {iref_ua*1u}
 * The bias block's ramp latch settles either way in a DC solution, and unset
