@@ -256,15 +256,19 @@ def buffer(folder):
 BRANCHES = ("header", "buffer", "logic", "detector", "comparator", "bias", "driver")
 
 
-def powerdown(folder):
-    params = read_params(folder)
-    t, (isupply, ipin, vpin, vddc) = waves(folder, "powerdown.txt", 4)
-    first, middle, last = params["windows"]
+def sleep_current(folder, t, isupply, ipin, windows, falling=False):
+    """VDD current and IREF pin current over the last window, and each
+    block's share of the VDD current, after checking that it has settled.
+
+    With falling set, a current that still falls between the two windows is
+    taken too, as its last window bounds the settled value from above.
+    """
+    first, middle, last = windows
     early = -mean_over(t, isupply, first, middle)
     late = -mean_over(t, isupply, middle, last)
     if not late > 0:
         raise ValueError(f"supply current {late:g} A is not positive")
-    if abs(early - late) > 0.05 * late:
+    if late - early > 0.05 * late or early - late > 0.05 * late and not falling:
         raise ValueError(f"supply current not settled: {early:g} A then {late:g} A")
     pin = abs(mean_over(t, ipin, middle, last))
     # each block's share, through its supply strap from the VDD pin
@@ -272,6 +276,14 @@ def powerdown(folder):
     shares = [mean_over(tb, i, middle, last) for i in strap]
     if abs(sum(shares) - late) > 0.02 * late:
         raise ValueError(f"branch currents add to {sum(shares):g} A, the pin draws {late:g} A")
+    return late, pin, shares
+
+
+def powerdown(folder):
+    params = read_params(folder)
+    t, (isupply, ipin, vpin, vddc) = waves(folder, "powerdown.txt", 4)
+    first, middle, last = params["windows"]
+    late, pin, shares = sleep_current(folder, t, isupply, ipin, params["windows"])
     emit("idd_ua", late + pin, 1e6)
     emit("ivdd_ua", late, 1e6)
     emit("iref_pin_na", pin, 1e9)
@@ -279,6 +291,80 @@ def powerdown(folder):
     emit("vddc_mv", mean_over(t, vddc, middle, last), 1e3)
     for name, share in zip(BRANCHES, shares):
         emit(f"{name}_na", share, 1e9)
+
+
+# the settled frequency is read this long after the wake-up edge
+SETTLED_AFTER = 100e-9
+
+
+def rewake(folder, params):
+    """EN glitch, then a wake-up from the edge at ten."""
+    t, (vd, ready, hg, rail_ok, detref, vddc) = waves(folder, "modes.txt", 6)
+    vdd, ten = params["vdd"], params["ten"]
+    if not params["tglitch"] > 0:
+        raise ValueError("mode 1 without a glitch before the edge")
+    if not t[0] < ten - 2 * params["tglitch"]:
+        raise ValueError("the record starts after the glitch")
+    stop = t[-1]
+    if stop < ten + 0.999 * SETTLED_AFTER:
+        raise ValueError(f"the run ends {(stop - ten) * 1e9:g} ns after the edge, short of 100 ns")
+
+    # READY must stay low through the glitch and be low at the edge
+    before = t <= ten
+    emit("glitch_ready_v", np.max(ready[before]))
+    if np.interp(ten, t, ready) >= vdd / 2:
+        raise ValueError("READY is high at the second edge")
+    t_rail = crossing_time(t, rail_ok, vdd / 2, ten)
+    if t_rail is not None:
+        emit("rewake_rail_ok_ns", t_rail - ten, 1e9)
+        emit("rewake_det_ref_mv", np.interp(t_rail, t, detref), 1e3)
+    t_hg = crossing_time(t, hg, 0.95 * vdd, ten, falling=True)
+    if t_hg is not None:
+        emit("rewake_hg_start_ns", t_hg - ten, 1e9)
+    rise = crossing_time(t, ready, vdd / 2, ten)
+    if rise is None:
+        raise ValueError("READY never rises after the second edge")
+    emit("rewake_ns", rise - ten, 1e9)
+
+    # as the wake-up bench, on the spline, against the end of the run
+    f_ready = measure.average_frequency(t, vd, start=rise, cycles=CYCLES, spline=True)
+    f_final = measure.average_frequency(t, vd, end=stop, cycles=CYCLES, spline=True)
+    emit("rewake_settle_ppm", measure.settle_ppm(f_ready, f_final))
+    emit("rewake_f_final_ghz", f_final, 1e-9)
+    at_ready = (rise, rise + CYCLES / f_ready)
+    at_end = (stop - CYCLES / f_final, stop)
+    vddc_dev = mean_over(t, vddc, *at_ready) - mean_over(t, vddc, *at_end)
+    emit("rewake_supply_dev_mv", abs(vddc_dev), 1e3)
+
+
+def abort(folder, params):
+    """EN falling during a wake-up: sleep current and READY."""
+    t, (isupply, ipin, ready, vddc) = waves(folder, "modes.txt", 4)
+    ten, tend = params["ten"], params["tend"]
+    first, middle, last = params["windows"]
+    if not ten < tend < first:
+        raise ValueError(f"EN at {ten:g} s to {tend:g} s does not precede the windows from {first:g} s")
+    # At tt and slow the sleep current is still falling a few per cent in
+    # 100 ns a quarter of a microsecond after EN falls, which the run does not
+    # wait out.
+    late, pin, shares = sleep_current(folder, t, isupply, ipin, params["windows"], falling=True)
+    emit("abort_idd_ua", late + pin, 1e6)
+    emit("abort_ivdd_ua", late, 1e6)
+    emit("abort_vddc_mv", mean_over(t, vddc, middle, last), 1e3)
+    emit("abort_ready_v", np.max(ready[t >= ten]))
+    for name, share in zip(BRANCHES, shares):
+        emit(f"abort_{name}_na", share, 1e9)
+
+
+def modes(folder):
+    params = read_params(folder)
+    mode = params["mode"]
+    if mode == 1:
+        rewake(folder, params)
+    elif mode == 2:
+        abort(folder, params)
+    else:
+        raise ValueError(f"unknown mode {mode:g}")
 
 
 def source_impedances(folder, load, side, state):
@@ -452,6 +538,7 @@ BENCHES = {
     "wakeup": wakeup,
     "buffer": buffer,
     "powerdown": powerdown,
+    "modes": modes,
 }
 
 

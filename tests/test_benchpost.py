@@ -6,6 +6,7 @@ import contextlib
 import io
 import math
 import os
+import shutil
 import tempfile
 import unittest
 
@@ -19,6 +20,8 @@ TEN = 1e-9    # s
 DT  = 1e-12   # s
 GHZ = 1e9
 NS  = 1e-9
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 # --------------------------------------------------------------------------
@@ -573,6 +576,155 @@ class Powerdown(BenchCase):
     def test_supply_sinking_current(self):
         self.write_run(lambda t: self.after_burst(t, 2e-6), -0.4e-6)
         self.assertEqual(self.run_main("powerdown"), 1)
+
+
+class Rewake(BenchCase):
+    F_FINAL = 9 * GHZ
+    EDGE    = 11e-9
+    STOP    = 111e-9
+
+    def write_run(self, ready=None, stop=STOP, f_before=1 + 800e-6, f_after=1 + 250e-6):
+        write_params(self.folder, mode=1, ten=self.EDGE, tglitch=5e-9, vdd=VDD)
+        t = grid((39.5e-9, 10e-12), (44e-9, DT), (stop - 4e-9, 10e-12), (stop, DT))
+
+        # off before READY, then 10 ns off by f_after, then settled
+        ends = [40e-9, 50e-9, stop]
+        freqs = self.F_FINAL * np.array([f_before, f_after, 1.0])
+        vd = tone(t, ends, freqs, 0.6)
+
+        if ready is None:
+            ready = ramp(t, (39.9e-9, 0.0), (40.1e-9, VDD))
+        else:
+            ready = ready(t)
+        # the glitch's own HG and RAIL_OK pulses come before the edge
+        hg = ramp(t, (0.0, VDD), (2e-9, VDD), (3e-9, 0.6), (6e-9, 0.6), (7e-9, VDD),
+                  (15e-9, VDD), (17e-9, 0.0))
+        rail_ok = ramp(t, (4.9e-9, 0.0), (5.1e-9, VDD), (6.9e-9, VDD), (7.1e-9, 0.0),
+                       (23.9e-9, 0.0), (24.1e-9, VDD))
+        detref = ramp(t, (0.0, 30e-3), (30e-9, -70e-3))
+        # VDDC 15 mV high at READY, 1.1 V from 46 ns
+        vddc = ramp(t, (0.0, 1.115), (45e-9, 1.115), (46e-9, 1.1))
+        write_waves(self.folder, "modes.txt", t, vd, ready, hg, rail_ok, detref, vddc)
+
+    def test_figures(self):
+        self.write_run()
+        figures = self.run_bench("modes")
+        self.assertFigure(figures, "glitch_ready_v", 0.0, 1e-9)
+        self.assertFigure(figures, "rewake_ns", 29.0, 1e-4)
+        self.assertFigure(figures, "rewake_settle_ppm", 250.0, 1.0)
+        self.assertFigure(figures, "rewake_f_final_ghz", 9.0, 1e-4)
+        self.assertFigure(figures, "rewake_supply_dev_mv", 15.0, 1e-3)
+        self.assertFigure(figures, "rewake_rail_ok_ns", 13.0, 1e-4)
+        self.assertFigure(figures, "rewake_det_ref_mv", -50.0, 1e-3)
+        self.assertFigure(figures, "rewake_hg_start_ns", 4.1, 1e-4)
+
+    def test_settling_low_or_high(self):
+        for f_after in (1 - 400e-6, 1 + 400e-6):
+            with self.subTest(f_after=f_after):
+                self.write_run(f_after=f_after)
+                figures = self.run_bench("modes")
+                self.assertFigure(figures, "rewake_settle_ppm", 400.0, 1.0)
+
+    def test_ready_pulse_on_the_glitch(self):
+        # READY high from 3 to 6 ns is reported, and the time is taken from
+        # the second edge, not from the first
+        self.write_run(ready=lambda t: ramp(t, (2.9e-9, 0.0), (3.1e-9, VDD), (5.9e-9, VDD),
+                                            (6.1e-9, 0.0), (39.9e-9, 0.0), (40.1e-9, VDD)))
+        figures = self.run_bench("modes")
+        self.assertFigure(figures, "glitch_ready_v", VDD, 1e-9)
+        self.assertFigure(figures, "rewake_ns", 29.0, 1e-4)
+
+    def test_ready_high_at_the_edge(self):
+        self.write_run(ready=lambda t: ramp(t, (2.9e-9, 0.0), (3.1e-9, VDD)))
+        self.assertEqual(self.run_main("modes"), 1)
+
+    def test_ready_never_rises(self):
+        self.write_run(ready=np.zeros_like)
+        with self.assertRaises(ValueError):
+            self.run_bench("modes")
+        self.assertEqual(self.run_main("modes"), 1)
+
+    def test_run_short_of_100_ns(self):
+        self.write_run(stop=101e-9)
+        self.assertEqual(self.run_main("modes"), 1)
+
+    def test_no_glitch(self):
+        self.write_run()
+        write_params(self.folder, mode=1, ten=self.EDGE, tglitch=0, vdd=VDD)
+        self.assertEqual(self.run_main("modes"), 1)
+
+
+class Abort(BenchCase):
+    WINDOWS = [101e-9, 201e-9, 301e-9]
+    SHARES  = Powerdown.SHARES
+
+    def write_run(self, isupply, ipin=0.3e-6, ready=None, shares=SHARES, tend=16e-9):
+        write_params(self.folder, mode=2, ten=TEN, tend=tend, vdd=VDD, windows=self.WINDOWS)
+        t = grid((40e-9, 10e-12), (301e-9, 200e-12))
+        ready = np.zeros_like(t) if ready is None else ready(t)
+        vddc = ramp(t, (16e-9, 1.2), (60e-9, 0.4e-3))
+        write_waves(self.folder, "modes.txt", t, isupply(t), np.full_like(t, ipin), ready, vddc)
+        write_waves(self.folder, "branches.txt", t, *[-share * isupply(t) for share in shares])
+
+    @staticmethod
+    def after_abort(t, sleep):
+        return ramp(t, (16e-9, -7e-3), (60e-9, sleep))
+
+    def test_figures(self):
+        for ipin in (-0.3e-6, 0.3e-6):
+            with self.subTest(ipin=ipin):
+                self.write_run(lambda t: self.after_abort(t, -1.5e-6), ipin)
+                figures = self.run_bench("modes")
+                self.assertFigure(figures, "abort_idd_ua", 1.8, 1e-5)
+                self.assertFigure(figures, "abort_ivdd_ua", 1.5, 1e-5)
+                self.assertFigure(figures, "abort_vddc_mv", 0.4, 1e-6)
+                self.assertFigure(figures, "abort_ready_v", 0.0, 1e-9)
+                for name, share in zip(benchpost.BRANCHES, self.SHARES):
+                    self.assertFigure(figures, f"abort_{name}_na", 1500 * share, 1e-4)
+
+    def test_ready_pulse(self):
+        # a 0.5 V pulse at 20 ns, after EN fell, is the figure
+        self.write_run(lambda t: self.after_abort(t, -1.5e-6),
+                       ready=lambda t: ramp(t, (19.9e-9, 0.0), (20e-9, 0.5), (20.1e-9, 0.0)))
+        figures = self.run_bench("modes")
+        self.assertFigure(figures, "abort_ready_v", 0.5, 1e-9)
+
+    def test_current_still_falling(self):
+        # 3 uA at 101 ns to 2 uA at 301 ns: the last window's 2.25 uA is read
+        self.write_run(lambda t: ramp(t, (101e-9, -3e-6), (301e-9, -2e-6)), 0.3e-6)
+        figures = self.run_bench("modes")
+        self.assertFigure(figures, "abort_ivdd_ua", 2.25, 1e-5)
+        self.assertFigure(figures, "abort_idd_ua", 2.55, 1e-5)
+
+    def test_current_rising(self):
+        # 2 uA at 101 ns to 3 uA at 301 ns
+        self.write_run(lambda t: ramp(t, (101e-9, -2e-6), (301e-9, -3e-6)))
+        self.assertEqual(self.run_main("modes"), 1)
+
+    def test_supply_sinking_current(self):
+        self.write_run(lambda t: self.after_abort(t, 1.5e-6))
+        self.assertEqual(self.run_main("modes"), 1)
+
+    def test_en_falling_inside_the_windows(self):
+        self.write_run(lambda t: self.after_abort(t, -1.5e-6), tend=150e-9)
+        self.assertEqual(self.run_main("modes"), 1)
+
+    def test_branches_file_missing(self):
+        self.write_run(lambda t: self.after_abort(t, -1.5e-6))
+        os.remove(os.path.join(self.folder, "branches.txt"))
+        self.assertEqual(self.run_main("modes"), 1)
+
+    def test_garbled_waveform(self):
+        self.write_run(lambda t: self.after_abort(t, -1.5e-6))
+        shutil.copy(os.path.join(CASES, "modes_abort_garbled.txt"), os.path.join(self.folder, "modes.txt"))
+        self.assertEqual(self.run_main("modes"), 1)
+
+    def test_unknown_mode(self):
+        self.write_run(lambda t: self.after_abort(t, -1.5e-6))
+        for words in ({"mode": 3}, {}):
+            with self.subTest(words=words):
+                write_params(self.folder, ten=TEN, tend=16e-9, vdd=VDD, windows=self.WINDOWS, **words)
+                self.assertEqual(self.run_main("modes"), 1)
 
 
 if __name__ == "__main__":
