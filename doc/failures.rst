@@ -826,3 +826,18 @@ now settles within each state, and it is a likely cause. The fixed MIM is now
 reads 5.951%, 5.957% and 5.918% (dm_peak_3f0, cm_peak_2f0, cm_peak_4f0). At
 fast, where the peaks lie above their harmonics, the worst rose from 5.195% to
 5.278% (cm_peak_4f0).
+
+73. Sleep current still falling after an aborted wake-up
+--------------------------------------------------------
+
+With EN falling 15 ns into a wake-up, the modes bench at tt, code 15 read
+76.2 nA and then 71.4 nA of VDD current in the windows from 241 to 341 ns and
+from 341 to 441 ns, and its post-processor, which took the power-down bench's
+5% settling test, stopped. VDDC was below 5 mV 35 ns after EN fell, but the
+logic, bias and comparator branches were still falling (57.5 to 49.5 nA,
+18.2 to 6.4 nA and 12.7 to 3.5 nA from the 91 to 141 ns window on). The last
+window of a falling current bounds its settled value from above, so the
+aborted wake-up now takes a current that still falls and stops only on one
+that rises by more than 5%. The run ends 285 ns after EN falls, where the
+fast corner, the only one near the limit, reads within 0.7% between its two
+windows.
