@@ -15,11 +15,16 @@ xipo      OFF   ENI   VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
 
 * ---- code inverters ---------------------------------------------------------
 * Leakage sets the size: 2 nA at fast for NMOS w 0.5 L 0.13 (off_nmos_fast),
-* 0.9 nA for PMOS w 0.5 L 0.2 (off_pmos_fast). The D stage of bit 3 drives
-* about 670 um of switch gates, so it is wider to settle a code step. D
-* comes from its own inverter pair, not from DB: the source banks load DB
-* through on switches, and a D taken from DB closes a loop that can latch the
-* bit in the wrong state.
+* 0.9 nA for PMOS w 0.5 L 0.2 (off_pmos_fast). D comes from its own
+* inverter pair, not from DB: the source banks load DB through on switches,
+* and a D taken from DB closes a loop that can latch the bit in the wrong
+* state.
+* The D stage's input is a NAND of CODE and ENI, so every D line sits at VSS
+* in power-down whatever the code. With D following CODE, the on switches'
+* gate leakage drew 340 nA more at fast, code 15 than at code 0. At code 15
+* every D line rises at wake-up. Bit 3 drives about 670 um of switch gates and
+* reached 99.9% of VDD 13.6 ns after EN in the wake-up testbench at slow,
+* code 15, ahead of RAIL_OK at 16.7 ns.
 xinb0     DBD0  CODE0 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; bias line, leakage bound
 xing0     DBD0  OFF   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -28,10 +33,14 @@ xipb0     DBM0  CODE0 VDD   VDD  sg13_lv_pmos w=8u l=0.2u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; stacked, twice the single device
 xipg0     DBD0  OFF   DBM0  VDD  sg13_lv_pmos w=8u l=0.2u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; enable in the stack
-xinx0     DX0   CODE0 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinx0     DXM0  CODE0 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
+xine0     DX0   ENI   DXM0  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; enable in the stack, 2 nA off at fast
 xipx0     DX0   CODE0 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; leakage bound
+xipe0     DX0   ENI   VDD   VDD  sg13_lv_pmos w=0.5u l=0.2u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; parks D low in power-down
 xind0     D0    DX0   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; gate line, 8 nA off at fast
 xipd0     D0    DX0   VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
@@ -44,10 +53,14 @@ xipb1     DBM1  CODE1 VDD   VDD  sg13_lv_pmos w=8u l=0.2u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; stacked, twice the single device
 xipg1     DBD1  OFF   DBM1  VDD  sg13_lv_pmos w=8u l=0.2u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; enable in the stack
-xinx1     DX1   CODE1 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinx1     DXM1  CODE1 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
+xine1     DX1   ENI   DXM1  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; enable in the stack, 2 nA off at fast
 xipx1     DX1   CODE1 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; leakage bound
+xipe1     DX1   ENI   VDD   VDD  sg13_lv_pmos w=0.5u l=0.2u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; parks D low in power-down
 xind1     D1    DX1   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; gate line, 8 nA off at fast
 xipd1     D1    DX1   VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
@@ -60,10 +73,14 @@ xipb2     DBM2  CODE2 VDD   VDD  sg13_lv_pmos w=8u l=0.2u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; stacked, twice the single device
 xipg2     DBD2  OFF   DBM2  VDD  sg13_lv_pmos w=8u l=0.2u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; enable in the stack
-xinx2     DX2   CODE2 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinx2     DXM2  CODE2 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
+xine2     DX2   ENI   DXM2  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; enable in the stack, 2 nA off at fast
 xipx2     DX2   CODE2 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; leakage bound
+xipe2     DX2   ENI   VDD   VDD  sg13_lv_pmos w=0.5u l=0.2u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; parks D low in power-down
 xind2     D2    DX2   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; gate line, 8 nA off at fast
 xipd2     D2    DX2   VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
@@ -76,10 +93,14 @@ xipb3     DBM3  CODE3 VDD   VDD  sg13_lv_pmos w=8u l=0.2u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; stacked, twice the single device
 xipg3     DBD3  OFF   DBM3  VDD  sg13_lv_pmos w=8u l=0.2u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; enable in the stack
-xinx3     DX3   CODE3 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinx3     DXM3  CODE3 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
+xine3     DX3   ENI   DXM3  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; enable in the stack, 2 nA off at fast
 xipx3     DX3   CODE3 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; leakage bound
+xipe3     DX3   ENI   VDD   VDD  sg13_lv_pmos w=0.5u l=0.2u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; parks D low in power-down
 xind3     D3    DX3   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; gate line, 8 nA off at fast
 xipd3     D3    DX3   VDD   VDD  sg13_lv_pmos w=4u l=0.2u ng=2
