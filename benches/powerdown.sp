@@ -24,6 +24,9 @@ cpace     pace     0        1p
 .save i(vsupply) i(vipin) v(irefm) v(xdut.vddc)
 .save @r.xdut.rwh[i] @r.xdut.rwb[i] @r.xdut.rwl[i] @r.xdut.rwd[i]
 .save @r.xdut.rwq[i] @r.xdut.rws[i] @r.xdut.rwr[i]
+
+* bank code lines, parked at VSS while asleep
+.save v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3)
 .control
 set num_threads=1
 run
@@ -31,5 +34,6 @@ echo "tend=$&tend vdd=$&vdd windows=641e-9,841e-9,1041e-9" > bench.txt
 wrdata powerdown.txt i(vsupply) i(vipin) v(irefm) v(xdut.vddc)
 wrdata branches.txt @r.xdut.rwh[i] @r.xdut.rwb[i] @r.xdut.rwl[i] @r.xdut.rwd[i]
 + @r.xdut.rwq[i] @r.xdut.rws[i] @r.xdut.rwr[i]
+wrdata codelines.txt v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3)
 .endc
 .end

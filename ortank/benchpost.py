@@ -279,6 +279,9 @@ def powerdown(folder):
     emit("vddc_mv", mean_over(t, vddc, middle, last), 1e3)
     for name, share in zip(BRANCHES, shares):
         emit(f"{name}_na", share, 1e9)
+    # the highest of the bank code lines D0 to D3, parked at VSS
+    tl, lines = waves(folder, "codelines.txt", 4)
+    emit("code_line_mv", max(mean_over(tl, v, middle, last) for v in lines), 1e3)
 
 
 def source_impedances(folder, load, side, state):

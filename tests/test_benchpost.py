@@ -514,13 +514,18 @@ class Powerdown(BenchCase):
     # unequal shares of the supply current, header first, as the deck writes them
     SHARES = (0.40, 0.25, 0.05, 0.10, 0.08, 0.07, 0.05)
 
-    def write_run(self, isupply, ipin, shares=SHARES):
+    # D0 to D3 in the sleep windows, unequal
+    LINES = (0.004, 0.001, 0.009, 0.002)
+
+    def write_run(self, isupply, ipin, shares=SHARES, lines=LINES):
         write_params(self.folder, tend=41e-9, vdd=VDD, windows=self.WINDOWS)
         t = grid((1041e-9, 1e-9))
         vpin = np.full_like(t, 0.35)
         vddc = np.full_like(t, 0.02)
         write_waves(self.folder, "powerdown.txt", t, isupply(t), np.full_like(t, ipin), vpin, vddc)
         write_waves(self.folder, "branches.txt", t, *[-share * isupply(t) for share in shares])
+        # each line at VDD through the burst, then at its parked level
+        write_waves(self.folder, "codelines.txt", t, *[ramp(t, (41e-9, VDD), (42e-9, v)) for v in lines])
 
     def test_branch_shares(self):
         for shares in (self.SHARES, self.SHARES[::-1]):
@@ -529,6 +534,29 @@ class Powerdown(BenchCase):
                 figures = self.run_bench("powerdown")
                 for name, share in zip(benchpost.BRANCHES, shares):
                     self.assertFigure(figures, f"{name}_na", 2000 * share, 1e-4)
+
+    def test_highest_code_line(self):
+        for lines in (self.LINES, self.LINES[::-1]):
+            with self.subTest(lines=lines):
+                self.write_run(lambda t: self.after_burst(t, -2e-6), 0.4e-6, lines=lines)
+                figures = self.run_bench("powerdown")
+                self.assertFigure(figures, "code_line_mv", 9.0, 1e-6)
+
+    def test_code_line_left_high(self):
+        # bit 2 still follows CODE after the burst
+        self.write_run(lambda t: self.after_burst(t, -2e-6), 0.4e-6, lines=(0.0, 0.0, VDD, 0.0))
+        figures = self.run_bench("powerdown")
+        self.assertFigure(figures, "code_line_mv", 1000 * VDD, 1e-6)
+
+    def test_code_lines_missing(self):
+        self.write_run(lambda t: self.after_burst(t, -2e-6), 0.4e-6)
+        os.remove(os.path.join(self.folder, "codelines.txt"))
+        self.assertEqual(self.run_main("powerdown"), 1)
+
+    def test_code_lines_short(self):
+        # three lines where the deck writes four
+        self.write_run(lambda t: self.after_burst(t, -2e-6), 0.4e-6, lines=(0.004, 0.001, 0.009))
+        self.assertEqual(self.run_main("powerdown"), 1)
 
     def test_branches_missing_one(self):
         # the straps add to 95% of the pin current: a branch is not counted
