@@ -13,13 +13,21 @@ xino      OFF   ENI   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 xipo      OFF   ENI   VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; drives eight gates
 
+* ---- local enable for the D stages -----------------------------------------
+* The NAND inputs take a copy of ENI made here, because their gates on ENI
+* itself delayed RAIL_OK by 30 ps and start-up by 37 ps at slow.
+xinn      ON    OFF   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
+xipn      ON    OFF   VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; drives eight gates
+
 * ---- code inverters ---------------------------------------------------------
 * Leakage sets the size: 2 nA at fast for NMOS w 0.5 L 0.13 (off_nmos_fast),
 * 0.9 nA for PMOS w 0.5 L 0.2 (off_pmos_fast). D comes from its own
 * inverter pair, not from DB: the source banks load DB through on switches,
 * and a D taken from DB closes a loop that can latch the bit in the wrong
 * state.
-* The D stage's input is a NAND of CODE and ENI, so every D line sits at VSS
+* The D stage's input is a NAND of CODE and ON, so every D line sits at VSS
 * in power-down whatever the code. With D following CODE, the on switches'
 * gate leakage drew 340 nA more at fast, code 15 than at code 0. At code 15
 * every D line rises at wake-up. Bit 3 drives about 670 um of switch gates and
@@ -35,11 +43,11 @@ xipg0     DBD0  OFF   DBM0  VDD  sg13_lv_pmos w=8u l=0.2u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; enable in the stack
 xinx0     DXM0  CODE0 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
-xine0     DX0   ENI   DXM0  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xine0     DX0   ON    DXM0  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; enable in the stack, 2 nA off at fast
 xipx0     DX0   CODE0 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; leakage bound
-xipe0     DX0   ENI   VDD   VDD  sg13_lv_pmos w=0.5u l=0.2u ng=1
+xipe0     DX0   ON    VDD   VDD  sg13_lv_pmos w=0.5u l=0.2u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; parks D low in power-down
 xind0     D0    DX0   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; gate line, 8 nA off at fast
@@ -55,11 +63,11 @@ xipg1     DBD1  OFF   DBM1  VDD  sg13_lv_pmos w=8u l=0.2u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; enable in the stack
 xinx1     DXM1  CODE1 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
-xine1     DX1   ENI   DXM1  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xine1     DX1   ON    DXM1  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; enable in the stack, 2 nA off at fast
 xipx1     DX1   CODE1 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; leakage bound
-xipe1     DX1   ENI   VDD   VDD  sg13_lv_pmos w=0.5u l=0.2u ng=1
+xipe1     DX1   ON    VDD   VDD  sg13_lv_pmos w=0.5u l=0.2u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; parks D low in power-down
 xind1     D1    DX1   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; gate line, 8 nA off at fast
@@ -75,11 +83,11 @@ xipg2     DBD2  OFF   DBM2  VDD  sg13_lv_pmos w=8u l=0.2u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; enable in the stack
 xinx2     DXM2  CODE2 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
-xine2     DX2   ENI   DXM2  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xine2     DX2   ON    DXM2  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; enable in the stack, 2 nA off at fast
 xipx2     DX2   CODE2 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; leakage bound
-xipe2     DX2   ENI   VDD   VDD  sg13_lv_pmos w=0.5u l=0.2u ng=1
+xipe2     DX2   ON    VDD   VDD  sg13_lv_pmos w=0.5u l=0.2u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; parks D low in power-down
 xind2     D2    DX2   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; gate line, 8 nA off at fast
@@ -95,11 +103,11 @@ xipg3     DBD3  OFF   DBM3  VDD  sg13_lv_pmos w=8u l=0.2u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u                         ; enable in the stack
 xinx3     DXM3  CODE3 VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; leakage bound
-xine3     DX3   ENI   DXM3  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xine3     DX3   ON    DXM3  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; enable in the stack, 2 nA off at fast
 xipx3     DX3   CODE3 VDD   VDD  sg13_lv_pmos w=1u l=0.2u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; leakage bound
-xipe3     DX3   ENI   VDD   VDD  sg13_lv_pmos w=0.5u l=0.2u ng=1
+xipe3     DX3   ON    VDD   VDD  sg13_lv_pmos w=0.5u l=0.2u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                          ; parks D low in power-down
 xind3     D3    DX3   VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; gate line, 8 nA off at fast
