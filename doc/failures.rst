@@ -826,3 +826,22 @@ now settles within each state, and it is a likely cause. The fixed MIM is now
 reads 5.951%, 5.957% and 5.918% (dm_peak_3f0, cm_peak_2f0, cm_peak_4f0). At
 fast, where the peaks lie above their harmonics, the worst rose from 5.195% to
 5.278% (cm_peak_4f0).
+
+73. Power-down current rose with the code
+-----------------------------------------
+
+The power-down testbench at fast read 1.794 uA at code 15 against 1.452 uA
+at code 0, against a target of 1.6 uA that leaves margin under the 2 uA limit.
+With EN low the D lines still followed CODE, so at code 15 every bank and
+source-bank switch had its gate at VDD. Their gate leakage, about 28 nA for
+each 96 um switch, came through the D stages' PMOS (207 nA for bit 3 alone),
+and the code inverters' strap carried 459 nA against 117 nA at code 0. The D
+stage's input is now a NAND of CODE and a local copy of ENI, so every D line
+sits at VSS in power-down. The same testbench reads 1.449 uA at code 0 and
+1.419 uA at code 15 (code inverters 114 and 84 nA, D lines within 5 uV of
+VSS), and the header's 1.10 uA is now the largest share. At code 15 the D line
+of bit 3 rises at wake-up and reached 99.9% of VDD 13.6 ns after EN at slow,
+ahead of RAIL_OK at 16.7 ns. The NAND gates first hung on ENI itself, whose
+added load moved RAIL_OK 30 ps and start-up 37 ps later at slow, code 15.
+With the local copy start-up reads 22.50 ns there against 22.49 ns before the
+change.
