@@ -198,21 +198,63 @@ def wakeup_plot(run, out, label):
 
 
 def powerdown_table(run, label):
-    printed = run_of(figures(run, "powerdown"), "fast")
+    runs = figures(run, "powerdown")
+    ends = [run_of(runs, "fast", code) for code in (0, 15)]
     lines = [
-        f"The power-down current by branch at fast, code 15, EN low ({label}) is",
-        "given in the following table.",
+        f"The power-down current by branch at fast, codes 0 and 15, EN low ({label}),",
+        "is given in the following table.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
         "   * - Branch",
-        "     - Current (nA)",
+        "     - Code 0 (nA)",
+        "     - Code 15 (nA)",
     ]
     for branch in benchpost.BRANCHES:
-        lines += [f"   * - {branch}", f"     - {need(printed, branch + '_na'):.0f}"]
-    lines += ["   * - IREF pin", f"     - {need(printed, 'iref_pin_na'):.1f}",
-              "   * - total (VDD and IREF pin)", f"     - {need(printed, 'idd_ua') * 1e3:.0f}"]
+        lines.append(f"   * - {branch}")
+        lines += [f"     - {need(printed, branch + '_na'):.0f}" for printed in ends]
+    lines.append("   * - IREF pin")
+    lines += [f"     - {need(printed, 'iref_pin_na'):.1f}" for printed in ends]
+    lines.append("   * - total (VDD and IREF pin)")
+    lines += [f"     - {need(printed, 'idd_ua') * 1e3:.0f}" for printed in ends]
+    return "\n".join(lines) + "\n"
+
+
+# band edges and their limits
+BAND_TOP_MIN = 9.6
+BAND_BOTTOM_MAX = 8.8
+
+
+def band_table(run, label):
+    """Band edges, their margins and the narrowest fine range at each corner."""
+    runs = figures(run, "tuning")
+    lines = [
+        f"The band edges at each corner ({label}) are given in the following table.",
+        "The margin of band_top is its frequency over 9.6 GHz, and that of band_bottom",
+        "is 8.8 GHz over its frequency. The fine range and the overlap are the",
+        "smallest over codes 0 to 14 and their next codes.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+        "     - band_top (GHz)",
+        "     - Margin",
+        "     - band_bottom (GHz)",
+        "     - Margin",
+        "     - Fine range (steps)",
+        "     - code_overlap",
+    ]
+    for corner in CORNERS:
+        top = need(run_of(runs, corner, 0), "f_high_ghz")
+        bottom = need(run_of(runs, corner, 14), "f_low_ghz")
+        codes = [run_of(runs, corner, code) for code in range(15)]
+        steps = min(need(printed, "fine_range_steps") for printed in codes)
+        overlap = min(need(printed, "overlap_pct") for printed in codes)
+        lines += [f"   * - {corner}", f"     - {top:.3f}", f"     - {100 * (top / BAND_TOP_MIN - 1):.1f}%",
+                  f"     - {bottom:.3f}", f"     - {100 * (BAND_BOTTOM_MAX / bottom - 1):.1f}%",
+                  f"     - {steps:.2f}", f"     - {overlap:.0f}%"]
     return "\n".join(lines) + "\n"
 
 
@@ -423,7 +465,7 @@ def main(run, out, label):
     pn_plot(run, out, label)
     tables = {
         "datasheet_characteristics.rst": characteristics(run, label),
-        "datasheet_tuning.rst": kvco_table(run, label),
+        "datasheet_tuning.rst": band_table(run, label) + "\n" + kvco_table(run, label),
         "datasheet_phase_noise.rst": pn_sources_table(run, label) + "\n" + pn_terms_table(run, label)
                                      + "\n" + fom_table(run, label),
         "datasheet_powerdown.rst": powerdown_table(run, label),
