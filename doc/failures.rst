@@ -860,3 +860,28 @@ ahead of RAIL_OK at 16.7 ns. The NAND gates first hung on ENI itself, whose
 added load moved RAIL_OK 30 ps and start-up 37 ps later at slow, code 15.
 With the local copy start-up reads 22.50 ns there against 22.49 ns before the
 change.
+
+75. Fine range still near 1.7 steps with the first varactor cut
+---------------------------------------------------------------
+
+With the bank steps 15% larger, varactors of 25 um and 165 fF coupling MIMs
+(both 17% smaller) gave a fine range of 1.71 steps at tt, 1.80 at slow and
+1.59 at fast at the worst code (code 3 to 4), against about 1.6 aimed at tt.
+The smallest fine range sits where bit 2 hands over to bit 3, whose step is
+the largest, and the first cut was sized on the code 0 figures. The varactors
+are now 23 um with 152 fF coupling MIMs (both 23% smaller than before the
+change), and the tuning testbench reads 1.57, 1.65 and 1.45 steps there.
+
+76. Alignment margin at fast after the bank change
+--------------------------------------------------
+
+With the new bank and varactors and the source resonators unchanged, the
+harmonics testbench read dm_peak_3f0, cm_peak_2f0 and cm_peak_4f0 at 5.35,
+5.33 and 5.43% at slow and 5.61, 5.64 and 5.82% at fast. Both corners gained
+from the narrower fine range, which brings the two VTUNE ends of code 0
+closer, but the source peaks stayed above their harmonics at fast by more
+than they stayed below at slow. A tank-only sweep with both fixed source
+MIMs 0.1 um larger moved each figure by about 0.3 to 0.4% (up at slow, down
+at fast), so the PMOS side's fixed MIM went from 22.4 to 22.46 um and the
+NMOS side's from 18.35 to 18.4 um. The harmonics testbench then read 5.50,
+5.49 and 5.61% at slow and 5.42, 5.52 and 5.65% at fast.
