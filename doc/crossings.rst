@@ -7,21 +7,19 @@ Crossings
 
 The sign-off corners pair the slow process with cold, low supply and slow
 passives, and the fast process with hot, high supply and fast passives. The
-crossings below pair them the other ways. Each block's shortest bench was run
-once at each crossing by ``make crossings`` (configuration
-``crossings/ortank_crossings.toml``, extracted core, no mismatch), outside CI,
-on 2026-12-23 with the regulated VDDC and the resized source resonators (main
-at the commit that recorded these results). The harmonics bench was not part
-of that run. The crossings were not run again after the later changes (the
-KLU solver, the wake-up bench's 5 ps and the start-up bench's 4 ps steps,
-and the DB lines held at VSS in power-down).
+crossings below pair them the other ways. Each block's shortest testbench,
+and the harmonics testbench, was run once at each crossing by ``make
+crossings`` (configuration ``crossings/ortank_crossings.toml``, extracted
+core, no mismatch), outside CI, on 2026-12-24 with the circuit of commit
+7c3b9da: the bank steps 15% larger, the smaller varactors, the re-trimmed
+source resonators, the header as a switch and the code lines parked in
+power-down. The mode-change testbench was not run at the crossings.
 
 1. Crossings
 ------------
 
-The crossings are listed in the following table. The last two were added
-because the regulated VDDC follows the thresholds, so it is highest in the
-cold, where at 1.26 V the header can reach it.
+The crossings are listed in the following table. The last two pair the high
+supply with cold, where the pairs' device stress is largest.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +64,9 @@ cold, where at 1.26 V the header can reach it.
 ----------
 
 The following table gives each figure at each crossing, against the limit of
-the specification or of the project's own row. Misses are marked.
+the specification or of the project's own row. Misses are marked. The
+alignment rows take the worst code and VTUNE end of one run, and rail_ok_vddc
+at code 15 is read from the same start-up runs as the start-up row.
 
 .. list-table::
    :header-rows: 1
@@ -81,116 +81,205 @@ the specification or of the project's own row. Misses are marked.
      - fast_cold_high
    * - band_top, code 0 (GHz)
      - at least 9.6
-     - 10.186
-     - 10.023
-     - 10.342
-     - 9.873
-     - 10.140
-     - 10.008
+     - 10.133
+     - 9.908
+     - 10.288
+     - 9.734
+     - 10.076
+     - 9.874
    * - band_bottom, code 14 (GHz)
      - at most 8.8
-     - 8.665
-     - 8.572
-     - 8.905 (missed)
-     - 8.349
-     - 8.628
-     - 8.531
+     - 8.534
+     - 8.406
+     - 8.781
+     - 8.162
+     - 8.495
+     - 8.361
    * - code_overlap, codes 0 and 14 (%)
      - at least 10
-     - 199
-     - 160
-     - 212
-     - 151
-     - 182
-     - 167
+     - 98
+     - 60
+     - 108
+     - 49
+     - 87
+     - 67
    * - device_stress, codes 0 and 14 (V)
      - at most 1.65
-     - 1.37
-     - 1.27
-     - 1.37
-     - 1.34
-     - 1.52
      - 1.36
+     - 1.39
+     - 1.37
+     - 1.54
+     - 1.54
+     - 1.58
+   * - dm_peak_3f0, every code (%)
+     - at most 6
+     - 3.32
+     - 2.83
+     - 3.18
+     - 2.89
+     - 2.72
+     - 3.09
+   * - cm_peak_2f0, every code (%)
+     - at most 6
+     - 3.05
+     - 3.61
+     - 3.56
+     - 2.76
+     - 2.51
+     - 3.58
+   * - cm_peak_4f0, every code (%)
+     - at most 6
+     - 3.48
+     - 3.70
+     - 3.39
+     - 2.97
+     - 2.89
+     - 3.28
    * - output_swing, code 0 (mVppd)
      - at least 400
-     - 625
-     - 835
-     - 567
-     - 939
-     - 709
-     - 784
+     - 628
+     - 887
+     - 569
+     - 1027
+     - 716
+     - 803
    * - wake_time, code 0 (ns)
      - at most 80
-     - 30.1
-     - 22.5
-     - 28.5
-     - 22.7
-     - 27.4
-     - 22.0
+     - 30.6
+     - 25.6
+     - 29.0
+     - 26.9
+     - 28.8
+     - 24.7
    * - wake_settling, code 0 (ppm)
      - at most 2000
-     - 146
-     - 281
-     - 113
-     - 342
-     - 221
-     - 277
+     - 50
+     - 74
+     - 41
+     - 104
+     - 33
+     - 60
    * - startup, code 15 (ns)
      - at most 25
-     - 20.7
-     - 12.9
-     - 19.6
-     - 11.9
-     - 16.0
-     - 11.6
-   * - powerdown_current (uA)
+     - 21.6
+     - 14.2
+     - 20.3
+     - 13.3
+     - 16.9
+     - 11.7
+   * - powerdown_current, code 15 (uA)
      - at most 2
      -
-     - 1.68
+     - 1.37
      -
-     - 1.91
+     - 1.42
      -
      -
    * - function, code 8 (GHz)
      - 8.8 to 9.6
-     - 9.263
-     - 9.097
-     - 9.472
-     - 8.909
-     - 9.229
-     - 9.087
+     - 9.163
+     - 8.975
+     - 9.378
+     - 8.764 (missed)
+     - 9.124
+     - 8.950
    * - regulator_phase_margin (degrees)
      - at least 45
      - 180
-     - 87.0
      - 180
-     - 86.5
      - 180
-     - 77.4
+     - 180
+     - 180
+     - 180
    * - rail_ok_vddc, code 0 (mV)
      - at most 20
-     - 0.05
-     - 10.8 (35.4)
-     - 0.21
-     - 13.9 (45.3)
-     - 18.0
-     - 10.1
+     - 6.2
+     - 0.6
+     - 6.0
+     - 0.7
+     - 1.7
+     - 14.6
+   * - rail_ok_vddc, code 15 (mV)
+     - at most 20
+     - 10.3
+     - 6.2
+     - 9.7
+     - 22.0 (missed)
+     - 5.9
+     - 6.8
+
+The band edges and their margins at each crossing are given in the following
+table. The margin of band_top is its frequency over 9.6 GHz, and that of
+band_bottom is 8.8 GHz over its frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - band_top (GHz)
+     - Margin
+     - band_bottom (GHz)
+     - Margin
+   * - slow_cold
+     - 10.133
+     - 5.6%
+     - 8.534
+     - 3.1%
+   * - fast_hot_low
+     - 9.908
+     - 3.2%
+     - 8.406
+     - 4.7%
+   * - slow_passives_fast
+     - 10.288
+     - 7.2%
+     - 8.781
+     - 0.2%
+   * - fast_passives_slow
+     - 9.734
+     - 1.4%
+     - 8.162
+     - 7.8%
+   * - slow_cold_high
+     - 10.076
+     - 5.0%
+     - 8.495
+     - 3.6%
+   * - fast_cold_high
+     - 9.874
+     - 2.9%
+     - 8.361
+     - 5.2%
 
 3. Misses
 ---------
 
-Every block works at every crossing, and the pairs' stress stays within
-1.65 V at all six (1.52 V at ss, 1.26 V and -40 C, where the regulation loop
-takes part). One row is missed, and it is in the pending list: at
-slow_passives_fast the low-corner capacitors raise the whole band, and the
-resized source resonators load L1 less than the first ones, so the bottom of
-code 14 reads 8.905 GHz against at most 8.8 GHz.
+Both band edges are met at every crossing. The bottom edge is closest at
+slow_passives_fast, where the fast capacitors raise the whole band, and reads
+8.781 GHz (0.2% margin), and the top edge is closest at fast_passives_slow,
+where the slow capacitors lower it, and reads 9.734 GHz (1.4% margin). The
+alignment rows keep more margin at every crossing than at the slow and fast
+corners, because there the process and the capacitors move F0 and the
+source resonances the same way.
 
-In this run RAIL_OK rose 35 and 45 mV below VDDC's oscillating level at the
-two hot fast crossings (figures in parentheses). The settled detect's sink
-was then raised (failure log, entry 39), and the start-up bench was repeated
-at those two crossings, code 0, alone: 10.8 and 13.9 mV. The other figures
-are from the run before that change.
+Two figures are missed, both at fast_passives_slow (ff, 1.26 V, 105 C,
+resistors and capacitors wcs), and both are in the pending list.
 
-The device stress at ss, 1.26 V and -40 C read 1.76 V with the first source
-resonators and the regulated VDDC, and 1.52 V with the resized ones.
+* The function row reads 8.764 GHz at code 8, VTUNE 0.6 V, against at least
+  8.8 GHz. The larger bank step moved code 8 down with the bottom of the
+  band (8.909 GHz at this crossing before). The same function point reads
+  9.378 GHz at slow_passives_fast, and the bottom edge there reads 8.781 GHz,
+  so no shift of the whole band meets both. Code 8 at VTUNE 0.6 V lies about
+  7% above code 15 at VTUNE 1.0 V, and the two crossings spread the band by
+  about 7%, mostly through the MIM share of the tank capacitance.
+* rail_ok_vddc reads 22.0 mV at code 15 against at most 20 mV (0.7 mV at
+  code 0). RAIL_OK rose 13.5 ns after EN at both codes, but at code 15 the
+  core reached 90% of its amplitude at 13.3 ns against 12.0 ns at code 0,
+  so VDDC had not yet dropped to its running level when RAIL_OK rose. That
+  reading was not traced further. The crossing configuration judged the row
+  at code 0 only in this run, and now judges codes 0 and 15, as the sign-off
+  configuration does.
+
+The device stress is largest at fast_cold_high (1.575 V, pairs at code 0),
+within 1.65 V. Power-down reads 1.371 and 1.416 uA at the two hot fast
+crossings at code 15, where every bank switch is now held off.
