@@ -125,7 +125,8 @@ are rows of the project's own.
 ---------
 
 The band is covered by 16 codes of the differential bank and the varactors'
-fine range. Each curve below is the model at five VTUNE points, with the
+fine range. The bank's LSB step is 13.8 fF, and the varactors are sized for
+a fine range of about 1.6 steps at tt at the code with the largest step. Each curve below is the model at five VTUNE points, with the
 transistors of the same run at both ends. The model takes L1's effective
 inductance from an .ac run of the coils with the source banks on the
 secondaries, and each nonlinear part's capacitance and conductance from a
@@ -202,6 +203,11 @@ settle.
 
 .. image:: datasheet_wakeup.png
 
+In power-down every bank gate line (D0 to D3) is held at VSS whatever the
+code, so no bank or source-bank switch is on while asleep, and the current
+hardly depends on the code. The lines return to the code within 14 ns of EN
+rising, ahead of RAIL_OK.
+
 .. include:: datasheet_powerdown.rst
 
 8. Layout
@@ -218,6 +224,8 @@ schematics.
 -------------
 
 The items not yet met are listed in the pending list (``signoff/pending``),
-which CI prints. The band's bottom edge has little margin at fast and is
-missed at one crossing of the ranges, and the sign-off's CPU time is over its
-budget.
+which CI prints. At one crossing of the ranges (ff, 1.26 V, 105 C with slow
+passives) the function point at code 8 reads 8.764 GHz against at least
+8.8 GHz and VDDC at RAIL_OK is 2 mV outside its row at code 15, and the
+sign-off's CPU time is over its budget. The crossings are recorded in
+``doc/crossings.rst``.

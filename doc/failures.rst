@@ -885,3 +885,14 @@ MIMs 0.1 um larger moved each figure by about 0.3 to 0.4% (up at slow, down
 at fast), so the PMOS side's fixed MIM went from 22.4 to 22.46 um and the
 NMOS side's from 18.35 to 18.4 um. The harmonics testbench then read 5.50,
 5.49 and 5.61% at slow and 5.42, 5.52 and 5.65% at fast.
+
+77. Model and phase-noise benches stopped on a new .if in the bench ports
+-------------------------------------------------------------------------
+
+The mode-change testbench gave the bench ports an EN glitch variant under
+``.if (tglitch == 0)``. The model bench resolves the ports' .if blocks itself,
+because ngspice does not take them from an include, and it knew only warm,
+sequence and guard, so every model, tuningmodel and pn run of the sign-off
+stopped with "cannot resolve". The glitch variant sits inside the cold-start
+branch, which a warm model deck drops, and the resolver now takes tglitch as
+0. A unit test resolves the bench ports as they are.

@@ -223,9 +223,10 @@ def ports_text(vdd):
 
     The sign-off run's netlist supplies the leaf cells, so the file's own
     copies are dropped, and its .if blocks are resolved here for warm=1,
-    sequence=0, guard=0, because ngspice does not take them from an include.
+    sequence=0, guard=0 and no EN glitch, because ngspice does not take them
+    from an include.
     """
-    values = {"warm": 1, "sequence": 0, "guard": 0}
+    values = {"warm": 1, "sequence": 0, "guard": 0, "tglitch": 0}
     out, keep = [], []
     for line in read(os.path.join(ROOT, "benches", "ports.inc")).splitlines():
         words = line.split()

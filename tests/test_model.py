@@ -346,5 +346,14 @@ class Runs(unittest.TestCase):
             modelbench.ngspice(self.env, "quiet", deck, ["out.txt"])
 
 
+class PortsText(unittest.TestCase):
+    def test_resolves_the_bench_ports(self):
+        text = modelbench.ports_text(1.2)
+        self.assertNotIn(".if", text.lower())
+        self.assertIn("ven       en_s     0        {vdd}", text)
+        self.assertNotIn("tglitch+100p", text)
+        self.assertIn(".param warm_q=0", text)
+
+
 if __name__ == "__main__":
     unittest.main()
