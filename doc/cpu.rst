@@ -739,3 +739,19 @@ cd933e9 ended with SIGNOFF FAIL on the wake-up settling of one mismatch
 sample (1.8 ppm, which the sign-off tool took for a figure in the wrong
 unit), and it was repeated alone on commit 8c9e5dc with that figure taken as
 printed (README, section 3).
+
+14. Whole run after the bank change
+-----------------------------------
+
+The larger bank steps and smaller varactors change no testbench's length, and
+the run gained the mode-change testbench (six runs) and the power-down rows at
+codes 0 and 15 (two more power-down runs, since the locked row keeps its own
+run at the bench's default code). The clean-clone run of commit c41aea9, alone
+on the 8-core machine apart from one phase-noise run in its first minutes,
+cost 225.8 CPU-min in 1911 s, against 203.2 CPU-min in 1674 s for the run of
+8c9e5dc. The mode-change runs took 7.1 min and the power-down runs 3.1 min
+more than before, and the other testbenches moved by -1.3 to +4.1 min each,
+within the 28% by which one machine's figures moved between occasions in
+section 13. No new pair
+beside main 499eec5 was run, so the budget's ratio is taken against that
+run's 140.0 CPU-min of section 13, which gives 161%.

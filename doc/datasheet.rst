@@ -126,8 +126,9 @@ are rows of the project's own.
 
 The band is covered by 16 codes of the differential bank and the varactors'
 fine range. The bank's LSB step is 13.8 fF, and the varactors are sized for
-a fine range of about 1.6 steps at tt at the code with the largest step. Each curve below is the model at five VTUNE points, with the
-transistors of the same run at both ends. The model takes L1's effective
+a fine range of about 1.6 steps at tt at the code with the largest step.
+Each curve below is the model at five VTUNE points, with the transistors of
+the same run at both ends. The model takes L1's effective
 inductance from an .ac run of the coils with the source banks on the
 secondaries, and each nonlinear part's capacitance and conductance from a
 short transient that drives it at the model's amplitude and frequency, so
@@ -143,6 +144,50 @@ VTUNE is an input and the estimate of section 6 is stated with a quiet
 VTUNE.
 
 .. include:: datasheet_tuning.rst
+
+The band edges at the crossings of the ranges, from the crossing run of
+commit 7c3b9da outside CI (``doc/crossings.rst``), are given in the following
+table with the same margins. Both edges are met at every crossing, with the
+least margin where the passives' corner opposes the process corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - band_top (GHz)
+     - Margin
+     - band_bottom (GHz)
+     - Margin
+   * - slow_cold
+     - 10.133
+     - 5.6%
+     - 8.534
+     - 3.1%
+   * - fast_hot_low
+     - 9.908
+     - 3.2%
+     - 8.406
+     - 4.7%
+   * - slow_passives_fast
+     - 10.288
+     - 7.2%
+     - 8.781
+     - 0.2%
+   * - fast_passives_slow
+     - 9.734
+     - 1.4%
+     - 8.162
+     - 7.8%
+   * - slow_cold_high
+     - 10.076
+     - 5.0%
+     - 8.495
+     - 3.6%
+   * - fast_cold_high
+     - 9.874
+     - 2.9%
+     - 8.361
+     - 5.2%
 
 The model across temperature at codes 0, 8 and 15 is in the model's
 temperature record (``doc/model_temperature.rst``).

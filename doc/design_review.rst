@@ -548,8 +548,16 @@ severity, its fix and its coverage.
      - high
      - The bank's step grows so that the bottom moves down about 2%, with
        the source banks re-trimmed.
-     - Not built yet: it follows this round (pending list,
-       ``crossing_slow_passives_fast``).
+     - Built: the bank's LSB step is 13.8 fF (15% larger) and the varactors
+       23% smaller, with both source resonators' fixed MIMs re-trimmed
+       (failure log, entries 75 and 76). The tuning bench at every code
+       and corner reads band_bottom 8.623 GHz at fast (2.1% margin) and
+       band_top 9.992 GHz at slow (4.1%), the harmonics bench the
+       alignment rows within 5.66% at worst, and the crossings band_bottom
+       8.781 GHz at ss, 1.14 V, -40 C with fast passives and band_top
+       9.734 GHz at ff, 1.26 V, 105 C with slow passives (README, section 3;
+       Crossings). The function point at code 8 now misses at the latter
+       crossing (8.764 GHz), which the pending list holds.
    * - U3
      - A warm start imposed TP at 1.2 V and TN at 0 V on an operating point
        in which L1 is a short, so each run began with 0.41 A in L1.
@@ -595,7 +603,8 @@ severity, its fix and its coverage.
        only.
      - medium
      - The bottom-only move of U2 is preferred.
-     - Not built yet: with U2.
+     - Not needed: the bottom-only move of U2 was built, and L1 is
+       unchanged.
    * - U9
      - Each varactor gate held through 6 kohm of rppd put the resistor's
        whole noise on the gate, about -115 dBc/Hz at 1 MHz at code 0, which
@@ -615,4 +624,7 @@ severity, its fix and its coverage.
        loss rose by 2.6 to 7.8%. The pn bench read the margin as 0.79 dB at
        tt, code 0 with 6 kohm (full sign-off run at commit e654d1e) and
        7.62 dB with 1.5 kohm (commit cd933e9), and 6.97 dB at worst in the
-       clean-clone run of 8c9e5dc.
+       clean-clone run of 8c9e5dc. With the varactors 23% smaller (U2) the
+       clean-clone run of c41aea9 reads it as 9.43 dB at worst, and Kvco at
+       VTUNE 0.6 V at tt as 319, 253 and 212 MHz/V in magnitude at codes 0,
+       8 and 15, against 427, 348 and 297 MHz/V (README, section 3).

@@ -76,56 +76,86 @@ the bias restart. With IREF absent the macro stays off and READY stays low.
 ## 3 Results
 
 The results below come from one `.ci/run` on a clean clone of main (commit
-8c9e5dc) with an empty HOME on 2026-12-24 on 8 cores, the run that CI
+c41aea9) with an empty HOME on 2026-12-24 on 8 cores, the run that CI
 repeats. It ran `signoff run` on both configurations, which ended SIGNOFF
-PASS, in 1674 s of wall time and 203.2 min of user CPU time with the
-machine to itself. Transistor figures are from ngspice on the extracted core
-(its parallel fingers merged) with the other blocks as schematics, junction
-areas and estimated wire loads. Model figures come from the Python model
-against the transistors of the same run, and the phase noise is an estimate.
-Each row gives the limit and the worst figure over the corners that the row
-names (tt, slow and fast).
+PASS, in 1911 s of wall time and 225.8 min of user CPU time. Transistor
+figures are from ngspice on the extracted core (its parallel fingers merged)
+with the other blocks as schematics, junction areas and estimated wire loads.
+Model figures come from the Python model against the transistors of the same
+run, and the phase noise is an estimate. Each row gives the limit and the
+worst figure over the corners that the row names (tt, slow and fast).
 
 | Row | Limit | Worst | Where | tt | View |
 |---|---|---|---|---|---|
-| band_top, highest frequency of codes 0 and 1 | at least 9.6 GHz | 10.04 GHz | slow | 10.04 GHz | transistors |
-| core_band_top, the same in the core's own configuration | at least 9.6 GHz | 10.04 GHz | slow | 10.04 GHz | transistors |
-| band_bottom, lowest frequency of codes 14 and 15 | at most 8.8 GHz | 8.732 GHz | fast | 8.575 GHz | transistors |
-| code_overlap, adjacent codes | at least 10% of a step | 110.7% | fast, code 3 | 127.7% | transistors |
-| dm_peak_3f0, differential source peak against 3F0 | at most 6% | 5.851% | fast | 2.939% | transistors |
-| cm_peak_2f0, PMOS common-mode peak against 2F0 | at most 6% | 5.774% | slow | 2.012% | transistors |
-| cm_peak_4f0, NMOS common-mode peak against 4F0 | at most 6% | 5.988% | fast | 2.689% | transistors |
-| phase_noise_1m, at codes 0, 8 and 15 | at most -98 dBc/Hz | -111.4 dBc/Hz | fast, code 0 | -112.2 dBc/Hz | estimate |
-| phase_noise_10m (stretch) | at most -122 dBc/Hz | -131.7 dBc/Hz | fast, code 0 | -132.6 dBc/Hz | estimate |
-| flicker_corner (stretch), 1/f3 corner | at most 1000 kHz | 205 kHz | slow, code 0 | 137 kHz | estimate |
-| pn_supply_margin (project row), VDDC term under the rest at 1 MHz | at least 10 dB | 21.9 dB | slow, code 0 | 23.5 dB | estimate |
-| pn_varactor_margin (project row), tank and devices over the feeds at the steepest Kvco | at least 3 dB | 6.97 dB | fast, code 8 | 7.62 dB | estimate |
-| model_frequency, model against transistors, both VTUNE ends | at most 1.5% | 0.283% | tt, code 1 | 0.283% | model |
-| model_function (project row), model alone at code 8, VTUNE 0.6 V | 8.8 to 9.6 GHz | 9.258 GHz | fast | 9.168 GHz | model |
-| output_swing, into 50 fF per side | at least 400 mVppd | 678 mVppd | slow, code 0 | 808 mVppd | transistors |
+| band_top, highest frequency of codes 0 and 1 | at least 9.6 GHz | 9.992 GHz | slow | 10.00 GHz | transistors |
+| core_band_top, the same in the core's own configuration | at least 9.6 GHz | 9.992 GHz | slow | 10.00 GHz | transistors |
+| band_bottom, lowest frequency of codes 14 and 15 | at most 8.8 GHz | 8.623 GHz | fast | 8.455 GHz | transistors |
+| code_overlap, adjacent codes | at least 10% of a step | 42.9% | fast, code 3 | 54.0% | transistors |
+| dm_peak_3f0, differential source peak against 3F0 | at most 6% | 5.503% | slow | 2.005% | transistors |
+| cm_peak_2f0, PMOS common-mode peak against 2F0 | at most 6% | 5.652% | fast | 2.621% | transistors |
+| cm_peak_4f0, NMOS common-mode peak against 4F0 | at most 6% | 5.657% | fast | 2.281% | transistors |
+| phase_noise_1m, at codes 0, 8 and 15 | at most -98 dBc/Hz | -111.5 dBc/Hz | fast, code 0 | -112.2 dBc/Hz | estimate |
+| phase_noise_10m (stretch) | at most -122 dBc/Hz | -131.9 dBc/Hz | fast, code 0 | -132.8 dBc/Hz | estimate |
+| flicker_corner (stretch), 1/f3 corner | at most 1000 kHz | 232 kHz | slow, code 0 | 147 kHz | estimate |
+| pn_supply_margin (project row), VDDC term under the rest at 1 MHz | at least 10 dB | 22.2 dB | slow, code 0 | 23.4 dB | estimate |
+| pn_varactor_margin (project row), tank and devices over the feeds at the steepest Kvco | at least 3 dB | 9.43 dB | fast, code 8 | 10.0 dB | estimate |
+| model_frequency, model against transistors, both VTUNE ends | at most 1.5% | 0.273% | tt, code 0 | 0.273% | model |
+| model_function (project row), model alone at code 8, VTUNE 0.6 V | 8.8 to 9.6 GHz | 9.185 GHz | fast | 9.079 GHz | model |
+| output_swing, into 50 fF per side | at least 400 mVppd | 679 mVppd | slow, code 0 | 809 mVppd | transistors |
 | wake_time, EN to READY | at most 80 ns | 32.3 ns | slow, code 15 | 27.2 ns | transistors |
-| wake_settling, frequency error at READY | at most 2000 ppm | 81 ppm | fast, code 0 | 37 ppm | transistors |
-| wake_time_mismatch, 10 samples at tt | at most 80 ns | 28.9 ns | | | transistors |
-| wake_settling_mismatch, 10 samples at tt | at most 2000 ppm | 1.8 ppm | | | transistors |
-| wake_supply_deviation (project row), VDDC at READY against its level at the end | at most 35 mV | 0.04 mV | fast, code 15 | 0.02 mV | transistors |
+| wake_settling, frequency error at READY | at most 2000 ppm | 78 ppm | fast, code 0 | 69 ppm | transistors |
+| wake_time_mismatch, 10 samples at tt | at most 80 ns | 28.6 ns | | | transistors |
+| wake_settling_mismatch, 10 samples at tt | at most 2000 ppm | 3.3 ppm | | | transistors |
+| wake_supply_deviation (project row), VDDC at READY against its level at the end | at most 35 mV | 0.04 mV | fast, code 15 | 0.01 mV | transistors |
 | wake_supply_deviation_mismatch (project row), 10 samples at tt | at most 35 mV | 0.02 mV | | | transistors |
-| powerdown_current, VDD and IREF pin, EN low | at most 2 uA | 1.794 uA | fast | | transistors |
-| power, total while running | at most 14 mW | | | 7.48 mW | transistors |
-| function_typical, code 8, VTUNE 0.6 V | 8.8 to 9.6 GHz | | | 9.141 GHz | transistors |
-| function, every corner | 8.8 to 9.6 GHz | 9.238 GHz | fast | 9.141 GHz | transistors |
-| startup, EN to 90% amplitude | at most 25 ns | 22.5 ns | slow, code 15 | 15.7 ns | transistors |
-| device_stress (project row), peak terminal voltage | at most 1.65 V | 1.559 V | fast, code 0, pairs | 1.457 V | transistors |
+| mode_rewake_time (project row), EN high 5 ns and low 5 ns, second edge to READY | at most 80 ns | 28.0 ns | slow, code 15 | 24.0 ns | transistors |
+| mode_rewake_settling (project row), frequency error at READY after that glitch | at most 2000 ppm | 11 ppm | slow, code 15 | 0.5 ppm | transistors |
+| mode_abort_current (project row), sleep current after EN fell 15 ns into a wake-up | at most 2 uA | 1.513 uA | fast, code 15 | 0.088 uA | transistors |
+| mode_abort_ready (project row), READY through that aborted wake-up | at most 0.1 V | 0.020 V | fast, code 15 | 0.014 V | transistors |
+| powerdown_current, VDD and IREF pin, EN low | at most 2 uA | 1.419 uA | fast, code 15 | | transistors |
+| powerdown_current_codes (project row), the same at codes 0 and 15 | at most 1.6 uA | 1.448 uA | fast, code 0 | | transistors |
+| powerdown_code_lines (project row), highest bank gate line while asleep | at most 10 mV | 0.004 mV | fast, code 0 | | transistors |
+| power, total while running | at most 14 mW | | | 7.53 mW | transistors |
+| function_typical, code 8, VTUNE 0.6 V | 8.8 to 9.6 GHz | | | 9.057 GHz | transistors |
+| function, every corner | 8.8 to 9.6 GHz | 9.168 GHz | fast | 9.057 GHz | transistors |
+| startup, EN to 90% amplitude | at most 25 ns | 23.1 ns | slow, code 15 | 15.8 ns | transistors |
+| device_stress (project row), peak terminal voltage | at most 1.65 V | 1.559 V | fast, code 0, pairs | 1.456 V | transistors |
 | regulator_phase_margin (project row), any loop through the header | at least 45 degrees | 180 degrees | every corner | 180 degrees | transistors |
-| rail_ok_vddc (project row), VDDC at RAIL_OK against its oscillating level | at most 20 mV | 12.9 mV | fast, code 15 | 4.4 mV | transistors |
+| rail_ok_vddc (project row), VDDC at RAIL_OK against its oscillating level | at most 20 mV | 10.5 mV | slow, code 15 | 4.4 mV | transistors |
 | READY guard rows (project rows), READY low with a dead core or no IREF | at least 100 ns | 100 ns | every corner and sample | | transistors |
+
+The bank's LSB step is 13.8 fF, 15% larger than in main 8c9e5dc, and the
+varactors and their coupling MIMs are 23% smaller. The bottom of the band
+moved down by 1.2% at fast and the top by 0.5% at slow, so both edges keep at
+least 2.1% margin at tt, slow and fast (datasheet, section 5). At the
+crossings of the ranges band_bottom reads 8.781 GHz at worst (0.2% margin)
+and band_top 9.734 GHz (1.4%), and the function point at code 8 reads
+8.764 GHz at ff, 1.26 V, 105 C with slow passives, where VDDC at RAIL_OK
+also reads 22.0 mV at code 15. The pending list holds both misses
+(`doc/crossings.rst`). At the code with the largest step the fine
+range is 1.57 steps at tt, 1.65 at slow and 1.45 at fast, against 2.32, 2.45
+and 2.14 in the run of 8c9e5dc. The narrower fine range lowers Kvco and the
+varactor feeds' phase noise, as the following table gives for the pn runs of
+the two clean-clone runs (Kvco at VTUNE 0.6 V, and the feed term at 1 MHz
+at the steepest Kvco of the code).
+
+| Corner, code | Kvco, 8c9e5dc (MHz/V) | Kvco, c41aea9 (MHz/V) | Feed term, 8c9e5dc (dBc/Hz) | Feed term, c41aea9 (dBc/Hz) |
+|---|---|---|---|---|
+| tt, 0 | -427 | -319 | -120.4 | -123.1 |
+| tt, 8 | -348 | -253 | -121.6 | -123.8 |
+| tt, 15 | -297 | -212 | -122.1 | -123.8 |
+| slow, 0 | -495 | -372 | -120.6 | -123.9 |
+| slow, 8 | -395 | -289 | -122.2 | -124.7 |
+| slow, 15 | -336 | -242 | -123.1 | -125.4 |
+| fast, 0 | -341 | -253 | -119.3 | -121.3 |
+| fast, 8 | -279 | -202 | -119.3 | -121.7 |
+| fast, 15 | -240 | -171 | -120.8 | -123.5 |
 
 The header is a switch at every corner, so VDDC follows VDD through a few
 ohms. A regulator on VDDC had put its reference's and its sense device's
 noise on the core's supply, about 6 dB above the tank's own phase noise, and
 no filter or sizing reached the budget (`doc/vddc_noise.rst`; design review,
-section 6). At code 15 the wake-up runs read 1 to 5 ppm at READY, against
-35 ppm at tt before the varactor feeds were cut from 6 to 1.5 kohm, with
-nothing else changed between the two runs.
+section 6). At code 15 the wake-up runs read 1 to 10 ppm at READY.
 
 The phase-noise estimate takes the ISFs of the tank and source nodes from
 charge injection on the running macro and each device's noise from .noise at
@@ -151,35 +181,48 @@ The model was also run from -40 to 105 C at each process corner
 
 The alignment rows are measured on the tank with the pairs off and the bank
 lines held at their running levels, and each figure is the measured error plus
-a bound for the running pairs' capacitance (design review, section 4). They
-are met at every corner with little margin at slow and fast. The tuning and
-harmonics testbenches read each state after its code step has settled
-(failure log, entry 57). The power-down row runs at code 15, where every bank
-switch is on. The three planted faults (primary coil value, code bus bit
-order, via space in the drawn core) were each caught. The drawn core is clean
-in DRC and LVS.
+a bound for the running pairs' capacitance (design review, section 4). With
+the new bank both source resonators' fixed MIMs were re-trimmed (failure log,
+entry 76), and the rows keep 0.50% (dm_peak_3f0, slow), 0.35% (cm_peak_2f0,
+fast) and 0.34% (cm_peak_4f0, fast) of margin at worst, against 0.15%, 0.23%
+and 0.01% in the run of 8c9e5dc. The tuning and harmonics testbenches read
+each state after its code step has settled (failure log, entry 57).
 
-The whole run of commit cd933e9, the same circuit and benches, cost 217.0
-CPU-min against 140.0 for main 499eec5, measured side by side on one machine
-(CPU record, section 13), which is 155% against a budget of at most 80% and
-is held in the pending list. The wall time of each testbench's runs in the
-run above, summed over its runs, is given in the following table. That run
-kept eight single-threaded runs on eight cores, so each sum is close to the
-testbench's CPU-min.
+In power-down every bank gate line is held at VSS whatever the code, so no
+bank or source-bank switch is on while asleep. The power-down rows read
+1.448 uA at code 0 and 1.419 uA at code 15 at fast, of which the header's
+leakage is 1.10 uA (datasheet, section 7). Two mode-change runs at each
+corner, code 15, check that nothing of a short EN pulse is left set (EN high
+for 5 ns, low for 5 ns and high again) and that an aborted wake-up returns to
+the sleep current with READY low (EN falling 15 ns after it rose). The three
+planted faults (primary coil value, code bus bit order, via space in the
+drawn core) were each caught. The drawn core is clean in DRC and LVS.
+
+The run above cost 225.8 CPU-min, against 203.2 for the run of 8c9e5dc on the
+same machine. The mode-change runs (7.1 min) and the power-down runs at
+codes 0 and 15 (3.1 min more) account for about half of the rise, and the
+rest is spread over the testbenches. It was not run beside
+main 499eec5 again. In the last side-by-side pair (CPU record, section 13)
+main 499eec5 cost 140.0 CPU-min, and against that figure this run is 161%,
+against a budget of at most 80%, which is held in the pending list. The wall
+time of each testbench's runs in the run above, summed over its runs, is
+given in the following table. That run kept eight single-threaded runs on
+eight cores, so each sum is close to the testbench's CPU-min.
 
 | Testbench | Runs | Minutes |
 |---|---|---|
-| tuning | 45 | 65.2 |
-| harmonics | 3 | 33.1 |
-| model | 48 | 31.5 |
-| pn | 9 | 26.9 |
-| wakeup, with guards and samples | 32 | 25.5 |
-| buffer | 6 | 5.3 |
-| startup | 6 | 4.7 |
-| top | 3 | 2.0 |
-| powerdown | 1 | 1.3 |
-| tuningmodel | 3 | 0.7 |
-| loop | 3 | 0.1 |
+| tuning | 45 | 65.9 |
+| harmonics | 3 | 35.1 |
+| model | 48 | 30.2 |
+| wakeup, with guards and samples | 32 | 29.6 |
+| pn | 9 | 29.2 |
+| modes | 6 | 7.1 |
+| startup | 6 | 6.0 |
+| buffer | 6 | 5.2 |
+| powerdown | 3 | 4.4 |
+| top | 3 | 2.6 |
+| tuningmodel | 3 | 0.9 |
+| loop | 3 | 0.2 |
 
 ## 4 Use
 
