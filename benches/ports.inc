@@ -1,8 +1,10 @@
 * ==========================================================================
 * ports.inc   macro instance with its bench sources and loads
 * ==========================================================================
-* Parameters are used only inside element values, where ngspice reads their
-* last definition, so a deck or the sign-off run can override them.
+* Parameters are used inside element values, where ngspice reads their last
+* definition, so a deck or the sign-off run can override them. warm and
+* tglitch also select .if blocks, and a command bench that includes this file
+* resolves those blocks itself.
 
 .param code=8 vtune=0.6 ten=1n tend=1 tglitch=0 iref_ua=50 iref_gated=1
 .param kick_q=50e-18 guard=0 sequence=0 warm=0 warm_q=0.6p

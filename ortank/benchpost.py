@@ -201,20 +201,27 @@ def wakeup(folder):
     if rise is None:
         return
     emit("ready_ns", rise - ten, 1e9)
-    # Crossings on the spline: at a fixed step of 5 ps or more, linear
-    # crossings of the distorted swing move with the samples' phase, which
-    # moved this figure by up to 80 ppm between steps.
+    settle_ppm, f_final, vddc_dev = settling_at_ready(t, vd, vddc, rise, stop)
+    emit("settle_ppm", settle_ppm)
+    emit("f_final_ghz", f_final, 1e-9)
+    emit("vddc_dev_mv", vddc_dev, 1e3)
+    emit("supply_dev_mv", abs(vddc_dev), 1e3)
+
+
+def settling_at_ready(t, vd, vddc, rise, stop):
+    """(frequency error at READY in ppm, final frequency, VDDC at READY less
+    VDDC at the end), each over 20 cycles.
+
+    Crossings are taken on the spline: at a fixed step of 5 ps or more,
+    linear crossings of the distorted swing move with the samples' phase,
+    which moved the error by up to 80 ppm between steps.
+    """
     f_ready = measure.average_frequency(t, vd, start=rise, cycles=CYCLES, spline=True)
     f_final = measure.average_frequency(t, vd, end=stop, cycles=CYCLES, spline=True)
-    emit("settle_ppm", measure.settle_ppm(f_ready, f_final))
-    emit("f_final_ghz", f_final, 1e-9)
-
-    # VDDC at READY against its level at the end of the run
     at_ready = (rise, rise + CYCLES / f_ready)
     at_end = (stop - CYCLES / f_final, stop)
     vddc_dev = mean_over(t, vddc, *at_ready) - mean_over(t, vddc, *at_end)
-    emit("vddc_dev_mv", vddc_dev, 1e3)
-    emit("supply_dev_mv", abs(vddc_dev), 1e3)
+    return measure.settle_ppm(f_ready, f_final), f_final, vddc_dev
 
 
 def loop(folder):
@@ -329,14 +336,9 @@ def rewake(folder, params):
         raise ValueError("READY never rises after the second edge")
     emit("rewake_ns", rise - ten, 1e9)
 
-    # as the wake-up bench, on the spline, against the end of the run
-    f_ready = measure.average_frequency(t, vd, start=rise, cycles=CYCLES, spline=True)
-    f_final = measure.average_frequency(t, vd, end=stop, cycles=CYCLES, spline=True)
-    emit("rewake_settle_ppm", measure.settle_ppm(f_ready, f_final))
+    settle_ppm, f_final, vddc_dev = settling_at_ready(t, vd, vddc, rise, stop)
+    emit("rewake_settle_ppm", settle_ppm)
     emit("rewake_f_final_ghz", f_final, 1e-9)
-    at_ready = (rise, rise + CYCLES / f_ready)
-    at_end = (stop - CYCLES / f_final, stop)
-    vddc_dev = mean_over(t, vddc, *at_ready) - mean_over(t, vddc, *at_end)
     emit("rewake_supply_dev_mv", abs(vddc_dev), 1e3)
 
 

@@ -349,7 +349,8 @@ class Runs(unittest.TestCase):
 class PortsText(unittest.TestCase):
     def test_resolves_the_bench_ports(self):
         text = modelbench.ports_text(1.2)
-        self.assertNotIn(".if", text.lower())
+        heads = {line.split()[0].lower() for line in text.splitlines() if line.split()}
+        self.assertFalse(heads & {".if", ".else", ".endif"})
         self.assertIn("ven       en_s     0        {vdd}", text)
         self.assertNotIn("tglitch+100p", text)
         self.assertIn(".param warm_q=0", text)
