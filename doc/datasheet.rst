@@ -116,7 +116,9 @@ simulated on the extracted core, the model rows compare the Python model
 with the transistors of the same run, and the phase-noise rows are
 estimates. The READY guard rows, device stress, the phase margin of any
 loop through the header, VDDC at RAIL_OK and at READY, the phase-noise
-estimate's supply and varactor-feed margins and the model's function point
+estimate's supply and varactor-feed margins, the model's function point,
+the power-down current and code lines at codes 0 and 15, and the two
+mode-change runs (an EN glitch before a wake-up and EN falling during one)
 are rows of the project's own.
 
 .. include:: datasheet_characteristics.rst
