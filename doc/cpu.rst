@@ -752,6 +752,26 @@ cost 225.8 CPU-min in 1911 s, against 203.2 CPU-min in 1674 s for the run of
 8c9e5dc. The mode-change runs took 7.1 min and the power-down runs 3.1 min
 more than before, and the other testbenches moved by -1.3 to +4.1 min each,
 within the 28% by which one machine's figures moved between occasions in
-section 13. No new pair
-beside main 499eec5 was run, so the budget's ratio is taken against that
-run's 140.0 CPU-min of section 13, which gives 161%.
+section 13.
+
+The whole ``.ci/run`` of main 499eec5 and of commit e3e3c90 (the circuit and
+benches of c41aea9, whose figures it repeated to the last digit) were then
+started together on clean clones, each with an empty HOME, on the 8-core
+machine, each under ``time``, with the results in the following table. The
+run of 499eec5 ended first, and the other ran alone for its last 9 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (side by side)
+     - User CPU (min)
+     - Wall time (s)
+   * - main 499eec5
+     - 141.2
+     - 2342
+   * - commit e3e3c90
+     - 220.5
+     - 2889
+
+This main costs 156% of main 499eec5's CPU-min, against a budget of at most
+80%, 155% in section 13 and 132% in section 11.

@@ -201,11 +201,13 @@ drawn core) were each caught. The drawn core is clean in DRC and LVS.
 The run above cost 225.8 CPU-min, against 203.2 for the run of 8c9e5dc on the
 same machine. The mode-change runs (7.1 min) and the power-down runs at
 codes 0 and 15 (3.1 min more) account for about half of the rise, and the
-rest is spread over the testbenches. It was not run beside
-main 499eec5 again. In the last side-by-side pair (CPU record, section 13)
-main 499eec5 cost 140.0 CPU-min, and against that figure this run is 161%,
-against a budget of at most 80%, which is held in the pending list. The wall
-time of each testbench's runs in the run above, summed over its runs, is
+rest is spread over the testbenches. The whole `.ci/run` of main 499eec5 and
+of commit e3e3c90 (the same circuit and benches as c41aea9, with the same
+figures to the last digit) were then started together on clean clones with
+an empty HOME and cost 141.2 and 220.5 CPU-min (2342 and 2889 s), so this
+main costs 156% of main 499eec5's CPU-min against a budget of at most 80%,
+which is held in the pending list (CPU record, section 14). The wall time of
+each testbench's runs in the solo run of c41aea9, summed over its runs, is
 given in the following table. That run kept eight single-threaded runs on
 eight cores, so each sum is close to the testbench's CPU-min.
 
