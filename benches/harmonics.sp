@@ -51,30 +51,34 @@ vlatch    latch_s  0        {vdd}
 
 * ---- small-signal probes at the source nodes ------------------------------------
 * One side driven at a time. By symmetry Zdm = 2 (Z11 - Z21) and
-* Zcm = (Z11 + Z21) / 2.
-iprobep   0        xdut.sp1 dc 0 ac 0
-iproben   0        xdut.sn1 dc 0 ac 0
+* Zcm = (Z11 + Z21) / 2. The probes drive from the macro's VSS and every
+* source node is read against it, because the bench's ground and supply wires
+* are not in the oscillator's loop. Read against bench ground, they added
+* about 15 ohm to the common-mode impedance at 12 GHz and lifted the peaks.
+iprobep   vssm     xdut.sp1 dc 0 ac 0
+iproben   vssm     xdut.sn1 dc 0 ac 0
 
 * ---- bank lines held at their running levels ----------------------------------------
 * The tank is measured with EN low, so that the pairs carry no current. EN low
 * takes the DB lines to VSS, so each line is tied through 1 ohm to the level
-* read at the enabled operating point. The ties are open (1 Tohm) otherwise.
+* read at the enabled operating point, against the macro's VSS. The ties are
+* open (1 Tohm) otherwise.
 rhold_d0  xdut.d0  hold_d0  1e12
-vhold_d0  hold_d0  0        dc 0
+vhold_d0  hold_d0  vssm     dc 0
 rhold_d1  xdut.d1  hold_d1  1e12
-vhold_d1  hold_d1  0        dc 0
+vhold_d1  hold_d1  vssm     dc 0
 rhold_d2  xdut.d2  hold_d2  1e12
-vhold_d2  hold_d2  0        dc 0
+vhold_d2  hold_d2  vssm     dc 0
 rhold_d3  xdut.d3  hold_d3  1e12
-vhold_d3  hold_d3  0        dc 0
+vhold_d3  hold_d3  vssm     dc 0
 rhold_b0  xdut.db0 hold_b0  1e12
-vhold_b0  hold_b0  0        dc 0
+vhold_b0  hold_b0  vssm     dc 0
 rhold_b1  xdut.db1 hold_b1  1e12
-vhold_b1  hold_b1  0        dc 0
+vhold_b1  hold_b1  vssm     dc 0
 rhold_b2  xdut.db2 hold_b2  1e12
-vhold_b2  hold_b2  0        dc 0
+vhold_b2  hold_b2  vssm     dc 0
 rhold_b3  xdut.db3 hold_b3  1e12
-vhold_b3  hold_b3  0        dc 0
+vhold_b3  hold_b3  vssm     dc 0
 
 * ---- capacitance of the running pairs ----------------------------------------------
 * Each capacitor adds, from source to gate, what one pair device adds at its
@@ -134,24 +138,24 @@ foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   let op_d3 = v(xdut.d3)
   set fname = "op_{$state}.txt"
   echo "vss=$&op_vss vddl=$&op_vddl vddc=$&op_vddc d0=$&op_d0 d1=$&op_d1 d2=$&op_d2 d3=$&op_d3" > $fname
-  let const.hold_d0[$state] = v(xdut.d0)
-  let const.hold_d1[$state] = v(xdut.d1)
-  let const.hold_d2[$state] = v(xdut.d2)
-  let const.hold_d3[$state] = v(xdut.d3)
-  let const.hold_b0[$state] = v(xdut.db0)
-  let const.hold_b1[$state] = v(xdut.db1)
-  let const.hold_b2[$state] = v(xdut.db2)
-  let const.hold_b3[$state] = v(xdut.db3)
+  let const.hold_d0[$state] = v(xdut.d0) - v(vssm)
+  let const.hold_d1[$state] = v(xdut.d1) - v(vssm)
+  let const.hold_d2[$state] = v(xdut.d2) - v(vssm)
+  let const.hold_d3[$state] = v(xdut.d3) - v(vssm)
+  let const.hold_b0[$state] = v(xdut.db0) - v(vssm)
+  let const.hold_b1[$state] = v(xdut.db1) - v(vssm)
+  let const.hold_b2[$state] = v(xdut.db2) - v(vssm)
+  let const.hold_b3[$state] = v(xdut.db3) - v(vssm)
   alter iprobep acmag = 1
   alter iproben acmag = 0
   ac lin 77 12g 50g
   set fname = "op_p_{$state}.txt"
-  wrdata $fname v(xdut.sp1) v(xdut.sp2)
+  wrdata $fname v(xdut.sp1)-v(vssm) v(xdut.sp2)-v(vssm)
   alter iprobep acmag = 0
   alter iproben acmag = 1
   ac lin 77 12g 50g
   set fname = "op_n_{$state}.txt"
-  wrdata $fname v(xdut.sn1) v(xdut.sn2)
+  wrdata $fname v(xdut.sn1)-v(vssm) v(xdut.sn2)-v(vssm)
 end
 
 * ---- tank with the pairs off, then with the running pairs' capacitance ----
@@ -188,7 +192,9 @@ foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   alter vhold_b3 dc = const.hold_b3[$state]
   op
   let off_vddc = v(xdut.vddc)
-  let off_bias = abs(v(xdut.db0) - const.hold_b0[$state]) + abs(v(xdut.db3) - const.hold_b3[$state])
+  let off_b0 = v(xdut.db0) - v(vssm) - const.hold_b0[$state]
+  let off_b3 = v(xdut.db3) - v(vssm) - const.hold_b3[$state]
+  let off_bias = abs(off_b0) + abs(off_b3)
   set fname = "off_{$state}.txt"
   echo "vddc=$&off_vddc bias_error=$&off_bias" > $fname
   alter crunp1 = 1e-21
@@ -200,12 +206,12 @@ foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
     alter iproben acmag = 0
     ac lin 191 12g 50g
     set fname = "{$load}_p_{$state}.txt"
-    wrdata $fname v(xdut.sp1) v(xdut.sp2)
+    wrdata $fname v(xdut.sp1)-v(vssm) v(xdut.sp2)-v(vssm)
     alter iprobep acmag = 0
     alter iproben acmag = 1
     ac lin 191 12g 50g
     set fname = "{$load}_n_{$state}.txt"
-    wrdata $fname v(xdut.sn1) v(xdut.sn2)
+    wrdata $fname v(xdut.sn1)-v(vssm) v(xdut.sn2)-v(vssm)
     alter crunp1 = $&cpair_p
     alter crunp2 = $&cpair_p
     alter crunn1 = $&cpair_n
