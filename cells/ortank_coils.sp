@@ -19,16 +19,16 @@ L2A       SP1   Y2A   0.0293n        ; half of L2
 R2A       Y2A   CT2   0.572          ; L2 Q 10 at 27 GHz
 L2B       CT2   Y2B   0.0293n        ; half of L2
 R2B       Y2B   SP2   0.572          ; L2 Q 10 at 27 GHz
-L2C       CT2   Y2C   0.0297n        ; centre-tap feed, sets 2F0
-R2C       Y2C   VDDC  0.504          ; Q 10 at 27 GHz
+L2C       CT2   Y2C   0.02758n       ; centre-tap feed, sets 2F0
+R2C       Y2C   VDDC  0.468          ; Q 10 at 27 GHz
 
 * ---- NMOS source coil, centre tap to VSS ------------------------------------
 L3A       SN1   Y3A   0.032n         ; half of L3
 R3A       Y3A   CT3   0.760          ; L3 Q 10 at 27 GHz
 L3B       CT3   Y3B   0.032n         ; half of L3
 R3B       Y3B   SN2   0.760          ; L3 Q 10 at 27 GHz
-L3C       CT3   Y3C   0.00333n       ; centre-tap feed, sets 4F0, a short wide strap
-R3C       Y3C   VSS   0.0565         ; Q 10 at 27 GHz
+L3C       CT3   Y3C   0.00275n       ; centre-tap feed, sets 4F0, a short wide strap
+R3C       Y3C   VSS   0.0467         ; Q 10 at 27 GHz
 
 * ---- couplings --------------------------------------------------------------
 * The primary couples equally to both halves of each secondary, so common-mode
