@@ -75,9 +75,12 @@ that every testbench uses.
 
 CODE = 0 selects the highest band and CODE = 15 the lowest. The reference
 current is expected to sleep with the macro, so every wake-up includes the
-bias restart. With IREF absent the macro stays off and READY stays low. VTUNE
-must be driven from a source of 5 kohm or less, and its own noise adds to the
-phase noise by the Kvco of section 5.
+bias restart. With IREF absent the macro stays off and READY stays low. IREF
+must be flowing when EN rises, or within a few nanoseconds of it, as in the
+testbench. The bias block looks for it only during its start window, and a
+reference that arrives later leaves the macro off, with READY low, until EN is
+taken low and high again. VTUNE must be driven from a source of 5 kohm or
+less, and its own noise adds to the phase noise by the Kvco of section 5.
 
 3. Operating conditions
 -----------------------

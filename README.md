@@ -72,6 +72,10 @@ load that every testbench uses.
 
 The reference is expected to sleep with the macro, so every wake-up includes
 the bias restart. With IREF absent the macro stays off and READY stays low.
+IREF must be flowing when EN rises, or within a few nanoseconds of it, as in
+the testbench. The bias block looks for it only during its start window, and a
+reference that arrives later leaves the macro off, with READY low, until EN is
+taken low and high again.
 
 ## 3 Results
 
