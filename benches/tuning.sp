@@ -24,6 +24,12 @@ vcode3    c3_s     0        pwl(0 {vdd*(floor((code)/8)-2*floor((code)/16))} {t1
 +                           {t3} {vdd*(floor((code+1)/8)-2*floor((code+1)/16))} {t3+100p} {vdd*(floor((code)/8)-2*floor((code)/16))})
 vtuning   vt_s     0        pwl(0 0.2 {t2} 0.2 {t2+100p} 1.0)
 
+* At slow, code 13, the transient's operating point failed every gmin and
+* source stepping and went to NaN, though the same circuit solves in an op
+* alone; 1 Tohm from every node to ground lets it converge (failure log,
+* entry 79), as in the harmonics bench.
+.option rshunt=1e12
+
 .include $ROOT/benches/stress.inc
 .csparam code={code}
 .csparam t1={t1}

@@ -18,7 +18,7 @@ xcoils    TP TN SP1 SP2 VDDC SN1 SN2 VSS                       ortank_coils
 * With single-ended bits alone, a code step moved the PMOS side's common-mode
 * resonance about twice as far as F0, and the NMOS side's about 1.3 times as
 * far, so each side has its own split. The MIM corners move the source
-* resonances about 5% either way while F0 stays, so each resonance is centred
+* resonances about 4% either way against F0, so each resonance is centred
 * between code 0 at slow, VTUNE 0.2 V, and the low codes at fast, VTUNE 1.0 V.
 xsrcp     SP1 SP2 D0 D1 D2 D3 DB0 DB1 DB2 DB3 VSS              ortank_srcbank
 +         wfix=22.46u wdiff=1u se=5 dif=0.1 ws=3               ; 757 fF fixed, 1.5 fF differential

@@ -896,3 +896,46 @@ sequence and guard, so every model, tuningmodel and pn run of the sign-off
 stopped with "cannot resolve". The glitch variant sits inside the cold-start
 branch, which a warm model deck drops, and the resolver now takes tglitch as
 0. A unit test resolves the bench ports as they are.
+
+78. Common-mode peaks read against bench ground
+-----------------------------------------------
+
+The harmonics testbench drove its probe currents from bench ground and read
+the source nodes against it, so the bench's ground wire, the supply's return
+and the bank-line holds' ties carried part of the probe current. At slow,
+code 0, VTUNE 0.2 V, the PMOS side's common-mode impedance read 18.3 ohm at
+12 GHz against 3.1 ohm seen from the macro's VSS, and its peak read 1.908 F0
+with the pairs off where it sits at 1.862 F0. The bench passed cm_peak_2f0 at
+5.49% while the resonator was 6.9 to 7.9% off. The probes, readings and holds
+now refer to the macro's VSS, and on the same circuit the bench read
+cm_peak_2f0 and cm_peak_4f0 at 7.878 and 7.604% at slow, with every peak under
+its harmonic there and over it at fast by up to 3.81%. The re-trim was set by
+tank-only sweeps at the F0 of that run, in four steps.
+
+* Centre-tap feeds alone (L2C 0.02777 nH, L3C 0.00279 nH) centred both peaks
+  at 5.82 and 5.89%, a spread of 11.49 and 11.65 points over the corners.
+* The PMOS side's single-ended split from 4.55 to 5 moved its highest state
+  at fast from code 15 to code 0 and cut its spread to 10.99 points.
+* A larger NMOS fixed MIM with a shorter L3C, for a smaller share of the
+  pairs' capacitance, widened the NMOS spread to 11.85 points, and a smaller
+  one with a longer L3C narrowed it only by leaving the peak off centre. The
+  spread follows the peak's place, not the mix of L and C, so the fixed MIMs
+  stay.
+* The NMOS side's split from 3.18 to 3.6 flattened the drift over the codes
+  at slow (11.56 points), and 3.75 overshot it, with code 15 lowest. Its
+  differential MIM from 3.07 to 2.92 um re-centres the 3F0 band.
+
+With L2C 0.02758 nH and L3C 0.00275 nH the harmonics testbench reads the
+three rows within 5.77% at every corner (README, section 3).
+
+79. Tuning operating point lost at slow, code 13, after the re-trim
+-------------------------------------------------------------------
+
+With the re-trimmed source resonators the tuning testbench at slow, code 13,
+stopped before its transient. Dynamic and true gmin stepping and source
+stepping failed, and the transient's operating point went to NaN at every
+node. An op analysis of the same deck solved at once, and so did the
+transient's operating point with 1 Tohm from every node to ground, which the
+harmonics testbench already takes for the same reason (entry 71). The tuning
+testbench now sets rshunt to 1 Tohm. At slow, code 12, it reads every figure
+as before to the last printed digit.
