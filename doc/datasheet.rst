@@ -151,7 +151,7 @@ VTUNE.
 .. include:: datasheet_tuning.rst
 
 The band edges at the crossings of the ranges, from the crossing run of
-commit 7c3b9da outside CI (``doc/crossings.rst``), are given in the following
+commit cc282d3 outside CI (``doc/crossings.rst``), are given in the following
 table with the same margins. Both edges are met at every crossing, with the
 least margin where the passives' corner opposes the process corner.
 
@@ -164,35 +164,35 @@ least margin where the passives' corner opposes the process corner.
      - band_bottom (GHz)
      - Margin
    * - slow_cold
-     - 10.133
-     - 5.6%
-     - 8.534
-     - 3.1%
-   * - fast_hot_low
-     - 9.908
+     - 10.132
+     - 5.5%
+     - 8.524
      - 3.2%
-     - 8.406
-     - 4.7%
+   * - fast_hot_low
+     - 9.912
+     - 3.3%
+     - 8.397
+     - 4.8%
    * - slow_passives_fast
-     - 10.288
-     - 7.2%
-     - 8.781
-     - 0.2%
+     - 10.286
+     - 7.1%
+     - 8.770
+     - 0.3%
    * - fast_passives_slow
-     - 9.734
-     - 1.4%
-     - 8.162
-     - 7.8%
+     - 9.740
+     - 1.5%
+     - 8.153
+     - 7.9%
    * - slow_cold_high
      - 10.076
      - 5.0%
-     - 8.495
-     - 3.6%
+     - 8.483
+     - 3.7%
    * - fast_cold_high
-     - 9.874
+     - 9.881
      - 2.9%
-     - 8.361
-     - 5.2%
+     - 8.349
+     - 5.4%
 
 The model across temperature at codes 0, 8 and 15 is in the model's
 temperature record (``doc/model_temperature.rst``).
@@ -275,7 +275,7 @@ schematics.
 
 The items not yet met are listed in the pending list (``signoff/pending``),
 which CI prints. At one crossing of the ranges (ff, 1.26 V, 105 C with slow
-passives) the function point at code 8 reads 8.764 GHz against at least
-8.8 GHz and VDDC at RAIL_OK is 2 mV outside its row at code 15, and the
+passives) the function point at code 8 reads 8.759 GHz against at least
+8.8 GHz and VDDC at RAIL_OK is 2.8 mV outside its row at code 15, and the
 sign-off's CPU time is over its budget. The crossings are recorded in
 ``doc/crossings.rst``.

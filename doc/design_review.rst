@@ -80,10 +80,10 @@ The table lists each finding with its severity, its fix and its coverage.
        the 3F0 or the 2F0 and 4F0 resonances, not both.
      - medium
      - Fixed share at most 0.3; alignment budgeted at both VTUNE ends.
-     - The fixed differential capacitors are 15 fF on the PMOS side and
-       5.4 fF on the NMOS side, against 76 and 90 fF of fixed single-ended
-       capacitance, so the fixed share stays under 0.3 before the pairs' own
-       capacitance is counted. The harmonics bench covers every code at both
+     - The fixed differential capacitors are 1.5 fF on the PMOS side and
+       12.8 fF on the NMOS side, against 757 and 508 fF of fixed
+       single-ended capacitance, so the fixed share stays under 0.3 before
+       the pairs' own capacitance is counted. The harmonics bench covers every code at both
        VTUNE ends at every corner.
    * - R7
      - The tank's common-mode step at wake-up reads as amplitude, so READY
@@ -305,17 +305,19 @@ current, and ties each bank line through 1 ohm to its recorded running level,
 since EN low takes the DB lines to VSS. The post-processor fails the run if
 VDDC in this state is above 5% of VDD or a held line is more than 10 mV off.
 
-Two .ac sweeps are made at every state. The first sees the network with the
-pairs off. The second adds, from each source node to its device's gate, the
-capacitance that one pair device adds at its source when driven hard on. The
-running pairs' capacitance lies between the two, so the peak is taken midway
-between the two peak frequencies and half their spread is the bound. The
-judged figure is the measured error plus the bound, which equals the
-distance of the farther peak from its target, worst over codes, both VTUNE
-ends and both sides. The target is F0 of the same macro at the same state and
-corner, from the bench's own transient. The enabled operating point's
-response is printed beside it for information (``dm3_op_peak_err_pct``,
-``cm2_op_err_pct``, ``cm4_op_err_pct``).
+Two .ac sweeps are made at every state, each driving one source node with a
+probe current from the macro's VSS and reading both source nodes against it,
+with the bank lines also held against the macro's VSS. The first sees the
+network with the pairs off. The second adds, from each source node to its
+device's gate, the capacitance that one pair device adds at its source when
+driven hard on. The running pairs' capacitance lies between the two, so the
+peak is taken midway between the two peak frequencies and half their spread
+is the bound. The judged figure is the measured error plus the bound, which
+equals the distance of the farther peak from its target, worst over codes,
+both VTUNE ends and both sides. The target is F0 of the same macro at the
+same state and corner, from the bench's own transient. The enabled operating
+point's response is printed beside it for information
+(``dm3_op_peak_err_pct``, ``cm2_op_err_pct``, ``cm4_op_err_pct``).
 
 The added capacitances and the known errors of the method are given in the
 following table.
@@ -344,6 +346,11 @@ following table.
    * - Held bank lines
      - within 10 mV
      - checked by the post-processor
+   * - Probe reference
+     - macro's VSS
+     - against bench ground the ground and supply wires added about 15 ohm
+       at 12 GHz and lifted the common-mode peaks about 2.4% at slow
+       (failure log, entry 78)
    * - Not modelled
      -
      - Cgd and transcapacitances of the running devices
@@ -356,16 +363,17 @@ following table.
        instead of 3.8 ns, at which they read 1.2% high at slow and 0.19%
        at tt (7 to 8 step held 16 ns at tt, slow and fast)
 
-With the low-impedance secondaries the bound is 0.4 to 1.2% (harmonics runs
-h_tt_a3, h_slow_a3 and h_fast_a3). Most of the 6% goes to two effects that
-the source banks cannot follow. The banks are MIM, whose corners move them
-by 10% either way while F0 at code 0 barely moves, so the source resonances
-move about 3.5% either way against F0 between slow and fast. VTUNE moves F0
-by 2.5% and leaves the source resonances where they are. The worst states
-are therefore code 0 at VTUNE 1.0 V at fast (high) and the low codes at
-VTUNE 0.2 V at slow (low), and the banks are trimmed to place these two either side of the
-target. The figures of those runs, each the measured error plus the bound,
-are given in the following table.
+With the low-impedance secondaries the bound is 0.35 to 1.2% (clean-clone
+run of cc282d3). Most of the 6% goes to two effects that the source banks
+cannot follow. The banks are MIM, whose corners move them by 10% either way
+while F0 at code 0 barely moves, so the source resonances move about 4%
+either way against F0 between slow and fast. VTUNE moves F0 at code 0 by
+1.7 to 2.3% and leaves the source resonances where they are. The worst
+states are therefore code 0 at VTUNE 0.2 V at slow (low) and the low codes
+at VTUNE 1.0 V at fast (high). The centre-tap feeds place these two either
+side of the target, and the source banks' splits keep the other codes inside
+them. The figures of that run, each the measured error plus the bound, are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -375,17 +383,17 @@ are given in the following table.
      - slow
      - fast
    * - dm_peak_3f0
-     - 2.99% (2.46 + 0.52)
-     - 5.94% (5.23 + 0.71)
-     - 5.80% (4.97 + 0.84)
+     - 2.72% (2.08 + 0.64)
+     - 5.47% (4.69 + 0.77)
+     - 5.34% (4.30 + 1.04)
    * - cm_peak_2f0
-     - 1.93% (1.43 + 0.50)
-     - 5.57% (5.16 + 0.41)
-     - 5.89% (5.33 + 0.55)
+     - 1.70% (1.31 + 0.39)
+     - 5.51% (5.02 + 0.49)
+     - 5.43% (4.80 + 0.64)
    * - cm_peak_4f0
-     - 2.72% (1.93 + 0.79)
-     - 5.86% (4.98 + 0.88)
-     - 5.95% (4.80 + 1.15)
+     - 2.87% (2.07 + 0.79)
+     - 5.77% (4.82 + 0.95)
+     - 5.71% (4.49 + 1.22)
 
 5. Regulated VDDC
 -----------------
@@ -553,11 +561,11 @@ severity, its fix and its coverage.
        (failure log, entries 75 and 76). The tuning bench at every code
        and corner reads band_bottom 8.623 GHz at fast (2.1% margin) and
        band_top 9.992 GHz at slow (4.1%), the harmonics bench the
-       alignment rows within 5.66% at worst, and the crossings band_bottom
-       8.781 GHz at ss, 1.14 V, -40 C with fast passives and band_top
-       9.734 GHz at ff, 1.26 V, 105 C with slow passives (README, section 3;
+       alignment rows as in section 4, and the crossings band_bottom
+       8.770 GHz at ss, 1.14 V, -40 C with fast passives and band_top
+       9.740 GHz at ff, 1.26 V, 105 C with slow passives (README, section 3;
        Crossings). The function point at code 8 now misses at the latter
-       crossing (8.764 GHz), which the pending list holds.
+       crossing (8.759 GHz), which the pending list holds.
    * - U3
      - A warm start imposed TP at 1.2 V and TN at 0 V on an operating point
        in which L1 is a short, so each run began with 0.41 A in L1.

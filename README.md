@@ -80,9 +80,9 @@ taken low and high again.
 ## 3 Results
 
 The results below come from one `.ci/run` on a clean clone of main (commit
-c41aea9) with an empty HOME on 2026-12-24 on 8 cores, the run that CI
+cc282d3) with an empty HOME on 2026-12-25 on 8 cores, the run that CI
 repeats. It ran `signoff run` on both configurations, which ended SIGNOFF
-PASS, in 1911 s of wall time and 225.8 min of user CPU time. Transistor
+PASS, in 1427 s of wall time and 168.8 min of user CPU time. Transistor
 figures are from ngspice on the extracted core (its parallel fingers merged)
 with the other blocks as schematics, junction areas and estimated wire loads.
 Model figures come from the Python model against the transistors of the same
@@ -91,53 +91,53 @@ worst figure over the corners that the row names (tt, slow and fast).
 
 | Row | Limit | Worst | Where | tt | View |
 |---|---|---|---|---|---|
-| band_top, highest frequency of codes 0 and 1 | at least 9.6 GHz | 9.992 GHz | slow | 10.00 GHz | transistors |
-| core_band_top, the same in the core's own configuration | at least 9.6 GHz | 9.992 GHz | slow | 10.00 GHz | transistors |
-| band_bottom, lowest frequency of codes 14 and 15 | at most 8.8 GHz | 8.623 GHz | fast | 8.455 GHz | transistors |
-| code_overlap, adjacent codes | at least 10% of a step | 42.9% | fast, code 3 | 54.0% | transistors |
-| dm_peak_3f0, differential source peak against 3F0 | at most 6% | 5.503% | slow | 2.005% | transistors |
-| cm_peak_2f0, PMOS common-mode peak against 2F0 | at most 6% | 5.652% | fast | 2.621% | transistors |
-| cm_peak_4f0, NMOS common-mode peak against 4F0 | at most 6% | 5.657% | fast | 2.281% | transistors |
-| phase_noise_1m, at codes 0, 8 and 15 | at most -98 dBc/Hz | -111.5 dBc/Hz | fast, code 0 | -112.2 dBc/Hz | estimate |
+| band_top, highest frequency of codes 0 and 1 | at least 9.6 GHz | 9.992 GHz | slow | 10.01 GHz | transistors |
+| core_band_top, the same in the core's own configuration | at least 9.6 GHz | 9.992 GHz | slow | 10.01 GHz | transistors |
+| band_bottom, lowest frequency of codes 14 and 15 | at most 8.8 GHz | 8.614 GHz | fast | 8.445 GHz | transistors |
+| code_overlap, adjacent codes | at least 10% of a step | 40.7% | fast, code 3 | 52.9% | transistors |
+| dm_peak_3f0, differential source peak against 3F0 | at most 6% | 5.468% | slow | 2.716% | transistors |
+| cm_peak_2f0, PMOS common-mode peak against 2F0 | at most 6% | 5.508% | slow | 1.703% | transistors |
+| cm_peak_4f0, NMOS common-mode peak against 4F0 | at most 6% | 5.770% | slow | 2.865% | transistors |
+| phase_noise_1m, at codes 0, 8 and 15 | at most -98 dBc/Hz | -111.7 dBc/Hz | fast, code 0 | -112.4 dBc/Hz | estimate |
 | phase_noise_10m (stretch) | at most -122 dBc/Hz | -131.9 dBc/Hz | fast, code 0 | -132.8 dBc/Hz | estimate |
-| flicker_corner (stretch), 1/f3 corner | at most 1000 kHz | 232 kHz | slow, code 0 | 147 kHz | estimate |
-| pn_supply_margin (project row), VDDC term under the rest at 1 MHz | at least 10 dB | 22.2 dB | slow, code 0 | 23.4 dB | estimate |
-| pn_varactor_margin (project row), tank and devices over the feeds at the steepest Kvco | at least 3 dB | 9.43 dB | fast, code 8 | 10.0 dB | estimate |
-| model_frequency, model against transistors, both VTUNE ends | at most 1.5% | 0.273% | tt, code 0 | 0.273% | model |
-| model_function (project row), model alone at code 8, VTUNE 0.6 V | 8.8 to 9.6 GHz | 9.185 GHz | fast | 9.079 GHz | model |
+| flicker_corner (stretch), 1/f3 corner | at most 1000 kHz | 187 kHz | slow, code 0 | 135 kHz | estimate |
+| pn_supply_margin (project row), VDDC term under the rest at 1 MHz | at least 10 dB | 22.1 dB | slow, code 0 | 23.2 dB | estimate |
+| pn_varactor_margin (project row), tank and devices over the feeds at the steepest Kvco | at least 3 dB | 9.29 dB | fast, code 8 | 9.72 dB | estimate |
+| model_frequency, model against transistors, both VTUNE ends | at most 1.5% | 0.267% | tt, code 13 | 0.267% | model |
+| model_function (project row), model alone at code 8, VTUNE 0.6 V | 8.8 to 9.6 GHz | 8.974 GHz | slow | 9.073 GHz | model |
 | output_swing, into 50 fF per side | at least 400 mVppd | 679 mVppd | slow, code 0 | 809 mVppd | transistors |
 | wake_time, EN to READY | at most 80 ns | 32.3 ns | slow, code 15 | 27.2 ns | transistors |
-| wake_settling, frequency error at READY | at most 2000 ppm | 78 ppm | fast, code 0 | 69 ppm | transistors |
-| wake_time_mismatch, 10 samples at tt | at most 80 ns | 28.6 ns | | | transistors |
-| wake_settling_mismatch, 10 samples at tt | at most 2000 ppm | 3.3 ppm | | | transistors |
+| wake_settling, frequency error at READY | at most 2000 ppm | 81 ppm | slow, code 0 | 69 ppm | transistors |
+| wake_time_mismatch, 10 samples at tt | at most 80 ns | 28.5 ns | | | transistors |
+| wake_settling_mismatch, 10 samples at tt | at most 2000 ppm | 4.7 ppm | | | transistors |
 | wake_supply_deviation (project row), VDDC at READY against its level at the end | at most 35 mV | 0.04 mV | fast, code 15 | 0.01 mV | transistors |
 | wake_supply_deviation_mismatch (project row), 10 samples at tt | at most 35 mV | 0.02 mV | | | transistors |
 | mode_rewake_time (project row), EN high 5 ns and low 5 ns, second edge to READY | at most 80 ns | 28.0 ns | slow, code 15 | 24.0 ns | transistors |
-| mode_rewake_settling (project row), frequency error at READY after that glitch | at most 2000 ppm | 11 ppm | slow, code 15 | 0.5 ppm | transistors |
+| mode_rewake_settling (project row), frequency error at READY after that glitch | at most 2000 ppm | 5.3 ppm | fast, code 15 | 2.5 ppm | transistors |
 | mode_abort_current (project row), sleep current after EN fell 15 ns into a wake-up | at most 2 uA | 1.513 uA | fast, code 15 | 0.088 uA | transistors |
-| mode_abort_ready (project row), READY through that aborted wake-up | at most 0.1 V | 0.020 V | fast, code 15 | 0.014 V | transistors |
+| mode_abort_ready (project row), READY through that aborted wake-up | at most 0.1 V | 0.021 V | tt, code 15 | 0.021 V | transistors |
 | powerdown_current, VDD and IREF pin, EN low | at most 2 uA | 1.419 uA | fast, code 15 | | transistors |
 | powerdown_current_codes (project row), the same at codes 0 and 15 | at most 1.6 uA | 1.448 uA | fast, code 0 | | transistors |
 | powerdown_code_lines (project row), highest bank gate line while asleep | at most 10 mV | 0.004 mV | fast, code 0 | | transistors |
-| power, total while running | at most 14 mW | | | 7.53 mW | transistors |
-| function_typical, code 8, VTUNE 0.6 V | 8.8 to 9.6 GHz | | | 9.057 GHz | transistors |
-| function, every corner | 8.8 to 9.6 GHz | 9.168 GHz | fast | 9.057 GHz | transistors |
-| startup, EN to 90% amplitude | at most 25 ns | 23.1 ns | slow, code 15 | 15.8 ns | transistors |
-| device_stress (project row), peak terminal voltage | at most 1.65 V | 1.559 V | fast, code 0, pairs | 1.456 V | transistors |
+| power, total while running | at most 14 mW | | | 7.55 mW | transistors |
+| function_typical, code 8, VTUNE 0.6 V | 8.8 to 9.6 GHz | | | 9.050 GHz | transistors |
+| function, every corner | 8.8 to 9.6 GHz | 8.960 GHz | slow | 9.050 GHz | transistors |
+| startup, EN to 90% amplitude | at most 25 ns | 23.2 ns | slow, code 15 | 15.8 ns | transistors |
+| device_stress (project row), peak terminal voltage | at most 1.65 V | 1.561 V | fast, code 0, pairs | 1.458 V | transistors |
 | regulator_phase_margin (project row), any loop through the header | at least 45 degrees | 180 degrees | every corner | 180 degrees | transistors |
-| rail_ok_vddc (project row), VDDC at RAIL_OK against its oscillating level | at most 20 mV | 10.5 mV | slow, code 15 | 4.4 mV | transistors |
+| rail_ok_vddc (project row), VDDC at RAIL_OK against its oscillating level | at most 20 mV | 10.9 mV | slow, code 15 | 4.5 mV | transistors |
 | READY guard rows (project rows), READY low with a dead core or no IREF | at least 100 ns | 100 ns | every corner and sample | | transistors |
 
 The bank's LSB step is 13.8 fF, 15% larger than in main 8c9e5dc, and the
 varactors and their coupling MIMs are 23% smaller. The bottom of the band
 moved down by 1.2% at fast and the top by 0.5% at slow, so both edges keep at
 least 2.1% margin at tt, slow and fast (datasheet, section 5). At the
-crossings of the ranges band_bottom reads 8.781 GHz at worst (0.2% margin)
-and band_top 9.734 GHz (1.4%), and the function point at code 8 reads
-8.764 GHz at ff, 1.26 V, 105 C with slow passives, where VDDC at RAIL_OK
-also reads 22.0 mV at code 15. The pending list holds both misses
+crossings of the ranges band_bottom reads 8.770 GHz at worst (0.3% margin)
+and band_top 9.740 GHz (1.5%), and the function point at code 8 reads
+8.759 GHz at ff, 1.26 V, 105 C with slow passives, where VDDC at RAIL_OK
+also reads 22.8 mV at code 15. The pending list holds both misses
 (`doc/crossings.rst`). At the code with the largest step the fine
-range is 1.57 steps at tt, 1.65 at slow and 1.45 at fast, against 2.32, 2.45
+range is 1.56 steps at tt, 1.65 at slow and 1.43 at fast, against 2.32, 2.45
 and 2.14 in the run of 8c9e5dc. The narrower fine range lowers Kvco and the
 varactor feeds' phase noise, as the following table gives for the pn runs of
 the two clean-clone runs (Kvco at VTUNE 0.6 V, and the feed term at 1 MHz
@@ -184,13 +184,17 @@ The model was also run from -40 to 105 C at each process corner
 (`doc/model_temperature.rst`).
 
 The alignment rows are measured on the tank with the pairs off and the bank
-lines held at their running levels, and each figure is the measured error plus
-a bound for the running pairs' capacitance (design review, section 4). With
-the new bank both source resonators' fixed MIMs were re-trimmed (failure log,
-entry 76), and the rows keep 0.50% (dm_peak_3f0, slow), 0.35% (cm_peak_2f0,
-fast) and 0.34% (cm_peak_4f0, fast) of margin at worst, against 0.15%, 0.23%
-and 0.01% in the run of 8c9e5dc. The tuning and harmonics testbenches read
-each state after its code step has settled (failure log, entry 57).
+lines held at their running levels, seen from the source nodes against the
+macro's VSS, and each figure is the measured error plus a bound for the
+running pairs' capacitance (design review, section 4). The MIM corners move
+the source resonances about 4% either way against F0, so each resonance is
+centred between code 0 at slow, VTUNE 0.2 V, and the low codes at fast,
+VTUNE 1.0 V, by the centre-tap feeds, and the source banks' splits take out
+most of the drift over the codes (failure log, entry 78). The rows keep
+0.53% (dm_peak_3f0), 0.49% (cm_peak_2f0) and 0.23% (cm_peak_4f0) of margin
+at worst, all at slow, and 0.66, 0.57 and 0.29% at fast. The tuning and
+harmonics testbenches read each state after its code step has settled
+(failure log, entry 57).
 
 In power-down every bank gate line is held at VSS whatever the code, so no
 bank or source-bank switch is on while asleep. The power-down rows read
@@ -202,33 +206,34 @@ the sleep current with READY low (EN falling 15 ns after it rose). The three
 planted faults (primary coil value, code bus bit order, via space in the
 drawn core) were each caught. The drawn core is clean in DRC and LVS.
 
-The run above cost 225.8 CPU-min, against 203.2 for the run of 8c9e5dc on the
-same machine. The mode-change runs (7.1 min) and the power-down runs at
-codes 0 and 15 (3.1 min more) account for about half of the rise, and the
-rest is spread over the testbenches. The whole `.ci/run` of main 499eec5 and
-of commit e3e3c90 (the same circuit and benches as c41aea9, with the same
-figures to the last digit) were then started together on clean clones with
-an empty HOME and cost 141.2 and 220.5 CPU-min (2342 and 2889 s), so this
-main costs 156% of main 499eec5's CPU-min against a budget of at most 80%,
-which is held in the pending list (CPU record, section 14). The wall time of
-each testbench's runs in the solo run of c41aea9, summed over its runs, is
-given in the following table. That run kept eight single-threaded runs on
-eight cores, so each sum is close to the testbench's CPU-min.
+The run above cost 168.8 CPU-min, against 225.8 for the solo run of c41aea9
+on 2026-12-24. Every testbench kept its runs and time steps and took 20 to
+30% less (tuning 53.1 against 65.9 min), so the difference lies in the
+machine, and solo figures of different days do not compare. The budget is
+judged side by side. The whole `.ci/run` of main 499eec5 and of
+commit e3e3c90 were started together on clean clones with an empty HOME and
+cost 141.2 and 220.5 CPU-min (2342 and 2889 s), 156% of main 499eec5's
+CPU-min against a budget of at most 80%, which is held in the pending list
+(CPU record, section 14). The circuit since then takes the same runs and time
+steps, and no pair was run for it. The wall time of each testbench's runs in
+the run of cc282d3, summed over its runs, is given in the following table.
+That run kept eight single-threaded runs on eight cores, so each sum is close
+to the testbench's CPU-min.
 
 | Testbench | Runs | Minutes |
 |---|---|---|
-| tuning | 45 | 65.9 |
-| harmonics | 3 | 35.1 |
-| model | 48 | 30.2 |
-| wakeup, with guards and samples | 32 | 29.6 |
-| pn | 9 | 29.2 |
-| modes | 6 | 7.1 |
-| startup | 6 | 6.0 |
-| buffer | 6 | 5.2 |
-| powerdown | 3 | 4.4 |
-| top | 3 | 2.6 |
-| tuningmodel | 3 | 0.9 |
-| loop | 3 | 0.2 |
+| tuning | 45 | 53.1 |
+| harmonics | 3 | 25.7 |
+| model | 48 | 22.9 |
+| wakeup, with guards and samples | 32 | 21.6 |
+| pn | 9 | 20.5 |
+| modes | 6 | 5.3 |
+| startup | 6 | 4.4 |
+| buffer | 6 | 3.6 |
+| powerdown | 3 | 3.4 |
+| top | 3 | 1.9 |
+| tuningmodel | 3 | 0.5 |
+| loop | 3 | 0.1 |
 
 ## 4 Use
 
