@@ -192,9 +192,14 @@ foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   alter vhold_b3 dc = const.hold_b3[$state]
   op
   let off_vddc = v(xdut.vddc)
-  let off_b0 = v(xdut.db0) - v(vssm) - const.hold_b0[$state]
-  let off_b3 = v(xdut.db3) - v(vssm) - const.hold_b3[$state]
-  let off_bias = abs(off_b0) + abs(off_b3)
+  let off_bias = abs(v(xdut.d0) - v(vssm) - const.hold_d0[$state])
+  let off_bias = off_bias + abs(v(xdut.d1) - v(vssm) - const.hold_d1[$state])
+  let off_bias = off_bias + abs(v(xdut.d2) - v(vssm) - const.hold_d2[$state])
+  let off_bias = off_bias + abs(v(xdut.d3) - v(vssm) - const.hold_d3[$state])
+  let off_bias = off_bias + abs(v(xdut.db0) - v(vssm) - const.hold_b0[$state])
+  let off_bias = off_bias + abs(v(xdut.db1) - v(vssm) - const.hold_b1[$state])
+  let off_bias = off_bias + abs(v(xdut.db2) - v(vssm) - const.hold_b2[$state])
+  let off_bias = off_bias + abs(v(xdut.db3) - v(vssm) - const.hold_b3[$state])
   set fname = "off_{$state}.txt"
   echo "vddc=$&off_vddc bias_error=$&off_bias" > $fname
   alter crunp1 = 1e-21

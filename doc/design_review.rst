@@ -174,9 +174,10 @@ coverage.
        ``tests/test_alignment.py`` holds the known-answer tests of the
        bounded measurement (a known peak pair, targets on either side, the
        farther peak as the total, the worst in both orders, missing and
-       garbled sweeps, pairs not off). With the source resonators resized
-       (failure log, entries 33 and 34) the rows are met at every corner,
-       5.97% at worst (slow).
+       garbled sweeps, pairs not off). The probes and readings refer to
+       the macro's VSS (section 4), and with the source resonators trimmed
+       against it (failure log, entry 78) the clean-clone run of cc282d3
+       meets the rows at every corner, 5.77% at worst (cm_peak_4f0, slow).
    * - T2
      - Gate stress past the kit's 1.65 V: the pair sees the differential
        swing, an off bank switch held at VDD sees VDD plus the coupled swing,
@@ -303,7 +304,8 @@ the macro's VSS through the bench's ground wire (8.5 mV at fast) and the
 weighted sum would carry that offset 15 times. It then sets EN low, so that VDDC falls to about 2 mV and the pairs carry no
 current, and ties each bank line through 1 ohm to its recorded running level,
 since EN low takes the DB lines to VSS. The post-processor fails the run if
-VDDC in this state is above 5% of VDD or a held line is more than 10 mV off.
+VDDC in this state is above 5% of VDD or the eight held lines are more than
+10 mV off in sum.
 
 Two .ac sweeps are made at every state, each driving one source node with a
 probe current from the macro's VSS and reading both source nodes against it,

@@ -400,7 +400,7 @@ CORE_POWERED_V = 0.7
 # largest error of the code read back from the bank lines
 CODE_ERROR = 0.1
 
-# largest error of a held bank line in the tank state
+# summed error of the eight held bank lines in the tank state
 HOLD_ERROR_V = 0.01
 
 
