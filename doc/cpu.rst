@@ -775,3 +775,35 @@ run of 499eec5 ended first, and the other ran alone for its last 9 minutes.
 
 This main costs 156% of main 499eec5's CPU-min, against a budget of at most
 80%, 155% in section 13 and 132% in section 11.
+
+15. Whole run after the source resonators' re-trim
+--------------------------------------------------
+
+The harmonics testbench's new reference and the re-trimmed source resonators
+change no testbench's length, and the tuning testbench's 1 Tohm shunt adds
+no time step. The clean-clone run of commit cc282d3, alone on the 8-core
+machine, cost 168.8 CPU-min in 1427 s, and its testbenches took 20 to 30%
+less than in the run of c41aea9, on another occasion.
+
+The whole ``.ci/run`` of main 499eec5 and of commit 62c7012 (the circuit and
+benches of cc282d3, with documents changed) were then started together on
+fresh clones, each with a copy of the shared folder beside it and an empty
+HOME, on the 8-core machine, each under ``time``, with the results in the
+following table. The run of 499eec5 ended first, and the other ran alone for
+its last 9 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (side by side)
+     - User CPU (min)
+     - Wall time (s)
+   * - main 499eec5
+     - 120.0
+     - 1981
+   * - commit 62c7012
+     - 194.6
+     - 2527
+
+This main costs 162% of main 499eec5's CPU-min, against a budget of at most
+80%, 156% in section 14.

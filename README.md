@@ -206,17 +206,16 @@ the sleep current with READY low (EN falling 15 ns after it rose). The three
 planted faults (primary coil value, code bus bit order, via space in the
 drawn core) were each caught. The drawn core is clean in DRC and LVS.
 
-The run above cost 168.8 CPU-min, against 225.8 for the solo run of c41aea9
-on 2026-12-24. Every testbench kept its runs and time steps and took 20 to
-30% less (tuning 53.1 against 65.9 min), so the difference lies in the
-machine, and solo figures of different days do not compare. The budget is
-judged side by side. The whole `.ci/run` of main 499eec5 and of
-commit e3e3c90 were started together on clean clones with an empty HOME and
-cost 141.2 and 220.5 CPU-min (2342 and 2889 s), 156% of main 499eec5's
-CPU-min against a budget of at most 80%, which is held in the pending list
-(CPU record, section 14). The circuit since then takes the same runs and time
-steps, and no pair was run for it. The wall time of each testbench's runs in
-the run of cc282d3, summed over its runs, is given in the following table.
+The run above cost 168.8 CPU-min, against 225.8 for the solo run of c41aea9 on
+2026-12-24. Every testbench kept its runs and time steps and took 20 to 30%
+less (tuning 53.1 against 65.9 min), so the difference lies in the machine,
+and solo figures of different days do not compare. The budget is judged side
+by side. The whole `.ci/run` of main 499eec5 and of commit 62c7012 (the
+circuit and testbenches of cc282d3) were started together on fresh clones with
+an empty HOME and cost 120.0 and 194.6 CPU-min (1981 and 2527 s), 162% of main
+499eec5's CPU-min against a budget of at most 80%, which is held in the
+pending list (CPU record, section 15). The wall time of each testbench's runs
+in the run of cc282d3, summed over its runs, is given in the following table.
 That run kept eight single-threaded runs on eight cores, so each sum is close
 to the testbench's CPU-min.
 
